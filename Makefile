@@ -1,0 +1,55 @@
+# ==============================================================================
+# Makefile  RADEL build, tests and sign-off
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := sample_switch cdac comparator bias
+CORNER   ?= tt
+
+.PHONY: all netlists logic test conversion signoff clean
+
+all: netlists logic
+
+# ------------------------------------------------------------------------------
+# Leaf cells: xschem to SPICE subcircuits
+# ------------------------------------------------------------------------------
+
+netlists: $(CELLS:%=build/cells/%.spice)
+
+# xschem comments out the top subcircuit, so it is restored here for plain ngspice use
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/netlist build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
+	@test -s build/netlist/$*.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.spice > $@
+
+# ------------------------------------------------------------------------------
+# SAR logic: Icarus image for d_cosim, gate-level SPICE from Yosys
+# ------------------------------------------------------------------------------
+
+logic: build/sar_logic.vvp build/sar_logic.spice
+
+build/sar_logic.vvp: rtl/sar_logic.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+build/sar_logic.spice: rtl/sar_logic.sv scripts/synth.tcl
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -c scripts/synth.tcl
+
+# ------------------------------------------------------------------------------
+# Tests and runs
+# ------------------------------------------------------------------------------
+
+test: all
+	tclsh tests/all.tcl
+
+conversion: all
+	signoff sim signoff/radel.toml sine --corner $(CORNER)
+
+signoff: all
+	signoff run signoff/radel.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+* ==============================================================================
+* harness.spice  Supplies, controls and output loads of converter benches
+* ==============================================================================
+
+* Expects t_clock, t_wake, t_start and mode from the deck. CLK stays low until
+* t_start, as the host stops it while PD is high.
+
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+
+vdda        VDDA      0  {vdd}
+vddd        VDDD      0  {vddd}
+vreference  vref_in   0  {vref}
+rreference  vref_in   VREF  10
+
+* ------------------------------------------------------------------------------
+* Controls through 50 ohm with 1 ns edges
+* ------------------------------------------------------------------------------
+
+vpd    pd_in    0  pwl(0 {vddd} {t_wake} {vddd} {t_wake + 1n} 0)
+rpd    pd_in    PD    50
+vmode  mode_in  0  {mode * vddd}
+rmode  mode_in  MODE  50
+vclock clock_in 0  pulse(0 {vddd} {t_start} 1n 1n {t_clock / 2 - 1n} {t_clock})
+rclock clock_in CLK   50
+
+* ------------------------------------------------------------------------------
+* One buffer on every output
+* ------------------------------------------------------------------------------
+
+xload9    load9    D9    VDDD 0 sg13g2_buf_1
+xload8    load8    D8    VDDD 0 sg13g2_buf_1
+xload7    load7    D7    VDDD 0 sg13g2_buf_1
+xload6    load6    D6    VDDD 0 sg13g2_buf_1
+xload5    load5    D5    VDDD 0 sg13g2_buf_1
+xload4    load4    D4    VDDD 0 sg13g2_buf_1
+xload3    load3    D3    VDDD 0 sg13g2_buf_1
+xload2    load2    D2    VDDD 0 sg13g2_buf_1
+xload1    load1    D1    VDDD 0 sg13g2_buf_1
+xload0    load0    D0    VDDD 0 sg13g2_buf_1
+xloaddone loaddone DONE  VDDD 0 sg13g2_buf_1
+
+.csparam vddd_level = {vddd}
+.csparam t_first    = {t_start}

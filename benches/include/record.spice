@@ -1,0 +1,33 @@
+* ==============================================================================
+* record.spice  Writes the strobe record for figures.tcl
+* ==============================================================================
+
+* Expects t_period, record_conversions, record_cycles and record_levels
+* (with level1 to level8 where it is 1) from the deck as .csparam.
+
+.control
+run
+meas tran top_low_p min v(xadc.xcore.topp) from=$&t_first
+meas tran top_low_n min v(xadc.xcore.topn) from=$&t_first
+let top_min = min(top_low_p, top_low_n)
+echo "top_min_v = $&top_min"
+
+echo "vddd $&vddd_level" > schedule.txt
+echo "period $&t_period" >> schedule.txt
+echo "first $&t_first" >> schedule.txt
+echo "conversions $&record_conversions" >> schedule.txt
+echo "cycles $&record_cycles" >> schedule.txt
+if record_levels > 0
+  echo "level 1 $&level1" >> schedule.txt
+  echo "level 2 $&level2" >> schedule.txt
+  echo "level 3 $&level3" >> schedule.txt
+  echo "level 4 $&level4" >> schedule.txt
+  echo "level 5 $&level5" >> schedule.txt
+  echo "level 6 $&level6" >> schedule.txt
+  echo "level 7 $&level7" >> schedule.txt
+  echo "level 8 $&level8" >> schedule.txt
+end
+
+linearize v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+wrdata samples.dat v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc

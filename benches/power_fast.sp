@@ -1,0 +1,42 @@
+* RADEL power, fast mode
+* ==============================================================================
+* power_fast.sp  VDDA and VREF power at 320 kS/s
+* ==============================================================================
+
+.param mode         = 0
+.param t_clock      = {1 / 3.84e6}
+.param t_wake       = 0.5u
+.param t_start      = 2.5u
+.param t_conversion = {12 * t_clock}
+.param t_from       = {t_start + 2 * t_conversion}
+.param t_to         = {t_start + 4 * t_conversion}
+.param t_end        = {t_to + t_clock}
+.param level        = 0.2345
+
+.include $ROOT/netlist/radel_adc.spice
+.include $ROOT/benches/include/harness.spice
+
+vinp input_p 0 {0.6 + level / 2}
+rinp input_p VINP 1k
+vinn input_n 0 {0.6 - level / 2}
+rinn input_n VINN 1k
+
+xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 radel_adc
+
+.csparam supply    = {vdd}
+.csparam reference = {vref}
+.csparam t_from    = {t_from}
+.csparam t_to      = {t_to}
+
+.options method=gear reltol=1e-4
+.tran 10n {t_end}
+
+.control
+run
+meas tran analog_a avg i(vdda) from=$&t_from to=$&t_to
+meas tran reference_a avg i(vreference) from=$&t_from to=$&t_to
+let power = -1e6 * (analog_a * supply + reference_a * reference)
+echo "power_uw = $&power"
+.endc
+
+.end

@@ -1,0 +1,26 @@
+* RADEL staircase, slow mode
+* ==============================================================================
+* staircase_slow.sp  Eight-level DC staircase at 40 kS/s
+* ==============================================================================
+
+.param mode         = 1
+.param t_clock      = {1 / 480e3}
+.param t_wake       = 0.5u
+.param t_start      = 2.5u
+.param t_conversion = {12 * t_clock}
+.param t_end        = {t_start + 9 * t_conversion}
+
+.include $ROOT/netlist/radel_adc.spice
+.include $ROOT/netlist/radel_adc_rtl.spice
+.include $ROOT/netlist/sar_logic_cosim.spice
+.include $ROOT/benches/include/harness.spice
+.include $ROOT/benches/include/staircase.spice
+
+xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 radel_adc_rtl
+
+.options method=gear reltol=1e-4
+.tran 20n {t_end} 0 20n
+
+.include $ROOT/benches/include/record.spice
+
+.end

@@ -1,0 +1,42 @@
+* ==============================================================================
+* radel_adc.spice  RADEL converter assembly
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Analog core: switches, arrays, comparator, bias
+* ------------------------------------------------------------------------------
+
+.subckt radel_core VINP VINN VREF MODE PD TRK CLKC
++ UPP8 UPP7 UPP6 UPP5 UPP4 UPP3 UPP2 UPP1 UPP0
++ UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0
++ OUTP OUTN VDDA VDDD VSS
+
+xswitchp VINP TOPP TRK VDDA VSS sample_switch
+xswitchn VINN TOPN TRK VDDA VSS sample_switch
+
+xdacp TOPP UPP8 UPP7 UPP6 UPP5 UPP4 UPP3 UPP2 UPP1 UPP0 VREF VDDD VSS cdac
+xdacn TOPN UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0 VREF VDDD VSS cdac
+
+xcomparator TOPP TOPN CLKC TRK IBIAS MODE PD OUTP OUTN VDDA VSS comparator
+xbias IBIAS MODE PD VDDA VSS bias
+
+.ends radel_core
+
+* ------------------------------------------------------------------------------
+* Converter with gate-level logic
+* ------------------------------------------------------------------------------
+
+.subckt radel_adc VINP VINN VREF CLK MODE PD
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD VSS
+
+xcore VINP VINN VREF MODE PD TRK CLKC
++ UPP8 UPP7 UPP6 UPP5 UPP4 UPP3 UPP2 UPP1 UPP0
++ UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0
++ OUTP OUTN VDDA VDDD VSS radel_core
+
+xlogic CLK PD OUTP OUTN TRK CLKC
++ UPP8 UPP7 UPP6 UPP5 UPP4 UPP3 UPP2 UPP1 UPP0
++ UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDD VSS sar_logic
+
+.ends radel_adc
