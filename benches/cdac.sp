@@ -1,4 +1,5 @@
-* cdac testbench: unit and array capacitance, Cp, gain error, MSB settling, VREF leakage
+* cdac.sp  Capacitor DAC testbench
+* ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Models and cells

@@ -1,4 +1,5 @@
-* sample_switch testbench: Ron, tracking, hold droop, device voltages
+* sample_switch.sp  Sampling switch testbench
+* ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Models and cells

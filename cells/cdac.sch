@@ -266,11 +266,10 @@ C {devices/lab_pin.sym} 5620 300 0 1 {name=l191 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 5900 -450 0 0 {name=CB0 model=cparasitic C=1.61f spiceprefix=X}
 C {devices/lab_pin.sym} 5900 -480 0 0 {name=l192 lab=BOT0}
 C {devices/lab_pin.sym} 5900 -420 0 0 {name=l193 lab=VSS}
-T {Drivers on VREF, binary-scaled from the MSB for a top-plate tau near 1.5 ns at ss_cold,
+T {Drivers on VREF, binary-scaled from the MSB for a top-plate tau under 1 ns at ss_cold,
 minimum width below bit 3. With UP low the PMOS gate sits at VDDD, above VREF,
 which keeps the power-down VREF leakage in the picoampere range.} 0 -320 0 0 0.2 0.2 {}
 T {Inversion on VDDD} 0 400 0 0 0.2 0.2 {}
-T {} 0 -140 0 0 0.2 0.2 {}
 T {Dummy unit} 6300 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 6300 -450 0 0 {name=CD model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 6300 -480 0 0 {name=l194 lab=TOP}

@@ -3,6 +3,8 @@
 # ==============================================================================
 # Run from the project root as: yosys -q -c scripts/synth.tcl
 
+package require json
+
 set top       sar_logic
 set rtl       rtl/sar_logic.sv
 set netlist   build/sar_logic.spice
@@ -49,8 +51,6 @@ proc read_subckt_pins {path} {
     return $pins
 }
 
-package require json
-
 set kit_pins [read_subckt_pins $cell_deck]
 
 # ------------------------------------------------------------------------------
@@ -95,6 +95,7 @@ dict for {cell pins} $kit_pins {
 close $stub_channel
 yosys read_verilog -lib -overwrite $stub_path
 file delete $stub_path
+yosys hierarchy -check -top $top
 
 # Port check
 set json_channel [file tempfile json_path sar_logic.json]

@@ -5,16 +5,18 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-set root  [file dirname [file dirname [file normalize [info script]]]]
-set work  [file join $root build tests]
-set rtl   [file join $root rtl sar_logic.sv]
-set bench [file join $root tests sar_logic_tb.sv]
+namespace eval ::sar_logic_test {
+    variable root  [file dirname [file dirname [file normalize [info script]]]]
+    variable work  [file join $root build tests]
+    variable rtl   [file join $root rtl sar_logic.sv]
+    variable bench [file join $root tests sar_logic_tb.sv]
+}
 
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
 
-proc find_tool {name} {
+proc ::sar_logic_test::find_tool {name} {
     set path [auto_execok $name]
     if {$path eq ""} {
         error "$name not found"
@@ -23,8 +25,9 @@ proc find_tool {name} {
 }
 
 # Compiles the bench around one RTL file and returns what vvp printed
-proc run_bench {rtl_path image_name} {
-    global bench work
+proc ::sar_logic_test::run_bench {rtl_path image_name} {
+    variable bench
+    variable work
     file mkdir $work
     set image [file join $work $image_name.vvp]
     file delete $image
@@ -33,7 +36,7 @@ proc run_bench {rtl_path image_name} {
 }
 
 # Returns the verdict, deliveries, failures and unknown outputs
-proc bench_result {output} {
+proc ::sar_logic_test::bench_result {output} {
     if {![regexp -line {^sar_logic_tb (PASS|FAIL)$} $output -> verdict]} {
         error "testbench printed no verdict"
     }
@@ -48,8 +51,9 @@ proc bench_result {output} {
 }
 
 # Writes a copy of the RTL with one deliberate bug and returns its path
-proc planted_bug {name description mapping} {
-    global rtl work
+proc ::sar_logic_test::planted_bug {name description mapping} {
+    variable rtl
+    variable work
     file mkdir $work
     set channel [open $rtl r]
     set text [read $channel]
@@ -74,7 +78,7 @@ proc planted_bug {name description mapping} {
 # deliver none.
 
 test sar_logic-1.1 {testbench passes on the RTL} -body {
-    bench_result [run_bench $rtl sar_logic_tb]
+    sar_logic_test::bench_result [sar_logic_test::run_bench $sar_logic_test::rtl sar_logic_tb]
 } -result {PASS 35 0 0}
 
 # ------------------------------------------------------------------------------
@@ -82,38 +86,39 @@ test sar_logic-1.1 {testbench passes on the RTL} -body {
 # ------------------------------------------------------------------------------
 
 test sar_logic-2.1 {inverted comparator bit fails} -body {
-    set path [planted_bug sign "the comparator bit is inverted" {
+    set path [sar_logic_test::planted_bug sign "the comparator bit is inverted" {
         {assign decision = OUTP;} {assign decision = !OUTP;}
     }]
-    lindex [bench_result [run_bench $path sar_logic_sign]] 0
+    lindex [sar_logic_test::bench_result [sar_logic_test::run_bench $path sar_logic_sign]] 0
 } -result FAIL
 
 test sar_logic-2.2 {DONE on the rising edge fails} -body {
-    set path [planted_bug done_edge "DONE is clocked on the rising edge" {
+    set path [sar_logic_test::planted_bug done_edge "DONE is clocked on the rising edge" {
         {@(negedge CLK or posedge reset)} {@(posedge CLK or posedge reset)}
     }]
-    lindex [bench_result [run_bench $path sar_logic_done_edge]] 0
+    lindex [sar_logic_test::bench_result [sar_logic_test::run_bench $path sar_logic_done_edge]] 0
 } -result FAIL
 
 test sar_logic-2.3 {DONE without the valid flag fails} -body {
-    set path [planted_bug no_valid "DONE ignores the valid flag" {
+    set path [sar_logic_test::planted_bug no_valid "DONE ignores the valid flag" {
         {DONE <= valid && cycle == 4'd0;} {DONE <= cycle == 4'd0;}
     }]
-    lindex [bench_result [run_bench $path sar_logic_no_valid]] 0
+    lindex [sar_logic_test::bench_result [sar_logic_test::run_bench $path sar_logic_no_valid]] 0
 } -result FAIL
 
 test sar_logic-2.4 {TRK falling one cycle late fails} -body {
-    set path [planted_bug late_hold "TRK falls at the start of cycle 3" {
+    set path [sar_logic_test::planted_bug late_hold "TRK falls at the start of cycle 3" {
         {else if (cycle == 4'd1)} {else if (cycle == 4'd2)}
     }]
-    lindex [bench_result [run_bench $path sar_logic_late_hold]] 0
+    lindex [sar_logic_test::bench_result [sar_logic_test::run_bench $path sar_logic_late_hold]] 0
 } -result FAIL
 
 test sar_logic-2.5 {flops reset by the PD edge alone fail at power-up} -body {
-    set path [planted_bug edge_reset "the flops miss a PD that is high at time zero" {
+    set path [sar_logic_test::planted_bug edge_reset "the flops miss a PD that is high at time zero" {
         {posedge reset} {posedge PD} {if (reset)} {if (PD)}
     }]
-    lassign [bench_result [run_bench $path sar_logic_edge_reset]] verdict deliveries failures unknown
+    set output [sar_logic_test::run_bench $path sar_logic_edge_reset]
+    lassign [sar_logic_test::bench_result $output] verdict deliveries failures unknown
     list $verdict [expr {$unknown > 0}]
 } -result {FAIL 1}
 
@@ -122,19 +127,19 @@ test sar_logic-2.5 {flops reset by the PD edge alone fail at power-up} -body {
 # ------------------------------------------------------------------------------
 
 test sar_logic-3.1 {a missing simulator is an error} -body {
-    find_tool iverilog-missing
+    sar_logic_test::find_tool iverilog-missing
 } -returnCodes error -result {iverilog-missing not found}
 
 test sar_logic-3.2 {no output is an error} -body {
-    bench_result ""
+    sar_logic_test::bench_result ""
 } -returnCodes error -result {testbench printed no verdict}
 
 test sar_logic-3.3 {a verdict without its counts is an error} -body {
-    bench_result "checks          = 10\nsar_logic_tb PASS"
+    sar_logic_test::bench_result "checks          = 10\nsar_logic_tb PASS"
 } -returnCodes error -result {testbench printed no deliveries}
 
 test sar_logic-3.4 {counts are read by name} -body {
-    bench_result "deliveries      = 2\nunknown_outputs = 1\nfailures        = 3\nsar_logic_tb FAIL"
+    sar_logic_test::bench_result "deliveries      = 2\nunknown_outputs = 1\nfailures        = 3\nsar_logic_tb FAIL"
 } -result {FAIL 2 3 1}
 
 cleanupTests

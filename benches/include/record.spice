@@ -7,8 +7,10 @@
 
 .control
 run
-meas tran top_low_p min v(xadc.xcore.topp) from=$&t_first
-meas tran top_low_n min v(xadc.xcore.topn) from=$&t_first
+* The top plates float in power-down, so the first tracking phase is left out
+let t_settled = t_first + t_period
+meas tran top_low_p min v(xadc.xcore.topp) from=$&t_settled
+meas tran top_low_n min v(xadc.xcore.topn) from=$&t_settled
 let top_min = min(top_low_p, top_low_n)
 echo "top_min_v = $&top_min"
 
