@@ -21,8 +21,8 @@ rinn input_n VINN 1k
 
 xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 radel_adc
 
-.options method=gear reltol=1e-4
-.tran 10n {t_end}
+.options method=gear reltol=1e-4 cshunt=1e-16
+.tran 20n {t_end}
 
 .control
 run

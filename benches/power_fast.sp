@@ -5,11 +5,11 @@
 
 .param mode         = 0
 .param t_clock      = {1 / 3.84e6}
-.param t_wake       = 0.5u
-.param t_start      = 2.5u
+.param t_wake       = 0.3u
+.param t_start      = 1.3u
 .param t_conversion = {12 * t_clock}
-.param t_from       = {t_start + 2 * t_conversion}
-.param t_to         = {t_start + 4 * t_conversion}
+.param t_from       = {t_start + t_conversion}
+.param t_to         = {t_start + 3 * t_conversion}
 .param t_end        = {t_to + t_clock}
 .param level        = 0.2345
 
@@ -28,8 +28,8 @@ xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 r
 .csparam t_from    = {t_from}
 .csparam t_to      = {t_to}
 
-.options method=gear reltol=1e-4
-.tran 10n {t_end}
+.options method=gear reltol=1e-4 cshunt=1e-16
+.tran 20n {t_end}
 
 .control
 run

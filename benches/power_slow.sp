@@ -8,8 +8,8 @@
 .param t_wake       = 0.5u
 .param t_start      = 2.5u
 .param t_conversion = {12 * t_clock}
-.param t_from       = {t_start + 2 * t_conversion}
-.param t_to         = {t_start + 4 * t_conversion}
+.param t_from       = {t_start + t_conversion}
+.param t_to         = {t_start + 2 * t_conversion}
 .param t_end        = {t_to + t_clock}
 .param level        = 0.2345
 
@@ -30,7 +30,7 @@ xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 r
 .csparam t_from    = {t_from}
 .csparam t_to      = {t_to}
 
-.options method=gear reltol=1e-4
+.options method=gear
 .tran 20n {t_end} 0 20n
 
 .control

@@ -177,10 +177,10 @@ let terminal[16] = vecmax(abs(v(xa.keep)-v(vdda)))
 let terminal[17] = vecmax(abs(v(vdda)-v(xa.xn)))
 let terminal[18] = vecmax(abs(v(vdda)-v(xa.x)))
 let terminal[19] = vecmax(abs(v(xa.x)-v(xa.xn)))
-let terminal[20] = vecmax(abs(v(trk)-v(xa.cbb)))
+let terminal[20] = vecmax(abs(v(trk)-v(vdda)))
 let terminal[21] = vecmax(abs(v(trk)-v(xa.xn)))
-let terminal[22] = vecmax(abs(v(xa.xn)-v(xa.cbb)))
-let terminal[23] = vecmax(abs(v(trk)-v(vdda)))
+let terminal[22] = vecmax(abs(v(trk)-v(xa.cbb)))
+let terminal[23] = vecmax(abs(v(xa.xn)-v(xa.cbb)))
 let terminal[24] = vecmax(abs(v(trk)-v(xa.trkb)))
 let terminal[25] = vecmax(abs(v(xa.trkb)-v(vdda)))
 let terminal[26] = vecmax(abs(v(trk)))
@@ -225,10 +225,10 @@ let terminal[64] = vecmax(abs(v(xb.keep)-v(vdda)))
 let terminal[65] = vecmax(abs(v(vdda)-v(xb.xn)))
 let terminal[66] = vecmax(abs(v(vdda)-v(xb.x)))
 let terminal[67] = vecmax(abs(v(xb.x)-v(xb.xn)))
-let terminal[68] = vecmax(abs(v(trk)-v(xb.cbb)))
+let terminal[68] = vecmax(abs(v(trk)-v(vdda)))
 let terminal[69] = vecmax(abs(v(trk)-v(xb.xn)))
-let terminal[70] = vecmax(abs(v(xb.xn)-v(xb.cbb)))
-let terminal[71] = vecmax(abs(v(trk)-v(vdda)))
+let terminal[70] = vecmax(abs(v(trk)-v(xb.cbb)))
+let terminal[71] = vecmax(abs(v(xb.xn)-v(xb.cbb)))
 let terminal[72] = vecmax(abs(v(trk)-v(xb.trkb)))
 let terminal[73] = vecmax(abs(v(xb.trkb)-v(vdda)))
 let terminal[74] = vecmax(abs(v(trk)))
@@ -253,7 +253,7 @@ let terminal[92] = vecmax(abs(v(xb.keep)-v(xb.kp)))
 let terminal[93] = vecmax(abs(v(trk)-v(xb.keep)))
 let terminal[94] = vecmax(abs(v(xb.trkbs)-v(xb.cbb)))
 let terminal[95] = vecmax(abs(v(xb.cbb)))
-let junction = vector(54)
+let junction = vector(56)
 let junction[0] = vecmax(abs(-v(ina)))
 let junction[1] = vecmax(abs(-v(topa)))
 let junction[2] = vecmax(abs(-v(xa.g)))
@@ -268,46 +268,48 @@ let junction[10] = vecmax(abs(-v(xa.keep)))
 let junction[11] = vecmax(abs(v(vdda)-v(xa.n1)))
 let junction[12] = vecmax(abs(v(vdda)-v(xa.keep)))
 let junction[13] = vecmax(abs(-v(xa.xn)))
-let junction[14] = vecmax(abs(-v(trk)))
-let junction[15] = vecmax(abs(v(vdda)-v(xa.trkb)))
-let junction[16] = vecmax(abs(v(vdda)-v(trk)))
-let junction[17] = vecmax(abs(-v(xa.trkb)))
-let junction[18] = vecmax(abs(v(vdda)-v(xa.trkd)))
-let junction[19] = vecmax(abs(-v(xa.trkd)))
-let junction[20] = vecmax(abs(v(vdda)-v(xa.trkbd)))
-let junction[21] = vecmax(abs(-v(xa.trkbd)))
-let junction[22] = vecmax(abs(v(vdda)-v(xa.trkds)))
-let junction[23] = vecmax(abs(-v(xa.trkds)))
-let junction[24] = vecmax(abs(v(vdda)-v(xa.trkbs)))
-let junction[25] = vecmax(abs(-v(xa.trkbs)))
-let junction[26] = vecmax(abs(v(vdda)-v(xa.kp)))
-let junction[27] = vecmax(abs(-v(inb)))
-let junction[28] = vecmax(abs(-v(topb)))
-let junction[29] = vecmax(abs(-v(xb.g)))
-let junction[30] = vecmax(abs(-v(xb.cbb)))
-let junction[31] = vecmax(abs(v(xb.cbt)-v(vdda)))
-let junction[32] = vecmax(abs(v(xb.cbt)-v(xb.g)))
-let junction[33] = vecmax(abs(v(xb.cbt)-v(xb.x)))
-let junction[34] = vecmax(abs(-v(xb.x)))
-let junction[35] = vecmax(abs(-v(xb.n1)))
-let junction[36] = vecmax(abs(-v(vdda)))
-let junction[37] = vecmax(abs(-v(xb.keep)))
-let junction[38] = vecmax(abs(v(vdda)-v(xb.n1)))
-let junction[39] = vecmax(abs(v(vdda)-v(xb.keep)))
-let junction[40] = vecmax(abs(-v(xb.xn)))
-let junction[41] = vecmax(abs(-v(trk)))
-let junction[42] = vecmax(abs(v(vdda)-v(xb.trkb)))
+let junction[14] = vecmax(abs(v(vdda)-v(xa.xn)))
+let junction[15] = vecmax(abs(v(vdda)-v(trk)))
+let junction[16] = vecmax(abs(-v(trk)))
+let junction[17] = vecmax(abs(v(vdda)-v(xa.trkb)))
+let junction[18] = vecmax(abs(-v(xa.trkb)))
+let junction[19] = vecmax(abs(v(vdda)-v(xa.trkd)))
+let junction[20] = vecmax(abs(-v(xa.trkd)))
+let junction[21] = vecmax(abs(v(vdda)-v(xa.trkbd)))
+let junction[22] = vecmax(abs(-v(xa.trkbd)))
+let junction[23] = vecmax(abs(v(vdda)-v(xa.trkds)))
+let junction[24] = vecmax(abs(-v(xa.trkds)))
+let junction[25] = vecmax(abs(v(vdda)-v(xa.trkbs)))
+let junction[26] = vecmax(abs(-v(xa.trkbs)))
+let junction[27] = vecmax(abs(v(vdda)-v(xa.kp)))
+let junction[28] = vecmax(abs(-v(inb)))
+let junction[29] = vecmax(abs(-v(topb)))
+let junction[30] = vecmax(abs(-v(xb.g)))
+let junction[31] = vecmax(abs(-v(xb.cbb)))
+let junction[32] = vecmax(abs(v(xb.cbt)-v(vdda)))
+let junction[33] = vecmax(abs(v(xb.cbt)-v(xb.g)))
+let junction[34] = vecmax(abs(v(xb.cbt)-v(xb.x)))
+let junction[35] = vecmax(abs(-v(xb.x)))
+let junction[36] = vecmax(abs(-v(xb.n1)))
+let junction[37] = vecmax(abs(-v(vdda)))
+let junction[38] = vecmax(abs(-v(xb.keep)))
+let junction[39] = vecmax(abs(v(vdda)-v(xb.n1)))
+let junction[40] = vecmax(abs(v(vdda)-v(xb.keep)))
+let junction[41] = vecmax(abs(-v(xb.xn)))
+let junction[42] = vecmax(abs(v(vdda)-v(xb.xn)))
 let junction[43] = vecmax(abs(v(vdda)-v(trk)))
-let junction[44] = vecmax(abs(-v(xb.trkb)))
-let junction[45] = vecmax(abs(v(vdda)-v(xb.trkd)))
-let junction[46] = vecmax(abs(-v(xb.trkd)))
-let junction[47] = vecmax(abs(v(vdda)-v(xb.trkbd)))
-let junction[48] = vecmax(abs(-v(xb.trkbd)))
-let junction[49] = vecmax(abs(v(vdda)-v(xb.trkds)))
-let junction[50] = vecmax(abs(-v(xb.trkds)))
-let junction[51] = vecmax(abs(v(vdda)-v(xb.trkbs)))
-let junction[52] = vecmax(abs(-v(xb.trkbs)))
-let junction[53] = vecmax(abs(v(vdda)-v(xb.kp)))
+let junction[44] = vecmax(abs(-v(trk)))
+let junction[45] = vecmax(abs(v(vdda)-v(xb.trkb)))
+let junction[46] = vecmax(abs(-v(xb.trkb)))
+let junction[47] = vecmax(abs(v(vdda)-v(xb.trkd)))
+let junction[48] = vecmax(abs(-v(xb.trkd)))
+let junction[49] = vecmax(abs(v(vdda)-v(xb.trkbd)))
+let junction[50] = vecmax(abs(-v(xb.trkbd)))
+let junction[51] = vecmax(abs(v(vdda)-v(xb.trkds)))
+let junction[52] = vecmax(abs(-v(xb.trkds)))
+let junction[53] = vecmax(abs(v(vdda)-v(xb.trkbs)))
+let junction[54] = vecmax(abs(-v(xb.trkbs)))
+let junction[55] = vecmax(abs(v(vdda)-v(xb.kp)))
 let vdev_max = vecmax(terminal)
 let vbulk_max = vecmax(junction)
 

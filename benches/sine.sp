@@ -33,8 +33,8 @@ xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 r
 .csparam record_cycles      = {cycles}
 .csparam record_levels      = 0
 
-.options method=gear reltol=1e-4
-.tran 10n {t_end}
+.options method=gear
+.tran 20n {t_end}
 
 .include $ROOT/benches/include/record.spice
 

@@ -18,7 +18,7 @@
 
 xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 radel_adc_rtl
 
-.options method=gear reltol=1e-4
+.options method=gear
 .tran 20n {t_end} 0 20n
 
 .include $ROOT/benches/include/record.spice

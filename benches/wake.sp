@@ -5,10 +5,10 @@
 
 .param mode         = 0
 .param t_clock      = {1 / 3.84e6}
-.param t_wake       = 1u
+.param t_wake       = 0.3u
 .param t_start      = {t_wake + 1u}
 .param t_conversion = {12 * t_clock}
-.param conversions  = 4
+.param conversions  = 3
 .param t_end        = {t_start + (conversions + 1) * t_conversion}
 .param level        = 0.2345
 
@@ -27,8 +27,8 @@ xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 r
 .csparam record_cycles      = 0
 .csparam record_levels      = 0
 
-.options method=gear reltol=1e-4
-.tran 10n {t_end}
+.options method=gear reltol=1e-4 cshunt=1e-16
+.tran 20n {t_end}
 
 .include $ROOT/benches/include/record.spice
 

@@ -6,5 +6,165 @@ RADEL design notes
 ==================
 
 Each failure met while designing RADEL is kept here with its cause and the fix
-that was applied. Figures name the bench and corner that showed them.
+that was applied. Figures come from the schematic and name the bench and corner
+that showed them.
 
+1.1 Comparator
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Preamplifier gain of 4.4 with a 12u/0.3u input pair
+     - Output conductance with only 0.2 V across the pair at 1.05 V input
+       common mode
+     - Input pair 24u/0.5u
+   * - Tail current rose with input common mode, and the slow-mode mirror
+       ratio was off at ff_hot, putting the pair in triode at 1.05 V
+     - The IBIAS diode sat deep in weak inversion with a short tail
+     - Tail L of 2u, and MODE switches tail units while the bias only halves
+       IBIAS
+   * - Wrong decision at 5 mV on the latch input, repeating the previous one
+     - The NAND SR latch state loaded the StrongARM outputs unevenly
+     - Two inverters a side between the StrongARM and the SR latch
+   * - Tens of uA of crowbar current in bias_startup
+     - The first operating point left the SR latch balanced
+     - The bench sets an initial condition on OUTP in the PD-release cases
+   * - comparator_noise found no latch window at ff_hot
+     - The latch fires before CLKC reaches half of VDDD
+     - The window starts when the latch tail node has fallen 50 mV
+   * - Preamplifier gain below 5 at 1.05 V input common mode (4.4 to 4.8 in
+       fast mode, 3.8 in slow mode at ff_hot)
+     - The input pair has 0.15 to 0.25 V across it there
+     - Not fixed. A cascode has no headroom at 0.6 V and ss_cold. The noise
+       and decision-time rows are met with this gain, so the shortfall is
+       kept on the pending list as a budget
+
+1.2 Bias
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - PD current of 126 nA at ff_hot
+     - Leakage through the K = 8 core NMOS
+     - A PD-opened switch under the rppd resistor
+   * - Slow-mode start-up of 346 ns at ss_cold
+     - IBIAS slewed slowly into the tail gates
+     - A follower precharges IBIAS while the start-up leg is active, and the
+       pull-up is stronger (250 ns)
+   * - bias_startup voided its run when a start-up went wrong, so a dead
+       start-up leg showed as a crash and not as a failing figure
+     - Settling was found with measures that cross the 2 % band, which find
+       nothing when the current never enters it
+     - Each case is held against the settled current of the VDDA-ramp case in
+       the same MODE, and the last time outside the band is taken from the
+       whole record. With the injector shorted the bench reads 2999.5 ns
+
+1.3 Sampling switch and DAC
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The DAC array floated in the assembly
+     - xschem wrote a UP[8:0] bus pin as one comma-joined name, so VREF and
+       VDDD were left unconnected, and ngspice accepted the short instance
+     - Nine separate pins, UP[8] to UP[0]
+   * - Top plate discharged at hold
+     - The bootstrap reset came before the gate had fallen, so the boost
+       capacitor pulled charge off VIN and VOUT
+     - A kick capacitor turns the boost PMOS off first, and the reset is
+       delayed about 1 ns
+   * - 1.4 to 1.8 V across devices at hold
+     - Gate pull-down straight to VSS with the cascode gate at VDDA
+     - The gate is pulled into the boost capacitor's bottom plate, so the
+       whole boosted domain falls together
+   * - Switch could stay on with TRK low
+     - A static state with the gate near VDDA
+     - A weak cascoded keeper on NOR(TRK, delayed TRK)
+   * - Switch latched half on with VIN at 0.15 V
+     - The X pull-downs won against the kick
+     - One pull-down gated by TRK itself, the other shrunk to 0.3 um
+   * - Every device within VDDA fails during the track and hold edges
+       (vdev_max_v 1.249 V at tt, 1.176 V at ss_cold, 1.371 V at ff_hot,
+       sample_switch bench)
+     - The kick capacitor lifts X above the boosted node, and coupling lifts
+       the boost capacitor's bottom plate above VIN
+     - Reduced from 1.345, 1.368 and 1.476 V by a smaller main switch, a
+       holding PMOS on the cascode node and a MIM load on the delay node.
+       Not met, and kept on the pending list
+   * - Hold droop with the input at the far end of the range, 2.3 LSB over ten
+       slow-mode cycles at ff_hot (droop_cross_lsb)
+     - Channel and gate leakage of the 28 um main switch with 0.9 V across it
+     - Main switch halved to 14 um, 1.15 LSB. A longer channel leaks more in
+       this kit and the NMOS has no isolated well, so the rest is kept on the
+       pending list
+   * - Timestep too small at the hold edge in the switch bench
+     - Fast edges on the boosted nodes
+     - A 0.05 ns step limit in the switch bench
+
+1.4 Logic
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - PD high from time zero did not reset the RTL under d_cosim, so every
+       flop stayed unknown and TRK never rose
+     - ivlng applies inputs before the Verilog processes start, so the PD edge
+       is never seen
+     - The flops reset from a combinational copy of PD, which runs once at
+       time zero
+   * - read_slang rejected the delay on TRK
+     - Timing controls in a continuous assignment
+     - read_slang with --ignore-timing
+   * - Yosys write_spice wrote the design flat with bus bits named UPP.3
+     - Its SPICE back end has no subcircuit header
+     - synth.tcl writes the header from a checked port list and renames nets
+   * - Kit SPICE pin order differs from the Liberty order
+     - Two views of the cells
+     - synth.tcl writes instances in the kit's SPICE pin order
+
+1.5 Converter
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - pd_current read 156.8 uA at ff_hot
+     - With every supply already on at time zero, the first operating point
+       put both sampling switches in a half-on state that draws current from
+       the inputs
+     - The benches ramp the supplies in 200 ns with PD high, as a chip powers
+       up (0.12 uA)
+   * - A stray DONE counted as an order error in the staircase
+     - The run went on to deliver a ninth conversion outside the record
+     - Each record ends at the close of its last delivery window
+   * - Top plates dip up to 0.1 V below their sampled value for a few ns at
+       cycle 0 (top_min_v 0.109 V at ss_cold in staircase_fast, against a
+       lowest sampled input of 0.206 V)
+     - TRK rises 0.5 ns after the UP lines clear, before the bottom plates
+       have fully fallen
+     - Not fixed. The top plate stays above VSS and the switch terminals
+       within VDDA, and tracking recovers it, so the codes are unaffected

@@ -14,6 +14,18 @@ meas tran top_low_n min v(xadc.xcore.topn) from=$&t_settled
 let top_min = min(top_low_p, top_low_n)
 echo "top_min_v = $&top_min"
 
+* Main sampling switch terminal voltages, both sides
+let switch_gs_p = vecmax(abs(v(xadc.xcore.xswitchp.g) - v(xadc.xcore.topp)))
+let switch_gd_p = vecmax(abs(v(xadc.xcore.xswitchp.g) - v(vinp)))
+let switch_ds_p = vecmax(abs(v(vinp) - v(xadc.xcore.topp)))
+let switch_gs_n = vecmax(abs(v(xadc.xcore.xswitchn.g) - v(xadc.xcore.topn)))
+let switch_gd_n = vecmax(abs(v(xadc.xcore.xswitchn.g) - v(vinn)))
+let switch_ds_n = vecmax(abs(v(vinn) - v(xadc.xcore.topn)))
+let switch_gate = max(max(switch_gs_p, switch_gd_p), max(switch_gs_n, switch_gd_n))
+let switch_drain = max(switch_ds_p, switch_ds_n)
+echo "switch_vg_max_v = $&switch_gate"
+echo "switch_vds_max_v = $&switch_drain"
+
 echo "vddd $&vddd_level" > schedule.txt
 echo "period $&t_period" >> schedule.txt
 echo "first $&t_first" >> schedule.txt
