@@ -14,6 +14,8 @@
 .param level        = 0.2345
 
 .include $ROOT/netlist/radel_adc.spice
+.include $ROOT/netlist/radel_adc_rtl.spice
+.include $ROOT/netlist/sar_logic_cosim.spice
 .include $ROOT/benches/include/harness.spice
 
 vinp input_p 0 {0.6 + level / 2}
@@ -21,14 +23,14 @@ rinp input_p VINP 1k
 vinn input_n 0 {0.6 - level / 2}
 rinn input_n VINN 1k
 
-xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 radel_adc
+xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 radel_adc_rtl
 
 .csparam supply    = {vdd}
 .csparam reference = {vref}
 .csparam t_from    = {t_from}
 .csparam t_to      = {t_to}
 
-.options method=gear reltol=1e-4 cshunt=1e-16
+.options method=gear
 .tran 20n {t_end}
 
 .control

@@ -20,10 +20,6 @@ xdacn TOPN UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0 VREF VDDD VSS cdac
 xcomparator TOPP TOPN CLKC TRK IBIAS MODE PD OUTP OUTN VDDA VSS comparator
 xbias IBIAS MODE PD VDDA VSS bias
 
-* Reference decoupling, 10 pF of MIM (82 um square). It supplies the charge of
-* each bit edge locally, so the reference pin sees only the recharge.
-xdecoupling VREF VSS cap_cmim w=82u l=82u
-
 .ends radel_core
 
 * ------------------------------------------------------------------------------

@@ -218,5 +218,44 @@ test files-6 {a run folder without files fails} -body {
     exec [info nameofexecutable] [file join $root scripts figures.tcl] staircase [file join $folder nothing]
 } -returnCodes error -match glob -result {*cannot read*}
 
+# Wake: first code against the last, both signs
+proc write_record {folder codes} {
+    set period 1e-6
+    set first 1e-6
+    set schedule "vddd 1.2\nperiod $period\nfirst $first\nconversions [llength $codes]\ncycles 0\n"
+    set samples ""
+    set index 0
+    foreach code $codes {
+        incr index
+        set start [expr {$first + $index * $period}]
+        foreach offset {0.1e-6 0.5e-6 0.6e-6 0.9e-6} done {0 1.2 1.2 0} {
+            set time [format "%.9e" [expr {$start + $offset}]]
+            set line "$time $done"
+            for {set bit 9} {$bit >= 0} {incr bit -1} {
+                append line " $time [expr {($code >> $bit) & 1 ? 1.2 : 0}]"
+            }
+            append samples "$line\n"
+        }
+    }
+    write_file [file join $folder schedule.txt] $schedule
+    write_file [file join $folder samples.dat] $samples
+}
+
+test files-7 {wake error, first code above} -body {
+    write_record $folder {650 648 647}
+    exec [info nameofexecutable] [file join $root scripts figures.tcl] wake $folder
+} -match regexp -result {err_lsb = 3\s+first_code = 650\s+settled_code = 647}
+
+test files-8 {wake error, first code below} -body {
+    write_record $folder {644 646 647}
+    exec [info nameofexecutable] [file join $root scripts figures.tcl] wake $folder
+} -match regexp -result {err_lsb = 3\s+first_code = 644\s+settled_code = 647}
+
+test files-9 {wake with a missing DONE fails} -body {
+    write_record $folder {650 648 647}
+    write_file [file join $folder schedule.txt] "vddd 1.2\nperiod 1e-6\nfirst 1e-6\nconversions 4\n"
+    exec [info nameofexecutable] [file join $root scripts figures.tcl] wake $folder
+} -returnCodes error -match glob -result {*without exactly one DONE*}
+
 removeDirectory figures-case
 cleanupTests

@@ -1,0 +1,97 @@
+=====================
+RADEL bench CPU time
+=====================
+
+1. Measured times
+=================
+
+Each bench was run alone with ``signoff sim signoff/radel.toml BENCH --corner
+CORNER --samples 0`` on one thread of this machine, timed with
+``/usr/bin/time``. The table gives the CPU seconds of that run. A full
+``signoff run`` runs every bench at each of its corners, five mismatch samples
+of staircase_fast, and the planted fault's bench at every corner, spread over
+the machine's cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 15 15 15
+
+   * - Bench
+     - Logic
+     - tt (s)
+     - ss_cold (s)
+     - ff_hot (s)
+   * - sine
+     - RTL, d_cosim
+     - 521
+     - not run
+     - not run
+   * - staircase_fast
+     - RTL, d_cosim
+     - 61
+     - 81
+     - 71
+   * - staircase_slow
+     - RTL, d_cosim
+     - 84
+     - 100
+     - 100
+   * - wake
+     - RTL, d_cosim
+     - 42
+     - 45
+     - 37
+   * - power_fast
+     - RTL, d_cosim
+     - 32
+     - not run
+     - not run
+   * - power_slow
+     - RTL, d_cosim
+     - 21
+     - not run
+     - not run
+   * - pd_current
+     - gate level
+     - not run
+     - not run
+     - 36
+   * - comparator_delay
+     - none
+     - 15
+     - not timed
+     - not timed
+   * - comparator_noise
+     - none
+     - 5
+     - not timed
+     - not timed
+   * - bias_startup
+     - none
+     - 9
+     - not timed
+     - not timed
+   * - sample_switch
+     - none
+     - 25
+     - not timed
+     - not timed
+   * - cdac
+     - none
+     - 10
+     - not timed
+     - not timed
+
+The staircase_fast figure at tt is the mean of three runs (nominal and two
+mismatch samples, 183 s in all). Rows that the specification holds at one
+corner are not run at the others, and "not timed" marks corners that were run
+but not timed.
+
+2. Solver settings
+==================
+
+The converter decks use Gear integration at ngspice's default relative
+tolerance and a 20 ns output step, which also caps the internal step. At tt
+the staircase_fast deck gave the same eight codes with reltol 1e-4 (151 s) as
+with the default (81 s), and a 20 ns step cut that to 71 s, again with the same
+codes. The slow-mode decks give the step limit explicitly.
