@@ -49,12 +49,12 @@ Results are from the schematic and name the run that gave them.
        80 CPU-minutes, and a slow deck with a 1 ns print step runs 225,000
        points.
      - serious
-     - The long decks run the RTL in Icarus through d_cosim with 100 ps
-       bridge edges. Only wake, power_fast and pd_current keep the gate-level
-       logic. Every deck sets its step.
+     - The converter decks run the RTL in Icarus through d_cosim with 100 ps
+       bridge edges, and pd_current keeps the gate-level logic. Every deck
+       sets its step. wake and power_fast were meant to keep the gate-level
+       logic too, but stop there with timestep too small (doc/failures.rst).
      - doc/cpu_time.rst, CI wall time
-     - The sine record takes 509 CPU-seconds at tt (section 1 of
-       doc/cpu_time.rst).
+     - The sine record takes 521 CPU-seconds at tt (doc/cpu_time.rst).
    * - R4
      - If the switch closes before the bottom plates fall, a top plate that
        sampled 0.15 V is pulled to -0.1 to -0.3 V.

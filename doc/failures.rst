@@ -43,6 +43,12 @@ that showed them.
      - Not fixed. A cascode has no headroom at 0.6 V and ss_cold. The noise
        and decision-time rows are met with this gain, so the shortfall is
        kept on the pending list as a budget
+   * - Preamplifier gain of 0.042 at 1.05 V input common mode at ff_hot with
+       VDDA at 1.08 V (comparator_noise, doc/crossings.rst)
+     - The input pair leaves saturation: its gate-source voltage is small at
+       ff and 85 C, and the PTAT load drop is largest there
+     - A 0.21 V load drop in place of 0.26 V gave only 0.19 and was taken
+       back. Not fixed, and kept on the pending list
 
 1.2 Bias
 --------
@@ -168,3 +174,19 @@ that showed them.
        have fully fallen
      - Not fixed. The top plate stays above VSS and the switch terminals
        within VDDA, and tracking recovers it, so the codes are unaffected
+   * - The wake and power_fast decks with the gate-level logic stopped with
+       timestep too small at CLK edges (1.3 to 2.6 us into the run, node VREF
+       or PD named), under every solver setting tried
+     - Not found. The failure moves or vanishes with any small change (a
+       step limit, a stop time, the order of the netlist lines), and the node
+       named is only the first unsettled one in ngspice's numbering. None of
+       these removed it: KLU, reltol 1e-4, trap, gmin, maxord 2, rshunt,
+       cshunt, a 5 ns CLK edge, VREF decoupling, DAC pre-drivers on VREF. One
+       untested lead is the very large conductance of the PSP noise nodes,
+       one set for each of the 2,000 logic transistors
+     - wake and power_fast run the RTL through d_cosim. pd_current keeps the
+       gate-level logic. Kept on the pending list
+   * - The sine record stopped with timestep too small at 198.7 us after a
+       10 pF cap_cmim was added on VREF
+     - The MIM model's 55 mohm series resistor on a node fed through 10 ohm
+     - The decoupling was taken out again (sine at tt, 60.5 dB)
