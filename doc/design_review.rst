@@ -7,7 +7,9 @@ RADEL design review
 
 The plan was reviewed before design work started. Each finding below names the
 failing case, the fix that the circuit carries and the bench that covers it.
-Results are from the schematic and name the run that gave them.
+Results are from the schematic. Row figures come from the whole
+``signoff run signoff/radel.toml`` that the README quotes, and the others name
+their own run.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +31,7 @@ Results are from the schematic and name the run that gave them.
        at sampling and at the last decision.
      - sine (conversion_tt); the model's DC sweep and agreement are not
        built yet
-     - sine at tt: 60.2 dB against 56 dB. Agreement and the model's
+     - sine at tt: 60.5 dB against 56 dB. Agreement and the model's
        input-charge figure stay on the pending list.
    * - R2
      - The first cycle 0 after a wake raised DONE with the reset code, the
@@ -62,8 +64,11 @@ Results are from the schematic and name the run that gave them.
      - TRK is the tracking flag gated by the NOR of every UP line, so it
        rises only after the lines clear.
      - top_min_v printed by sine, staircase_fast, staircase_slow and wake
-     - Lowest top plate 0.194 V in the sine record at tt, whose lowest
-       sampled input is 0.199 V.
+     - Held in part. The top plates stay above VSS, but they dip below their
+       sampled value for a few ns at cycle 0: 0.195 V in the sine record at
+       tt (lowest input 0.199 V) and 0.104 to 0.111 V in the staircases
+       (lowest input 0.206 V). The codes are unaffected, and the switch
+       terminals stay within VDDA (doc/failures.rst).
    * - R5
      - The DAC and the preamplifier each had 100 ns of a 130 ns half cycle,
        so the residue in cascade was 0.12 LSB.
@@ -71,7 +76,9 @@ Results are from the schematic and name the run that gave them.
      - One chain budget of 0.1 LSB at 120 ns at ss_cold. The DAC time
        constant is 0.79 ns and the preamplifier's 0.45 ns in fast mode.
      - cdac and comparator_delay benches, staircase_fast at ss_cold
-     - cdac at ss_cold: 0.0006 LSB left 120 ns after the bit edge.
+     - cdac bench at ss_cold: 0.0006 LSB left 120 ns after the bit edge
+       (``signoff sim signoff/radel.toml cdac --corner ss_cold``), and
+       staircase_fast at ss_cold 0.58 LSB.
    * - R6
      - .noise at a DC point sees the StrongARM in reset or latched and adds
        nothing, so 0.14 to 0.2 mV of latch noise was left out.
@@ -89,7 +96,8 @@ Results are from the schematic and name the run that gave them.
        states, against the settled current of the ramp case.
      - bias_startup at every corner, and the planted fault
        startup_injector_shorted
-     - 219 ns at tt. The planted fault reads 2999.5 ns and fails the row.
+     - 219 ns at tt, 250 ns at ss_cold, 239 ns at ff_hot. The planted fault
+       reads 2999.5 ns at tt and fails the row.
    * - R8
      - The boosted switch gate reaches 2.2 to 2.37 V against a bulk at VSS.
      - moderate
@@ -97,9 +105,13 @@ Results are from the schematic and name the run that gave them.
        junctions are listed apart. The gate pull-down has a cascode.
      - sample_switch bench (vdev_max_v, vbulk_max_v), and switch_vg_max_v and
        switch_vds_max_v printed by the converter decks
-     - Not met. vdev_max_v is 1.249 V at tt, 1.176 V at ss_cold and 1.371 V
-       at ff_hot, above VDDA during the track and hold edges. Section 2 of
-       doc/failures.rst keeps the case.
+     - The main switch holds: the sine record gives a worst gate voltage of
+       1.130 V and a worst drain-source voltage of 0.846 V at tt (VDDA
+       1.2 V), and 1.196 V and 0.844 V at ff_hot (VDDA 1.32 V, run
+       ``signoff sim signoff/radel.toml sine --corner ff_hot``). The bootstrap
+       devices do not: vdev_max_v is 1.249 V at tt, 1.176 V at ss_cold and
+       1.371 V at ff_hot, above VDDA during the track and hold edges
+       (doc/failures.rst, pending list).
    * - S1
      - Nothing resets the logic when the supplies rise with PD low, so the
        counter, valid flag and UP registers start in arbitrary states and a

@@ -37,7 +37,38 @@ The blocks are listed below.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/radel.toml`, as
+`.ci/run` runs it, on the schematic netlists (no block is drawn yet). The worst
+value over the corners that a row names is given, with the corner where it
+fell. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot
+(1.32 V, 85 C), with five mismatch samples where a row asks for them.
+
+| Row                | Limit        | Worst figure | Where         | Source    |
+|--------------------|--------------|--------------|---------------|-----------|
+| conversion_tt      | 56 dB min    | 60.48 dB     | tt            | schematic |
+| staircase_fast     | 3 LSB max    | 0.583 LSB    | ss_cold       | schematic |
+| staircase_slow     | 3 LSB max    | 0.464 LSB    | tt            | schematic |
+| staircase_mismatch | 3 LSB max    | 0.464 LSB    | tt, 5 samples | schematic |
+| monotonic_fast     | 0 max        | 0            | every corner  | schematic |
+| monotonic_slow     | 0 max        | 0            | every corner  | schematic |
+| decision_time      | 25 ns max    | 0.813 ns     | ss_cold       | schematic |
+| comparator_noise   | 600 uV max   | 235.9 uV     | ff_hot        | schematic, .noise estimate |
+| wake               | 3 LSB max    | 0 LSB        | every corner  | schematic |
+| power_fast         | 80 uW max    | 38.19 uW     | tt            | schematic |
+| pd_current         | 0.5 uA max   | 0.117 uA     | ff_hot        | schematic |
+| bias_startup       | 500 ns max   | 250.5 ns     | ss_cold       | schematic |
+| power_slow (stretch) | 15 uW max  | 6.31 uW      | tt            | schematic |
+| offset (reported)  | none         | 0.526 LSB sigma | tt, 5 samples | schematic |
+| model_sndr_fast, model_sndr_slow, model_dnl, agreement | see the specification | not measured | | model not built |
+| logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast | see the specification | not measured | | not built |
+
+The comparator noise splits into 228.6 uV from the preamplifier and 58.5 uV from
+the latch at ff_hot (165.6 and 39.5 uV at tt). The long decks run the RTL in
+Icarus through d_cosim, and pd_current runs the gate-level logic. Open items,
+including the plan budgets that the circuit misses, are listed in
+signoff/pending. Design failures and their fixes are in doc/failures.rst, the
+design-review table in doc/design_review.rst, range crossings in
+doc/crossings.rst and CPU times in doc/cpu_time.rst.
 
 ## 3. Use
 
