@@ -76,7 +76,7 @@ their own run.
      - One chain budget of 0.1 LSB at 120 ns at ss_cold. The DAC time
        constant is 0.79 ns and the preamplifier's 0.45 ns in fast mode.
      - cdac and comparator_delay benches, staircase_fast at ss_cold
-     - cdac bench at ss_cold: 0.0006 LSB left 120 ns after the bit edge
+     - cdac bench at ss_cold: 0.0002 LSB left 120 ns after the bit edge
        (``signoff sim signoff/radel.toml cdac --corner ss_cold``), and
        staircase_fast at ss_cold 0.58 LSB.
    * - R6
