@@ -182,7 +182,7 @@ that showed them.
        named is only the first unsettled one in ngspice's numbering. None of
        these removed it: KLU, reltol 1e-4, trap, gmin, maxord 2, rshunt,
        cshunt, a 5 ns CLK edge, VREF decoupling, DAC pre-drivers on VREF. One
-       untested lead is the very large conductance of the PSP noise nodes,
+       untested suspect is the very large conductance of the PSP noise nodes,
        one set for each of the 2,000 logic transistors
      - wake and power_fast run the RTL through d_cosim. pd_current keeps the
        gate-level logic. Kept on the pending list
