@@ -4,12 +4,12 @@ RADEL is a 10-bit fully differential SAR ADC on IHP SG13G2 for a 16-channel
 neural recorder. It converts at 320 kS/s for spike recording (sixteen
 multiplexed channels of 20 kS/s) and at 40 kS/s for local field potentials. A
 conversion begun 1 us after power-down ends already gives its settled code. A
-bootstrapped NMOS switch pair samples onto the top plates of two
-binary-weighted cap_cmim arrays with monotonic set-and-up switching. A resistor-loaded preamplifier drives a
-StrongARM latch, and a beta multiplier biases the preamplifier. MODE switches
-that bias, so the preamplifier tail falls by eight and its load rises by eight
-in slow mode. Gain and output common mode stay put while power follows the
-conversion rate.
+bootstrapped NMOS switch pair samples onto the top plates of two binary-weighted
+cap_cmim arrays with monotonic set-and-up switching. A resistor-loaded
+preamplifier drives a StrongARM latch, and a beta multiplier biases the
+preamplifier. MODE switches that bias, so the preamplifier tail falls by eight
+and its load rises by eight in slow mode. Gain and output common mode stay put
+while power follows the conversion rate.
 
 ## 1. Block diagram
 
