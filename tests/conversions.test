@@ -178,51 +178,17 @@ test files-4 {schedule without period fails} -body {
     conversions::read_schedule [file join $folder schedule.txt]
 } -returnCodes error -match glob -result {*no period*}
 
-# A whole staircase through figures.tcl: eight conversions, 10 ns samples
-test files-5 {staircase figures end to end} -body {
-    set period 1e-6
-    set first 1e-6
-    set schedule "vddd 1.2\nperiod $period\nfirst $first\n"
-    set samples ""
-    set index 0
-    foreach input $inputs code $centres {
-        incr index
-        append schedule "level $index $input\n"
-        # strobe for conversion k in the window of conversion k + 1
-        set start [expr {$first + $index * $period}]
-        foreach offset {0.1e-6 0.5e-6 0.6e-6 0.9e-6} done {0 1.2 1.2 0} {
-            set line [format "%.9e %g" [expr {$start + $offset}] $done]
-            for {set bit 9} {$bit >= 0} {incr bit -1} {
-                append line [format " 0 %g" [expr {($code >> $bit) & 1 ? 1.2 : 0}]]
-            }
-            append samples [regsub -all { 0 } $line " 0 "] "\n"
-        }
-    }
-    # every value needs its x column
-    set fixed ""
-    foreach line [split [string trim $samples] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        set time [lindex $fields 0]
-        set out "$time [lindex $fields 1]"
-        foreach {zero value} [lrange $fields 2 end] {
-            append out " $time $value"
-        }
-        append fixed "$out\n"
-    }
-    write_file [file join $folder schedule.txt] $schedule
-    write_file [file join $folder samples.dat] $fixed
-    exec [info nameofexecutable] [file join $root scripts figures.tcl] staircase $folder
-} -match regexp -result {err_lsb = 0\s+order_errors = 0\s+offset_lsb = [-0-9.e]+\s+gain = 1}
-
-test files-6 {a run folder without files fails} -body {
-    exec [info nameofexecutable] [file join $root scripts figures.tcl] staircase [file join $folder nothing]
-} -returnCodes error -match glob -result {*cannot read*}
-
-# Wake: first code against the last, both signs
-proc write_record {folder codes} {
+# Writes a record of one strobe a conversion, conversion k delivered in the
+# window of conversion k + 1, with 10-bit codes and optional input levels
+proc write_record {folder codes {levels {}}} {
     set period 1e-6
     set first 1e-6
     set schedule "vddd 1.2\nperiod $period\nfirst $first\nconversions [llength $codes]\ncycles 0\n"
+    set index 0
+    foreach level $levels {
+        incr index
+        append schedule "level $index $level\n"
+    }
     set samples ""
     set index 0
     foreach code $codes {
@@ -241,6 +207,17 @@ proc write_record {folder codes} {
     write_file [file join $folder samples.dat] $samples
 }
 
+# A whole staircase through figures.tcl: eight conversions
+test files-5 {staircase figures end to end} -body {
+    write_record $folder $centres $inputs
+    exec [info nameofexecutable] [file join $root scripts figures.tcl] staircase $folder
+} -match regexp -result {err_lsb = 0\s+order_errors = 0\s+offset_lsb = [-0-9.e]+\s+gain = 1}
+
+test files-6 {a run folder without files fails} -body {
+    exec [info nameofexecutable] [file join $root scripts figures.tcl] staircase [file join $folder nothing]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# Wake: first code against the last, both signs
 test files-7 {wake error, first code above} -body {
     write_record $folder {650 648 647}
     exec [info nameofexecutable] [file join $root scripts figures.tcl] wake $folder
