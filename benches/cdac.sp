@@ -31,6 +31,12 @@ rmsb   msbin   msb  50
 vlow   lowin   0  pwl(0 0 1100n 0 1101n {vddd})
 rlow   lowin   low  50
 
+* The VREF halves start at VSS here, so the whole array steps up as before
+vmsbn  msbnin  0  pwl(0 0 10n {vddd} 600n {vddd} 601n 0)
+rmsbn  msbnin  msbn  50
+vlown  lownin  0  pwl(0 0 10n {vddd} 1100n {vddd} 1101n 0)
+rlown  lownin  lown  50
+
 * ------------------------------------------------------------------------------
 * Capacitance, top plate held by a source
 * ------------------------------------------------------------------------------
@@ -39,11 +45,11 @@ rlow   lowin   low  50
 * charge of a fast edge integrates poorly at the transient's time points.
 vramp  ramp  0  pwl(0 0 10n {vref} 300n {vref} 320n {vref+0.1})
 vtopa  topa  0  0.6
-xa     topa  0 0 0 0 0 0 0 0 vddd  ramp  vddd  0  cdac
+xa     topa  0 0 0 0 0 0 0 0 vddd  vddd vddd  ramp  vddd  0  cdac
 vtopb  topb  0  0.6
-xb     topb  vddd vddd vddd vddd vddd vddd vddd vddd vddd  ramp  vddd  0  cdac
+xb     topb  vddd vddd vddd vddd vddd vddd vddd vddd vddd  0 0  ramp  vddd  0  cdac
 vtopc  topc  0  pwl(0 0.6 300n 0.6 320n 0.7)
-xc     topc  0 0 0 0 0 0 0 0 0  vref  vddd  0  cdac
+xc     topc  0 0 0 0 0 0 0 0 0  0 0  vref  vddd  0  cdac
 
 * ------------------------------------------------------------------------------
 * Settling and gain, top plate sampled at 0.15 V and 0.6 V
@@ -51,14 +57,14 @@ xc     topc  0 0 0 0 0 0 0 0 0  vref  vddd  0  cdac
 
 vin2   in2s  0  0.15
 rin2   in2s  in2  1k
-xs2    in2   top2  trk  vdda  0  sample_switch
-x2     top2  msb low low low low low low low low  vref  vddd  0  cdac
+xs2    in2   in2   top2  trk  vdda  0  sample_switch
+x2     top2  msb low low low low low low low low  msbn lown  vref  vddd  0  cdac
 xc2    top2  0  cparasitic c=30f
 
 vin3   in3s  0  0.6
 rin3   in3s  in3  1k
-xs3    in3   top3  trk  vdda  0  sample_switch
-x3     top3  msb 0 0 0 0 0 0 0 0  vref  vddd  0  cdac
+xs3    in3   in3   top3  trk  vdda  0  sample_switch
+x3     top3  msb 0 0 0 0 0 0 0 0  msbn vddd  vref  vddd  0  cdac
 xc3    top3  0  cparasitic c=30f
 
 * ------------------------------------------------------------------------------
@@ -66,7 +72,7 @@ xc3    top3  0  cparasitic c=30f
 * ------------------------------------------------------------------------------
 
 vtop4  top4  0  0.6
-x4     top4  0 0 0 0 0 0 0 0 0  vrefl  vddd  0  cdac
+x4     top4  0 0 0 0 0 0 0 0 0  0 0  vrefl  vddd  0  cdac
 
 * ------------------------------------------------------------------------------
 * Analysis

@@ -34,8 +34,8 @@ rtrk  trkin  trk  50
 
 vina  sa   0  pwl(0 0.15 600n 0.15 601n 1.05 22400n 1.05 22401n 0.15)
 rina  sa   ina  1k
-xa    ina  topa  trk  vdda  0  sample_switch
-xda   topa 0 0 0 0 0 0 0 0 0  vref  vddd  0  cdac
+xa    ina  ina  topa  trk  vdda  0  sample_switch
+xda   topa 0 0 0 0 0 0 0 0 0  0 0  vref  vddd  0  cdac
 xca   topa 0  cparasitic c=30f
 
 * ------------------------------------------------------------------------------
@@ -45,8 +45,8 @@ xca   topa 0  cparasitic c=30f
 vinb  sb   0  pwl(0 0.15 600n 0.15 601n 1.05 1530n 1.05 1531n 0.15
 +                  23530n 0.15 23531n 1.05)
 rinb  sb   inb  1k
-xb    inb  topb  trk  vdda  0  sample_switch
-xdb   topb 0 0 0 0 0 0 0 0 0  vref  vddd  0  cdac
+xb    inb  inb  topb  trk  vdda  0  sample_switch
+xdb   topb 0 0 0 0 0 0 0 0 0  0 0  vref  vddd  0  cdac
 xcb   topb 0  cparasitic c=30f
 
 * ------------------------------------------------------------------------------
@@ -54,31 +54,31 @@ xcb   topb 0  cparasitic c=30f
 * ------------------------------------------------------------------------------
 
 vi0  vi0  0  0.15
-xr0  vi0  out0  trk  vdda  0  sample_switch
+xr0  vi0  vi0  out0  trk  vdda  0  sample_switch
 xcr0 out0  0  cparasitic c=30f
 ir0  out0  0  pwl(0 0 1300n 0 1301n 20u)
 vi1  vi1  0  0.30
-xr1  vi1  out1  trk  vdda  0  sample_switch
+xr1  vi1  vi1  out1  trk  vdda  0  sample_switch
 xcr1 out1  0  cparasitic c=30f
 ir1  out1  0  pwl(0 0 1300n 0 1301n 20u)
 vi2  vi2  0  0.45
-xr2  vi2  out2  trk  vdda  0  sample_switch
+xr2  vi2  vi2  out2  trk  vdda  0  sample_switch
 xcr2 out2  0  cparasitic c=30f
 ir2  out2  0  pwl(0 0 1300n 0 1301n 20u)
 vi3  vi3  0  0.60
-xr3  vi3  out3  trk  vdda  0  sample_switch
+xr3  vi3  vi3  out3  trk  vdda  0  sample_switch
 xcr3 out3  0  cparasitic c=30f
 ir3  out3  0  pwl(0 0 1300n 0 1301n 20u)
 vi4  vi4  0  0.75
-xr4  vi4  out4  trk  vdda  0  sample_switch
+xr4  vi4  vi4  out4  trk  vdda  0  sample_switch
 xcr4 out4  0  cparasitic c=30f
 ir4  out4  0  pwl(0 0 1300n 0 1301n 20u)
 vi5  vi5  0  0.90
-xr5  vi5  out5  trk  vdda  0  sample_switch
+xr5  vi5  vi5  out5  trk  vdda  0  sample_switch
 xcr5 out5  0  cparasitic c=30f
 ir5  out5  0  pwl(0 0 1300n 0 1301n 20u)
 vi6  vi6  0  1.05
-xr6  vi6  out6  trk  vdda  0  sample_switch
+xr6  vi6  vi6  out6  trk  vdda  0  sample_switch
 xcr6 out6  0  cparasitic c=30f
 ir6  out6  0  pwl(0 0 1300n 0 1301n 20u)
 

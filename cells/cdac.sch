@@ -15,6 +15,8 @@ C {devices/ipin.sym} -400 -760 0 0 {name=p7 lab=UP[3]}
 C {devices/ipin.sym} -400 -720 0 0 {name=p8 lab=UP[2]}
 C {devices/ipin.sym} -400 -680 0 0 {name=p9 lab=UP[1]}
 C {devices/ipin.sym} -400 -640 0 0 {name=p10 lab=UP[0]}
+C {devices/ipin.sym} -400 -1200 0 0 {name=p14 lab=DN[8]}
+C {devices/ipin.sym} -400 -1160 0 0 {name=p15 lab=DN[7]}
 C {devices/iopin.sym} -400 -600 0 0 {name=p11 lab=VREF}
 C {devices/iopin.sym} -400 -560 0 0 {name=p12 lab=VDDD}
 C {devices/iopin.sym} -400 -520 0 0 {name=p13 lab=VSS}
@@ -23,58 +25,58 @@ to the subcircuit line as one comma-joined name} -300 -960 0 0 0.2 0.2 {}
 T {Every bit is one cap_cmim with the area and the perimeter of 2^k unit squares
 (unit 2.8 um side), because a plain square of the same area loses most of the
 fringe capacitance and would put the MSB several LSB off its binary weight.} -400 -520 0 0 0.25 0.25 {}
-T {Bit 8, 256 units} 0 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -450 0 0 {name=C8 model=cap_cmim w=1432.1986u l=1.4014u m=1 spiceprefix=X}
+T {Bit 8, VSS half, 128 units} 0 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -450 0 0 {name=C8 model=cap_cmim w=715.3973u l=1.4027u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -480 0 0 {name=l14 lab=TOP}
 C {devices/lab_pin.sym} 0 -420 0 0 {name=l15 lab=BOT8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP8 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP8 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l16 lab=UPB8}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l17 lab=VREF}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l18 lab=BOT8}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l19 lab=VREF}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MN8 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MN8 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=l20 lab=UPB8}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l21 lab=BOT8}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l23 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MQ8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MQ8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l24 lab=UP[8]}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l25 lab=VDDD}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l26 lab=UPB8}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l27 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MR8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MR8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l28 lab=UP[8]}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l29 lab=UPB8}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l31 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 -450 0 0 {name=CB8 model=cparasitic C=157f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 -450 0 0 {name=CB8 model=cparasitic C=79.1f spiceprefix=X}
 C {devices/lab_pin.sym} 300 -480 0 0 {name=l32 lab=BOT8}
 C {devices/lab_pin.sym} 300 -420 0 0 {name=l33 lab=VSS}
-T {Bit 7, 128 units} 700 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -450 0 0 {name=C7 model=cap_cmim w=715.3973u l=1.4027u m=1 spiceprefix=X}
+T {Bit 7, VSS half, 64 units} 700 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -450 0 0 {name=C7 model=cap_cmim w=356.9945u l=1.4055u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -480 0 0 {name=l34 lab=TOP}
 C {devices/lab_pin.sym} 700 -420 0 0 {name=l35 lab=BOT7}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MP7 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MP7 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l36 lab=UPB7}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l37 lab=VREF}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l38 lab=BOT7}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l39 lab=VREF}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -50 0 0 {name=MN7 l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -50 0 0 {name=MN7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 -50 0 0 {name=l40 lab=UPB7}
 C {devices/lab_pin.sym} 720 -80 0 1 {name=l41 lab=BOT7}
 C {devices/lab_pin.sym} 720 -20 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 720 -50 0 1 {name=l43 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 150 0 0 {name=MQ7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 150 0 0 {name=MQ7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 150 0 0 {name=l44 lab=UP[7]}
 C {devices/lab_pin.sym} 720 120 0 1 {name=l45 lab=VDDD}
 C {devices/lab_pin.sym} 720 180 0 1 {name=l46 lab=UPB7}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l47 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MR7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MR7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l48 lab=UP[7]}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l49 lab=UPB7}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 720 300 0 1 {name=l51 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 -450 0 0 {name=CB7 model=cparasitic C=79.1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 -450 0 0 {name=CB7 model=cparasitic C=40f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -480 0 0 {name=l52 lab=BOT7}
 C {devices/lab_pin.sym} 1000 -420 0 0 {name=l53 lab=VSS}
 T {Bit 6, 64 units} 1400 -560 0 0 0.3 0.3 {}
@@ -281,3 +283,80 @@ C {devices/lab_pin.sym} 6300 -70 0 0 {name=l197 lab=VSS}
 T {Top-plate trunk over the array} 6400 -130 0 0 0.2 0.2 {}
 T {Bottom-plate loads are 1 fF of wire
 plus 5 % of the bit capacitance} 6300 0 0 0 0.2 0.2 {}
+T {Bit 8, VREF half, 128 units} 7000 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 7000 -450 0 0 {name=C8D model=cap_cmim w=715.3973u l=1.4027u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 7000 -480 0 0 {name=l1001 lab=TOP}
+C {devices/lab_pin.sym} 7000 -420 0 0 {name=l1002 lab=BOT8D}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 -200 0 0 {name=MP8D l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6980 -200 0 0 {name=l1003 lab=DNBB8}
+C {devices/lab_pin.sym} 7020 -230 0 1 {name=l1004 lab=VREF}
+C {devices/lab_pin.sym} 7020 -170 0 1 {name=l1005 lab=BOT8D}
+C {devices/lab_pin.sym} 7020 -200 0 1 {name=l1006 lab=VREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 -50 0 0 {name=MN8D l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6980 -50 0 0 {name=l1007 lab=DNBB8}
+C {devices/lab_pin.sym} 7020 -80 0 1 {name=l1008 lab=BOT8D}
+C {devices/lab_pin.sym} 7020 -20 0 1 {name=l1009 lab=VSS}
+C {devices/lab_pin.sym} 7020 -50 0 1 {name=l1010 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 150 0 0 {name=MQ8D l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6980 150 0 0 {name=l1011 lab=DN[8]}
+C {devices/lab_pin.sym} 7020 120 0 1 {name=l1012 lab=VDDD}
+C {devices/lab_pin.sym} 7020 180 0 1 {name=l1013 lab=DNB8}
+C {devices/lab_pin.sym} 7020 150 0 1 {name=l1014 lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 300 0 0 {name=MR8D l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6980 300 0 0 {name=l1015 lab=DN[8]}
+C {devices/lab_pin.sym} 7020 270 0 1 {name=l1016 lab=DNB8}
+C {devices/lab_pin.sym} 7020 330 0 1 {name=l1017 lab=VSS}
+C {devices/lab_pin.sym} 7020 300 0 1 {name=l1018 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 450 0 0 {name=MS8D l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 6980 450 0 0 {name=l1019 lab=DNB8}
+C {devices/lab_pin.sym} 7020 420 0 1 {name=l1020 lab=VDDD}
+C {devices/lab_pin.sym} 7020 480 0 1 {name=l1021 lab=DNBB8}
+C {devices/lab_pin.sym} 7020 450 0 1 {name=l1022 lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 600 0 0 {name=MT8D l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6980 600 0 0 {name=l1023 lab=DNB8}
+C {devices/lab_pin.sym} 7020 570 0 1 {name=l1024 lab=DNBB8}
+C {devices/lab_pin.sym} 7020 630 0 1 {name=l1025 lab=VSS}
+C {devices/lab_pin.sym} 7020 600 0 1 {name=l1026 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 7300 -450 0 0 {name=CB8D model=cparasitic C=79.1f spiceprefix=X}
+C {devices/lab_pin.sym} 7300 -480 0 0 {name=l1027 lab=BOT8D}
+C {devices/lab_pin.sym} 7300 -420 0 0 {name=l1028 lab=VSS}
+T {Bit 7, VREF half, 64 units} 7700 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 7700 -450 0 0 {name=C7D model=cap_cmim w=356.9945u l=1.4055u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 7700 -480 0 0 {name=l1029 lab=TOP}
+C {devices/lab_pin.sym} 7700 -420 0 0 {name=l1030 lab=BOT7D}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7700 -200 0 0 {name=MP7D l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 7680 -200 0 0 {name=l1031 lab=DNBB7}
+C {devices/lab_pin.sym} 7720 -230 0 1 {name=l1032 lab=VREF}
+C {devices/lab_pin.sym} 7720 -170 0 1 {name=l1033 lab=BOT7D}
+C {devices/lab_pin.sym} 7720 -200 0 1 {name=l1034 lab=VREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7700 -50 0 0 {name=MN7D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7680 -50 0 0 {name=l1035 lab=DNBB7}
+C {devices/lab_pin.sym} 7720 -80 0 1 {name=l1036 lab=BOT7D}
+C {devices/lab_pin.sym} 7720 -20 0 1 {name=l1037 lab=VSS}
+C {devices/lab_pin.sym} 7720 -50 0 1 {name=l1038 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7700 150 0 0 {name=MQ7D l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 7680 150 0 0 {name=l1039 lab=DN[7]}
+C {devices/lab_pin.sym} 7720 120 0 1 {name=l1040 lab=VDDD}
+C {devices/lab_pin.sym} 7720 180 0 1 {name=l1041 lab=DNB7}
+C {devices/lab_pin.sym} 7720 150 0 1 {name=l1042 lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7700 300 0 0 {name=MR7D l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7680 300 0 0 {name=l1043 lab=DN[7]}
+C {devices/lab_pin.sym} 7720 270 0 1 {name=l1044 lab=DNB7}
+C {devices/lab_pin.sym} 7720 330 0 1 {name=l1045 lab=VSS}
+C {devices/lab_pin.sym} 7720 300 0 1 {name=l1046 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7700 450 0 0 {name=MS7D l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 7680 450 0 0 {name=l1047 lab=DNB7}
+C {devices/lab_pin.sym} 7720 420 0 1 {name=l1048 lab=VDDD}
+C {devices/lab_pin.sym} 7720 480 0 1 {name=l1049 lab=DNBB7}
+C {devices/lab_pin.sym} 7720 450 0 1 {name=l1050 lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7700 600 0 0 {name=MT7D l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7680 600 0 0 {name=l1051 lab=DNB7}
+C {devices/lab_pin.sym} 7720 570 0 1 {name=l1052 lab=DNBB7}
+C {devices/lab_pin.sym} 7720 630 0 1 {name=l1053 lab=VSS}
+C {devices/lab_pin.sym} 7720 600 0 1 {name=l1054 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 8000 -450 0 0 {name=CB7D model=cparasitic C=40f spiceprefix=X}
+C {devices/lab_pin.sym} 8000 -480 0 0 {name=l1055 lab=BOT7D}
+C {devices/lab_pin.sym} 8000 -420 0 0 {name=l1056 lab=VSS}
+T {The VREF halves start at VREF and fall on DN, while the VSS halves rise on UP,
+so the comparator common mode stays near the sampled one through bits 8 and 7.
+Two inverters on VDDD keep DN's sense and spare the logic the driver's gate load.} 7000 -700 0 0 0.2 0.2 {}

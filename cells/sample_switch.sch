@@ -6,6 +6,7 @@ S {}
 E {}
 T {sample_switch  Bootstrapped NMOS sampling switch} -400 -1000 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -400 -900 0 0 {name=p1 lab=VIN}
+C {devices/ipin.sym} -400 -940 0 0 {name=p6 lab=VINX}
 C {devices/opin.sym} -400 -860 0 0 {name=p2 lab=VOUT}
 C {devices/ipin.sym} -400 -820 0 0 {name=p3 lab=TRK}
 C {devices/iopin.sym} -400 -780 0 0 {name=p4 lab=VDDA}
@@ -222,3 +223,11 @@ C {sg13g2_pr/cap_cpara.sym} 3450 -200 0 0 {name=CW5 model=cparasitic C=5f spicep
 C {devices/lab_pin.sym} 3450 -230 0 0 {name=l136 lab=VIN}
 C {devices/lab_pin.sym} 3450 -170 0 0 {name=l137 lab=VSS}
 T {CBB includes the bottom-plate parasitic of CB} 2700 -120 0 0 0.2 0.2 {}
+T {Cross-coupled dummy} 1600 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -750 0 0 {name=MSX l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -750 0 0 {name=l1001 lab=VSS}
+C {devices/lab_pin.sym} 1620 -780 0 1 {name=l1002 lab=VINX}
+C {devices/lab_pin.sym} 1620 -720 0 1 {name=l1003 lab=VOUT}
+C {devices/lab_pin.sym} 1620 -750 0 1 {name=l1004 lab=VSS}
+T {Equal to MS and always off. VINX is the other side's input, so the off-state
+leakage and feedthrough of MS reach both top plates alike and cancel in the difference.} 1700 -780 0 0 0.2 0.2 {}
