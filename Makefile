@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := sample_switch cdac comparator bias
 CORNER   ?= tt
 
-.PHONY: all netlists logic test conversion signoff clean
+.PHONY: all netlists logic test conversion signoff crossings clean
 
 all: netlists logic
 
@@ -50,6 +50,16 @@ conversion: all
 
 signoff: all
 	signoff run signoff/radel.toml
+
+# Block benches at the range crossings that the locked corners leave out
+CROSSING_BENCHES := comparator_delay comparator_noise bias_startup sample_switch cdac
+
+crossings: all
+	signoff run crossings/passives.toml
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/radel.toml $$bench --corner ss_cold --samples 0 --at vdd=1.32 --at vddd=1.32 || exit 1; \
+	    signoff sim signoff/radel.toml $$bench --corner ff_hot --samples 0 --at vdd=1.08 --at vddd=1.08 || exit 1; \
+	done
 
 clean:
 	rm -rf build

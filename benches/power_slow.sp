@@ -18,9 +18,9 @@
 .include $ROOT/netlist/sar_logic_cosim.spice
 .include $ROOT/benches/include/harness.spice
 
-vinp input_p 0 {0.6 + level / 2}
+vinp input_p 0 pwl(0 0 {t_ramp} {0.6 + level / 2})
 rinp input_p VINP 1k
-vinn input_n 0 {0.6 - level / 2}
+vinn input_n 0 pwl(0 0 {t_ramp} {0.6 - level / 2})
 rinn input_n VINN 1k
 
 xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 radel_adc_rtl

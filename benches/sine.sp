@@ -21,9 +21,11 @@
 .include $ROOT/netlist/sar_logic_cosim.spice
 .include $ROOT/benches/include/harness.spice
 
-vinp input_p 0 sin(0.6 {amplitude / 2} {f_input})
+* The common mode ramps up with the supplies, and the sine starts at zero
+vcommon common 0 pwl(0 0 {t_ramp} 0.6)
+vinp input_p common sin(0 {amplitude / 2} {f_input})
 rinp input_p VINP 1k
-vinn input_n 0 sin(0.6 {-amplitude / 2} {f_input})
+vinn input_n common sin(0 {-amplitude / 2} {f_input})
 rinn input_n VINN 1k
 
 xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 radel_adc_rtl

@@ -11,8 +11,15 @@ run
 let t_settled = t_first + t_period
 meas tran top_low_p min v(xadc.xcore.topp) from=$&t_settled
 meas tran top_low_n min v(xadc.xcore.topn) from=$&t_settled
+meas tran top_high_p max v(xadc.xcore.topp) from=$&t_settled
+meas tran top_high_n max v(xadc.xcore.topn) from=$&t_settled
 let top_min = min(top_low_p, top_low_n)
+let top_max = max(top_high_p, top_high_n)
 echo "top_min_v = $&top_min"
+meas tran vdda_low min v(vdda) from=$&t_settled
+let top_headroom = vdda_low - top_max
+echo "top_max_v = $&top_max"
+echo "top_headroom_v = $&top_headroom"
 
 * Main sampling switch terminal voltages, both sides
 let switch_gs_p = vecmax(abs(v(xadc.xcore.xswitchp.g) - v(xadc.xcore.topp)))

@@ -21,7 +21,11 @@
 * Inputs through 1 kohm
 * ------------------------------------------------------------------------------
 
-vinp input_p 0 pwl(0 {0.6 + level1 / 2}
+* The inputs ramp up with the supplies. An input that is already up while
+* every supply is at zero leaves ngspice no operating point at ss_cold but
+* its transient fallback.
+
+vinp input_p 0 pwl(0 0 {t_ramp} {0.6 + level1 / 2}
 + {t_start + 0.5 * t_conversion} {0.6 + level1 / 2} {t_start + 0.5 * t_conversion + 10n} {0.6 + level2 / 2}
 + {t_start + 1.5 * t_conversion} {0.6 + level2 / 2} {t_start + 1.5 * t_conversion + 10n} {0.6 + level3 / 2}
 + {t_start + 2.5 * t_conversion} {0.6 + level3 / 2} {t_start + 2.5 * t_conversion + 10n} {0.6 + level4 / 2}
@@ -30,7 +34,7 @@ vinp input_p 0 pwl(0 {0.6 + level1 / 2}
 + {t_start + 5.5 * t_conversion} {0.6 + level6 / 2} {t_start + 5.5 * t_conversion + 10n} {0.6 + level7 / 2}
 + {t_start + 6.5 * t_conversion} {0.6 + level7 / 2} {t_start + 6.5 * t_conversion + 10n} {0.6 + level8 / 2})
 rinp input_p VINP 1k
-vinn input_n 0 pwl(0 {0.6 - level1 / 2}
+vinn input_n 0 pwl(0 0 {t_ramp} {0.6 - level1 / 2}
 + {t_start + 0.5 * t_conversion} {0.6 - level1 / 2} {t_start + 0.5 * t_conversion + 10n} {0.6 - level2 / 2}
 + {t_start + 1.5 * t_conversion} {0.6 - level2 / 2} {t_start + 1.5 * t_conversion + 10n} {0.6 - level3 / 2}
 + {t_start + 2.5 * t_conversion} {0.6 - level3 / 2} {t_start + 2.5 * t_conversion + 10n} {0.6 - level4 / 2}
