@@ -190,3 +190,20 @@ that showed them.
        10 pF cap_cmim was added on VREF
      - The MIM model's 55 mohm series resistor on a node fed through 10 ohm
      - The decoupling was taken out again (sine at tt, 60.5 dB)
+   * - Every slow-mode code read 0 or 1023 at ff, 85 C with VDDA and VDDD at
+       1.08 V (staircase_slow 51.4 LSB, gain 0.81)
+     - With plain set-and-up switching the top plates ended near 1.04 V, and
+       the NMOS preamplifier had no gain above about 0.95 V common mode
+     - Capacitors 8 and 7 split into a VREF half and a VSS half that move in
+       opposite directions, so the common mode stays between 0.6 and about
+       0.71 V. With that change alone the same run read 0.417 LSB
+       (``signoff sim signoff/radel.toml staircase_slow --corner ff_hot --at
+       vdd=1.08 --at vddd=1.08``, schematic)
+   * - The staircase and wake decks at ss_cold found their first operating
+       point only through ngspice's transient fallback, after gmin and source
+       stepping had failed
+     - The input sources stood at their levels at time zero while every
+       supply was at 0 V, so the unpowered sampling switches and their
+       floating boost nodes had no solution that Newton could reach
+     - The inputs ramp up with the supplies over the first 200 ns. The
+       fallback no longer appears in wake or staircase_fast at ss_cold
