@@ -31,8 +31,8 @@ xloadn bufn outn vddd vss sg13g2_buf_1
 
 xlow_pos  clkc trk mode pd outp1 outn1 vdda vddd 0 delay_case cm=0.6  sign=1
 xlow_neg  clkc trk mode pd outp2 outn2 vdda vddd 0 delay_case cm=0.6  sign=-1
-xhigh_pos clkc trk mode pd outp3 outn3 vdda vddd 0 delay_case cm=1.05 sign=1
-xhigh_neg clkc trk mode pd outp4 outn4 vdda vddd 0 delay_case cm=1.05 sign=-1
+xhigh_pos clkc trk mode pd outp3 outn3 vdda vddd 0 delay_case cm=0.72 sign=1
+xhigh_neg clkc trk mode pd outp4 outn4 vdda vddd 0 delay_case cm=0.72 sign=-1
 
 * ------------------------------------------------------------------------------
 * Supplies and logic drives

@@ -15,7 +15,11 @@
 * so both shares are integrated from 10 Hz up to that band. The preamplifier
 * pole sits well below the band, so the preamplifier share is its whole output
 * noise. The window is measured once, at 0.6 V input common mode, and the
-* larger total of the two common-mode ends is printed.
+* larger total of the two common-mode ends (0.6 and 0.72 V) is printed.
+*
+* The preamplifier gain is printed in both modes at both ends. A gain under 5
+* stops the run, because the latch shares would otherwise be referred through
+* a gain that the decisions do not have.
 
 * ------------------------------------------------------------------------------
 * Operating point
@@ -50,16 +54,18 @@ rclkc clkc_src clkc 50
 * ------------------------------------------------------------------------------
 * Sizes equal those of the latch pair and latch tail in the comparator cell.
 * Ideal 1 H chokes hold the drains at VDDA for DC and leave them open for the
-* noise. Their impedance cancels from the input-referred density.
-vgatep gatep 0 dc 0.9 ac 1
-vgaten gaten 0 dc 0.9
+* noise. Their impedance cancels from the input-referred density. The gates
+* start at 0 V, so the replica draws nothing through the chokes in the
+* transient, and each noise run sets them to the preamplifier output level.
+vgatep gatep 0 dc 0 ac 1
+vgaten gaten 0 dc 0
 lloadp vdda drainp 1
 lloadn vdda drainn 1
 xpairp drainp gatep common 0 sg13_lv_nmos w=4u l=0.2u ng=2
 xpairn drainn gaten common 0 sg13_lv_nmos w=4u l=0.2u ng=2
 xtail  common vddd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 
-.option reltol=1e-4
+.option method=gear reltol=1e-4
 
 .control
 * latch window from one slow-mode decision
@@ -89,40 +95,57 @@ if edge < 0 or start < 0 or window <= 0 or window > 100n
   quit 1
 end
 let band = 1/(2*window)
-echo "latch_window_ns = $&window"
+let window_ns = window*1e9
+echo "latch_window_ns = $&window_ns"
 
-* preamplifier share and latch share at each end of the common-mode range
+* gain in both modes, noise in slow mode, at each end of the common-mode range
 set band = "$&band"
 set failures = 0
 set worst_preamp = 0
 set worst_latch = 0
 set worst_total = 0
-foreach common 0.6 1.05
-  alterparam cm = $common
-  reset
-  op
-  let gate_bias = v(xdut.amp_p)
-  alter vgatep dc = $&gate_bias
-  alter vgaten dc = $&gate_bias
-  ac lin 1 1k 1k
-  let gain = mag(v(xdut.amp_p) - v(xdut.amp_n))
-  set gain = "$&gain"
-  noise v(xdut.amp_p, xdut.amp_n) vinp dec 40 10 $band
-  let preamp = onoise_total/$gain
-  set preamp = "$&preamp"
-  noise v(drainp, drainn) vgatep dec 40 10 $band
-  let latch = inoise_total/$gain
-  set latch = "$&latch"
-  let total = sqrt($preamp^2 + $latch^2)
-  echo "cm $common gain = $gain preamp_uv = $preamp latch_uv = $latch"
-  if $gain < 1
-    echo "comparator_noise: preamplifier gain $gain at $common V"
-    set failures = 1
-  end
-  if total > $worst_total
-    set worst_total = "$&total"
-    set worst_preamp = $preamp
-    set worst_latch = $latch
+foreach slow 0 1
+  foreach common 0.6 0.72
+    set mode = fast
+    if $slow = 1
+      set mode = slow
+    end
+    set end = high
+    if $common < 0.65
+      set end = low
+    end
+    alterparam cm = $common
+    reset
+    if $slow = 0
+      alter vmode dc = 0
+    end
+    op
+    let gate_bias = v(xdut.amp_p)
+    alter vgatep dc = $&gate_bias
+    alter vgaten dc = $&gate_bias
+    ac lin 1 1k 1k
+    let gain = mag(v(xdut.amp_p) - v(xdut.amp_n))
+    set gain = "$&gain"
+    echo "gain_{$mode}_{$end} = $gain"
+    if $gain < 5
+      echo "comparator_noise: FAILED, preamplifier gain $gain below 5 at $common V, $mode mode"
+      set failures = 1
+    end
+    if $slow = 1
+      noise v(xdut.amp_p, xdut.amp_n) vinp dec 40 10 $band
+      let preamp = onoise_total/$gain
+      set preamp = "$&preamp"
+      noise v(drainp, drainn) vgatep dec 40 10 $band
+      let latch = inoise_total/$gain
+      set latch = "$&latch"
+      let total = sqrt($preamp^2 + $latch^2)
+      echo "cm $common preamp $preamp latch $latch"
+      if total > $worst_total
+        set worst_total = "$&total"
+        set worst_preamp = $preamp
+        set worst_latch = $latch
+      end
+    end
   end
 end
 

@@ -17,32 +17,33 @@ C {devices/iopin.sym} -400 -220 0 0 {name=p10 lab=VDDA}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=VSS}
 T {comparator.sch  preamplifier, StrongARM latch and SR latch} -400 -660 0 0 0.3 0.3 {}
 T {MODE high divides the tail by eight and multiplies the loads by eight.} -400 -600 0 0 0.3 0.3 {}
-T {The load drop is 65 n Vt ln8 RL/RB, 0.26 V at 27 C, so it tracks across rppd corners.} -400 -570 0 0 0.3 0.3 {}
-T {TRK or PD opens the tail, and the equalizer holds both outputs at VDDA.} -400 -540 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {The load drop is 65 n Vt ln8 RL/RB, 0.31 V at 27 C, so it tracks across rppd corners.} -400 -570 0 0 0.3 0.3 {}
+T {TRK, its delayed copy or PD opens the tail, and the equalizer holds both outputs at VDDA.} -400 -540 0 0 0.3 0.3 {}
+T {The tail turns on 6 to 11 ns after TRK falls, once the sampling switch is open.} -400 -510 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=9u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=AMP_N}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=COMMON}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {input pair, weak inversion, gm/Id near 22 at 15 uA} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M2 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 units of 9u for the quad, 36u holds gain 5 at ff, 85 C, 1.08 V} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M2 l=0.5u w=9u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=AMP_P}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l7 lab=COMMON}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l8 lab=VSS}
-T {WL 12 um2 for about 1.1 mV offset sigma} 420 -20 0 0 0.2 0.2 {}
+T {L 0.5u, a wider or longer pair lifts its source and starves Vds at 0.72 V} 420 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 lab=COMMON}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=ENABLE}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l11 lab=TAIL_SLOW}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l12 lab=VSS}
 T {switch for the slow-mode quarter, a few mV drop} 780 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M14 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M14 l=0.13u w=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l13 lab=COMMON}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=ENABLE_FAST}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l15 lab=TAIL_FAST}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l16 lab=VSS}
-T {switch for the fast-mode tail units, a few mV drop} 1140 -20 0 0 0.2 0.2 {}
+T {3 switch units for the fast-mode tail, a few mV drop} 1140 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=2u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l17 lab=TAIL_SLOW}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=IBIAS}
@@ -67,34 +68,26 @@ C {devices/lab_pin.sym} 340 200 0 0 {name=l30 lab=PD}
 C {devices/lab_pin.sym} 380 230 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 380 200 0 1 {name=l32 lab=VSS}
 T {holds the tail off in power-down} 420 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=R1 w=0.5u l=34u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=R1 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l33 lab=MID_N}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l34 lab=AMP_N}
-T {fast-mode load, 0.26 V drop at 15 uA} 780 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 200 0 0 {name=R2 w=0.5u l=34u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {one 38u segment, 0.31 V drop at 15 uA, the most that ff, 85 C, 1.08 V allows} 780 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 200 0 0 {name=R2 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1080 170 0 1 {name=l35 lab=MID_P}
 C {devices/lab_pin.sym} 1080 230 0 1 {name=l36 lab=AMP_P}
 T {fast-mode load, equal to R1} 1140 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1440 200 0 0 {name=R3 w=0.5u l=238u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1440 170 0 1 {name=l37 lab=VDDA}
-C {devices/lab_pin.sym} 1440 230 0 1 {name=l38 lab=MID_N}
-T {seven loads more in slow mode} 1500 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=R4 w=0.5u l=238u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1800 170 0 1 {name=l39 lab=VDDA}
-C {devices/lab_pin.sym} 1800 230 0 1 {name=l40 lab=MID_P}
-T {seven loads more in slow mode} 1860 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l41 lab=MID_N}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l42 lab=MODE}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l43 lab=VDDA}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l44 lab=VDDA}
-T {shorts R3 in fast mode, Ron near 1 % of the load} 60 380 0 0 0.2 0.2 {}
+T {shorts R3 to R9 in fast mode, Ron near 1 % of the load} 60 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 400 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 430 0 1 {name=l45 lab=MID_P}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l46 lab=MODE}
 C {devices/lab_pin.sym} 380 370 0 1 {name=l47 lab=VDDA}
 C {devices/lab_pin.sym} 380 400 0 1 {name=l48 lab=VDDA}
-T {shorts R4 in fast mode} 420 380 0 0 0.2 0.2 {}
+T {shorts R10 to R16 in fast mode} 420 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l49 lab=AMP_N}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l50 lab=ENABLE}
@@ -103,7 +96,7 @@ C {devices/lab_pin.sym} 740 400 0 1 {name=l52 lab=VDDA}
 T {equalizes the outputs while tracking} 780 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 400 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 430 0 1 {name=l53 lab=ENABLE_MID}
-C {devices/lab_pin.sym} 1060 400 0 0 {name=l54 lab=TRK}
+C {devices/lab_pin.sym} 1060 400 0 0 {name=l54 lab=TRK_HOLD}
 C {devices/lab_pin.sym} 1100 370 0 1 {name=l55 lab=VDDA}
 C {devices/lab_pin.sym} 1100 400 0 1 {name=l56 lab=VDDA}
 T {nor gate, minimum size} 1140 380 0 0 0.2 0.2 {}
@@ -115,7 +108,7 @@ C {devices/lab_pin.sym} 1460 400 0 1 {name=l60 lab=VDDA}
 T {nor gate, minimum size} 1500 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 370 0 1 {name=l61 lab=ENABLE}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l62 lab=TRK}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l62 lab=TRK_HOLD}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l64 lab=VSS}
 T {nor gate, minimum size} 1860 380 0 0 0.2 0.2 {}
@@ -127,7 +120,7 @@ C {devices/lab_pin.sym} 20 600 0 1 {name=l68 lab=VSS}
 T {nor gate, minimum size} 60 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 600 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 630 0 1 {name=l69 lab=FAST_MID1}
-C {devices/lab_pin.sym} 340 600 0 0 {name=l70 lab=TRK}
+C {devices/lab_pin.sym} 340 600 0 0 {name=l70 lab=TRK_HOLD}
 C {devices/lab_pin.sym} 380 570 0 1 {name=l71 lab=VDDA}
 C {devices/lab_pin.sym} 380 600 0 1 {name=l72 lab=VDDA}
 T {three-input nor, minimum size} 420 580 0 0 0.2 0.2 {}
@@ -145,7 +138,7 @@ C {devices/lab_pin.sym} 1100 600 0 1 {name=l80 lab=VDDA}
 T {three-input nor, minimum size} 1140 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 570 0 1 {name=l81 lab=ENABLE_FAST}
-C {devices/lab_pin.sym} 1420 600 0 0 {name=l82 lab=TRK}
+C {devices/lab_pin.sym} 1420 600 0 0 {name=l82 lab=TRK_HOLD}
 C {devices/lab_pin.sym} 1460 630 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 1460 600 0 1 {name=l84 lab=VSS}
 T {three-input nor, minimum size} 1500 580 0 0 0.2 0.2 {}
@@ -238,36 +231,43 @@ C {devices/lab_pin.sym} 380 1170 0 1 {name=l141 lab=BUFFER_P}
 C {devices/lab_pin.sym} 340 1200 0 0 {name=l142 lab=LATCH_P}
 C {devices/lab_pin.sym} 380 1230 0 1 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 380 1200 0 1 {name=l144 lab=VSS}
+T {equal loads on both latch outputs} 420 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1230 0 1 {name=l145 lab=SET_P}
 C {devices/lab_pin.sym} 700 1200 0 0 {name=l146 lab=BUFFER_P}
 C {devices/lab_pin.sym} 740 1170 0 1 {name=l147 lab=VDDA}
 C {devices/lab_pin.sym} 740 1200 0 1 {name=l148 lab=VDDA}
+T {buffer, PMOS twice for equal edges} 780 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1200 0 0 {name=M44 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1170 0 1 {name=l149 lab=SET_P}
 C {devices/lab_pin.sym} 1060 1200 0 0 {name=l150 lab=BUFFER_P}
 C {devices/lab_pin.sym} 1100 1230 0 1 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 1100 1200 0 1 {name=l152 lab=VSS}
+T {buffer, minimum size} 1140 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1200 0 0 {name=M45 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1230 0 1 {name=l153 lab=BUFFER_N}
 C {devices/lab_pin.sym} 1420 1200 0 0 {name=l154 lab=LATCH_N}
 C {devices/lab_pin.sym} 1460 1170 0 1 {name=l155 lab=VDDA}
 C {devices/lab_pin.sym} 1460 1200 0 1 {name=l156 lab=VDDA}
+T {equal loads on both latch outputs} 1500 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l157 lab=BUFFER_N}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l158 lab=LATCH_N}
 C {devices/lab_pin.sym} 1820 1230 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l160 lab=VSS}
+T {equal loads on both latch outputs} 1860 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l161 lab=SET_N}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l162 lab=BUFFER_N}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l163 lab=VDDA}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l164 lab=VDDA}
+T {buffer, PMOS twice for equal edges} 60 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1400 0 0 {name=M48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 1370 0 1 {name=l165 lab=SET_N}
 C {devices/lab_pin.sym} 340 1400 0 0 {name=l166 lab=BUFFER_N}
 C {devices/lab_pin.sym} 380 1430 0 1 {name=l167 lab=VSS}
 C {devices/lab_pin.sym} 380 1400 0 1 {name=l168 lab=VSS}
+T {buffer, minimum size} 420 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1400 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1430 0 1 {name=l169 lab=OUTP}
 C {devices/lab_pin.sym} 700 1400 0 0 {name=l170 lab=SET_P}
@@ -344,3 +344,89 @@ C {devices/lab_pin.sym} 1800 1830 0 1 {name=l216 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1970 0 1 {name=l217 lab=IBIAS}
 C {devices/lab_pin.sym} 0 2030 0 1 {name=l218 lab=VSS}
+T {Slow-mode loads, seven equal segments a side} 0 2480 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=R3 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 2570 0 1 {name=lr3a lab=VDDA}
+C {devices/lab_pin.sym} 0 2630 0 1 {name=lr3b lab=SLOW_N1}
+T {segment equal to R1, seven more make the slow load} 60 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2800 0 0 {name=R10 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 2770 0 1 {name=lr10a lab=VDDA}
+C {devices/lab_pin.sym} 0 2830 0 1 {name=lr10b lab=SLOW_P1}
+T {segment equal to R1, interleaved with R3 to R9} 60 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 2600 0 0 {name=R4 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 360 2570 0 1 {name=lr4a lab=SLOW_N1}
+C {devices/lab_pin.sym} 360 2630 0 1 {name=lr4b lab=SLOW_N2}
+T {segment equal to R1} 420 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 2800 0 0 {name=R11 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 360 2770 0 1 {name=lr11a lab=SLOW_P1}
+C {devices/lab_pin.sym} 360 2830 0 1 {name=lr11b lab=SLOW_P2}
+T {segment equal to R1} 420 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 2600 0 0 {name=R5 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 720 2570 0 1 {name=lr5a lab=SLOW_N2}
+C {devices/lab_pin.sym} 720 2630 0 1 {name=lr5b lab=SLOW_N3}
+T {segment equal to R1} 780 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 2800 0 0 {name=R12 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 720 2770 0 1 {name=lr12a lab=SLOW_P2}
+C {devices/lab_pin.sym} 720 2830 0 1 {name=lr12b lab=SLOW_P3}
+T {segment equal to R1} 780 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 2600 0 0 {name=R6 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1080 2570 0 1 {name=lr6a lab=SLOW_N3}
+C {devices/lab_pin.sym} 1080 2630 0 1 {name=lr6b lab=SLOW_N4}
+T {segment equal to R1} 1140 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 2800 0 0 {name=R13 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1080 2770 0 1 {name=lr13a lab=SLOW_P3}
+C {devices/lab_pin.sym} 1080 2830 0 1 {name=lr13b lab=SLOW_P4}
+T {segment equal to R1} 1140 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 2600 0 0 {name=R7 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1440 2570 0 1 {name=lr7a lab=SLOW_N4}
+C {devices/lab_pin.sym} 1440 2630 0 1 {name=lr7b lab=SLOW_N5}
+T {segment equal to R1} 1500 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 2800 0 0 {name=R14 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1440 2770 0 1 {name=lr14a lab=SLOW_P4}
+C {devices/lab_pin.sym} 1440 2830 0 1 {name=lr14b lab=SLOW_P5}
+T {segment equal to R1} 1500 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 2600 0 0 {name=R8 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 2570 0 1 {name=lr8a lab=SLOW_N5}
+C {devices/lab_pin.sym} 1800 2630 0 1 {name=lr8b lab=SLOW_N6}
+T {segment equal to R1} 1860 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 2800 0 0 {name=R15 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 2770 0 1 {name=lr15a lab=SLOW_P5}
+C {devices/lab_pin.sym} 1800 2830 0 1 {name=lr15b lab=SLOW_P6}
+T {segment equal to R1} 1860 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2160 2600 0 0 {name=R9 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2160 2570 0 1 {name=lr9a lab=SLOW_N6}
+C {devices/lab_pin.sym} 2160 2630 0 1 {name=lr9b lab=MID_N}
+T {segment equal to R1} 2220 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2160 2800 0 0 {name=R16 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2160 2770 0 1 {name=lr16a lab=SLOW_P6}
+C {devices/lab_pin.sym} 2160 2830 0 1 {name=lr16b lab=MID_P}
+T {segment equal to R1} 2220 2780 0 0 0.2 0.2 {}
+T {Tail enable delay} 0 3000 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=M49 l=3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3230 0 1 {name=l301 lab=TRK_SLOW}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l302 lab=TRK}
+C {devices/lab_pin.sym} 20 3170 0 1 {name=l303 lab=VDDA}
+C {devices/lab_pin.sym} 20 3200 0 1 {name=l304 lab=VDDA}
+T {weak long pull-up, 6 to 11 ns into C10 over the corners} 60 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 3200 0 0 {name=M50 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 3170 0 1 {name=l305 lab=TRK_SLOW}
+C {devices/lab_pin.sym} 340 3200 0 0 {name=l306 lab=TRK}
+C {devices/lab_pin.sym} 380 3230 0 1 {name=l307 lab=VSS}
+C {devices/lab_pin.sym} 380 3200 0 1 {name=l308 lab=VSS}
+T {strong pull-down, so TRK rising turns the tail off within 0.7 ns} 420 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 3200 0 0 {name=C10 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 3170 0 0 {name=l309 lab=TRK_SLOW}
+C {devices/lab_pin.sym} 720 3230 0 0 {name=l310 lab=VSS}
+T {54 fF, sets the delay with M49} 780 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3200 0 0 {name=M51 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 3230 0 1 {name=l311 lab=TRK_HOLD}
+C {devices/lab_pin.sym} 1060 3200 0 0 {name=l312 lab=TRK_SLOW}
+C {devices/lab_pin.sym} 1100 3170 0 1 {name=l313 lab=VDDA}
+C {devices/lab_pin.sym} 1100 3200 0 1 {name=l314 lab=VDDA}
+T {inverter, minimum size} 1140 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 3200 0 0 {name=M52 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 3170 0 1 {name=l315 lab=TRK_HOLD}
+C {devices/lab_pin.sym} 1420 3200 0 0 {name=l316 lab=TRK_SLOW}
+C {devices/lab_pin.sym} 1460 3230 0 1 {name=l317 lab=VSS}
+C {devices/lab_pin.sym} 1460 3200 0 1 {name=l318 lab=VSS}
+T {inverter, minimum size} 1500 3180 0 0 0.2 0.2 {}
