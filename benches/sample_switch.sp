@@ -1,15 +1,26 @@
-* sample_switch.sp  Sampling switch testbench
+* RADEL sampling switch
+* ==============================================================================
+* sample_switch.sp  Sampling switch pair on its DAC arrays
 * ==============================================================================
 
-* ------------------------------------------------------------------------------
-* Models and cells
-* ------------------------------------------------------------------------------
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $ROOT/build/cells/sample_switch.spice
 .include $ROOT/build/cells/cdac.spice
+
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+
+* Two fast-mode track windows, then a ten-cycle slow-mode hold in which the
+* arrays step as in a full-scale conversion, a fast-mode window onto the other
+* end of the range and a second slow hold.
+.param t_slow = {1 / 480e3}
+.param t_h1   = 1520n
+.param t_r1   = {t_h1 + 10 * t_slow}
+.param t_t3   = {t_r1 + 5n}
+.param t_h2   = {t_t3 + 518n}
+.param t_r2   = {t_h2 + 10 * t_slow}
+.param t_end  = {t_r2 + 60n}
+.param lsb    = {1.8 / 1024}
 
 * ------------------------------------------------------------------------------
 * Supplies and track clock
@@ -22,304 +33,349 @@ vddd  vddd    0  pwl(0 0 10n {vddd})
 vref  vrefin  0  pwl(0 0 10n {vref})
 rref  vrefin  vref  10
 
-* Track windows open 2.5 ns after the cycle-0 edge and close 518 ns later.
 vtrk  trkin  0  pwl(0 0 20n 0 21n {vddd} 519n {vddd} 520n 0
-+                  1002n 0 1003n {vddd} 1520n {vddd} 1521n 0
-+                  23002n 0 23003n {vddd} 23520n {vddd} 23521n 0)
++                  1002n 0 1003n {vddd} {t_h1 - 1n} {vddd} {t_h1} 0
++                  {t_t3} 0 {t_t3 + 1n} {vddd} {t_h2 - 1n} {vddd} {t_h2} 0)
 rtrk  trkin  trk  50
 
 * ------------------------------------------------------------------------------
-* Tracking and droop, input held during hold
+* Decisions of a full-scale conversion
 * ------------------------------------------------------------------------------
 
-vina  sa   0  pwl(0 0.15 600n 0.15 601n 1.05 22400n 1.05 22401n 0.15)
-rina  sa   ina  1k
-xa    ina  ina  topa  trk  vdda  0  sample_switch
-xda   topa 0 0 0 0 0 0 0 0 0  0 0  vref  vddd  0  cdac
-xca   topa 0  cparasitic c=30f
+* The first hold holds VINP at the top of the range, so every decision raises
+* the N side (code 1023); the second holds it at the bottom (code 0). Each
+* array's DN[8:7] is the other side's UP[8:7], as in the assembly.
+vupn8  upn8in  0  pwl(0 0 {t_h1 + 1 * t_slow} 0 {t_h1 + 1 * t_slow + 1n} {vddd}
++                   {t_r1} {vddd} {t_r1 + 1n} 0)
+rupn8  upn8in  upn8  50
+vupn7  upn7in  0  pwl(0 0 {t_h1 + 2 * t_slow} 0 {t_h1 + 2 * t_slow + 1n} {vddd}
++                   {t_r1} {vddd} {t_r1 + 1n} 0)
+rupn7  upn7in  upn7  50
+vupn6  upn6in  0  pwl(0 0 {t_h1 + 3 * t_slow} 0 {t_h1 + 3 * t_slow + 1n} {vddd}
++                   {t_r1} {vddd} {t_r1 + 1n} 0)
+rupn6  upn6in  upn6  50
+vupn5  upn5in  0  pwl(0 0 {t_h1 + 4 * t_slow} 0 {t_h1 + 4 * t_slow + 1n} {vddd}
++                   {t_r1} {vddd} {t_r1 + 1n} 0)
+rupn5  upn5in  upn5  50
+vupn4  upn4in  0  pwl(0 0 {t_h1 + 5 * t_slow} 0 {t_h1 + 5 * t_slow + 1n} {vddd}
++                   {t_r1} {vddd} {t_r1 + 1n} 0)
+rupn4  upn4in  upn4  50
+vupn3  upn3in  0  pwl(0 0 {t_h1 + 6 * t_slow} 0 {t_h1 + 6 * t_slow + 1n} {vddd}
++                   {t_r1} {vddd} {t_r1 + 1n} 0)
+rupn3  upn3in  upn3  50
+vupn2  upn2in  0  pwl(0 0 {t_h1 + 7 * t_slow} 0 {t_h1 + 7 * t_slow + 1n} {vddd}
++                   {t_r1} {vddd} {t_r1 + 1n} 0)
+rupn2  upn2in  upn2  50
+vupn1  upn1in  0  pwl(0 0 {t_h1 + 8 * t_slow} 0 {t_h1 + 8 * t_slow + 1n} {vddd}
++                   {t_r1} {vddd} {t_r1 + 1n} 0)
+rupn1  upn1in  upn1  50
+vupn0  upn0in  0  pwl(0 0 {t_h1 + 9 * t_slow} 0 {t_h1 + 9 * t_slow + 1n} {vddd}
++                   {t_r1} {vddd} {t_r1 + 1n} 0)
+rupn0  upn0in  upn0  50
+vupp8  upp8in  0  pwl(0 0 {t_h2 + 1 * t_slow} 0 {t_h2 + 1 * t_slow + 1n} {vddd}
++                   {t_r2} {vddd} {t_r2 + 1n} 0)
+rupp8  upp8in  upp8  50
+vupp7  upp7in  0  pwl(0 0 {t_h2 + 2 * t_slow} 0 {t_h2 + 2 * t_slow + 1n} {vddd}
++                   {t_r2} {vddd} {t_r2 + 1n} 0)
+rupp7  upp7in  upp7  50
+vupp6  upp6in  0  pwl(0 0 {t_h2 + 3 * t_slow} 0 {t_h2 + 3 * t_slow + 1n} {vddd}
++                   {t_r2} {vddd} {t_r2 + 1n} 0)
+rupp6  upp6in  upp6  50
+vupp5  upp5in  0  pwl(0 0 {t_h2 + 4 * t_slow} 0 {t_h2 + 4 * t_slow + 1n} {vddd}
++                   {t_r2} {vddd} {t_r2 + 1n} 0)
+rupp5  upp5in  upp5  50
+vupp4  upp4in  0  pwl(0 0 {t_h2 + 5 * t_slow} 0 {t_h2 + 5 * t_slow + 1n} {vddd}
++                   {t_r2} {vddd} {t_r2 + 1n} 0)
+rupp4  upp4in  upp4  50
+vupp3  upp3in  0  pwl(0 0 {t_h2 + 6 * t_slow} 0 {t_h2 + 6 * t_slow + 1n} {vddd}
++                   {t_r2} {vddd} {t_r2 + 1n} 0)
+rupp3  upp3in  upp3  50
+vupp2  upp2in  0  pwl(0 0 {t_h2 + 7 * t_slow} 0 {t_h2 + 7 * t_slow + 1n} {vddd}
++                   {t_r2} {vddd} {t_r2 + 1n} 0)
+rupp2  upp2in  upp2  50
+vupp1  upp1in  0  pwl(0 0 {t_h2 + 8 * t_slow} 0 {t_h2 + 8 * t_slow + 1n} {vddd}
++                   {t_r2} {vddd} {t_r2 + 1n} 0)
+rupp1  upp1in  upp1  50
+vupp0  upp0in  0  pwl(0 0 {t_h2 + 9 * t_slow} 0 {t_h2 + 9 * t_slow + 1n} {vddd}
++                   {t_r2} {vddd} {t_r2 + 1n} 0)
+rupp0  upp0in  upp0  50
 
 * ------------------------------------------------------------------------------
-* Droop with the input at the other end of its range
+* Pair H, input held through each hold
 * ------------------------------------------------------------------------------
 
-vinb  sb   0  pwl(0 0.15 600n 0.15 601n 1.05 1530n 1.05 1531n 0.15
-+                  23530n 0.15 23531n 1.05)
-rinb  sb   inb  1k
-xb    inb  inb  topb  trk  vdda  0  sample_switch
-xdb   topb 0 0 0 0 0 0 0 0 0  0 0  vref  vddd  0  cdac
-xcb   topb 0  cparasitic c=30f
+vhp   src_hp  0  pwl(0 0.15 600n 0.15 601n 1.05 {t_r1} 1.05 {t_r1 + 1n} 0.15)
+vhn   src_hn  0  pwl(0 1.05 600n 1.05 601n 0.15 {t_r1} 0.15 {t_r1 + 1n} 1.05)
+rhp   src_hp  in_hp   1k
+rhn   src_hn  in_hn   1k
+rhpx  src_hn  inx_hp  1k
+rhnx  src_hp  inx_hn  1k
+xhp   in_hp  inx_hp  top_hp  trk  vdda  0  sample_switch
+xhn   in_hn  inx_hn  top_hn  trk  vdda  0  sample_switch
+xdhp  top_hp  upp8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0  upn8 upn7  vref  vddd  0  cdac
+xdhn  top_hn  upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0  upp8 upp7  vref  vddd  0  cdac
+xchp  top_hp  0  cparasitic c=30f
+xchn  top_hn  0  cparasitic c=30f
+
+* ------------------------------------------------------------------------------
+* Pair X, next channel at the other end of the range during each hold
+* ------------------------------------------------------------------------------
+
+vxp   src_xp  0  pwl(0 0.15 600n 0.15 601n 1.05 {t_h1 + 10n} 1.05 {t_h1 + 12n} 0.15
++                  {t_h2 + 10n} 0.15 {t_h2 + 12n} 1.05)
+vxn   src_xn  0  pwl(0 1.05 600n 1.05 601n 0.15 {t_h1 + 10n} 0.15 {t_h1 + 12n} 1.05
++                  {t_h2 + 10n} 1.05 {t_h2 + 12n} 0.15)
+rxp   src_xp  in_xp   1k
+rxn   src_xn  in_xn   1k
+rxpx  src_xn  inx_xp  1k
+rxnx  src_xp  inx_xn  1k
+xxp   in_xp  inx_xp  top_xp  trk  vdda  0  sample_switch
+xxn   in_xn  inx_xn  top_xn  trk  vdda  0  sample_switch
+xdxp  top_xp  upp8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0  upn8 upn7  vref  vddd  0  cdac
+xdxn  top_xn  upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0  upp8 upp7  vref  vddd  0  cdac
+xcxp  top_xp  0  cparasitic c=30f
+xcxn  top_xn  0  cparasitic c=30f
 
 * ------------------------------------------------------------------------------
 * On-resistance, 20 uA step at seven input levels
 * ------------------------------------------------------------------------------
 
-vi0  vi0  0  0.15
-xr0  vi0  vi0  out0  trk  vdda  0  sample_switch
-xcr0 out0  0  cparasitic c=30f
-ir0  out0  0  pwl(0 0 1300n 0 1301n 20u)
-vi1  vi1  0  0.30
-xr1  vi1  vi1  out1  trk  vdda  0  sample_switch
-xcr1 out1  0  cparasitic c=30f
-ir1  out1  0  pwl(0 0 1300n 0 1301n 20u)
-vi2  vi2  0  0.45
-xr2  vi2  vi2  out2  trk  vdda  0  sample_switch
-xcr2 out2  0  cparasitic c=30f
-ir2  out2  0  pwl(0 0 1300n 0 1301n 20u)
-vi3  vi3  0  0.60
-xr3  vi3  vi3  out3  trk  vdda  0  sample_switch
-xcr3 out3  0  cparasitic c=30f
-ir3  out3  0  pwl(0 0 1300n 0 1301n 20u)
-vi4  vi4  0  0.75
-xr4  vi4  vi4  out4  trk  vdda  0  sample_switch
-xcr4 out4  0  cparasitic c=30f
-ir4  out4  0  pwl(0 0 1300n 0 1301n 20u)
-vi5  vi5  0  0.90
-xr5  vi5  vi5  out5  trk  vdda  0  sample_switch
-xcr5 out5  0  cparasitic c=30f
-ir5  out5  0  pwl(0 0 1300n 0 1301n 20u)
-vi6  vi6  0  1.05
-xr6  vi6  vi6  out6  trk  vdda  0  sample_switch
-xcr6 out6  0  cparasitic c=30f
-ir6  out6  0  pwl(0 0 1300n 0 1301n 20u)
+vr0   src_r0   0  0.15
+vrx0  srcx_r0  0  1.05
+rr0   src_r0   in_r0   1k
+rrx0  srcx_r0  inx_r0  1k
+xr0   in_r0  inx_r0  top_r0  trk  vdda  0  sample_switch
+cr0   top_r0  0  30f
+ir0   top_r0  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
+vr1   src_r1   0  0.30
+vrx1  srcx_r1  0  0.90
+rr1   src_r1   in_r1   1k
+rrx1  srcx_r1  inx_r1  1k
+xr1   in_r1  inx_r1  top_r1  trk  vdda  0  sample_switch
+cr1   top_r1  0  30f
+ir1   top_r1  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
+vr2   src_r2   0  0.45
+vrx2  srcx_r2  0  0.75
+rr2   src_r2   in_r2   1k
+rrx2  srcx_r2  inx_r2  1k
+xr2   in_r2  inx_r2  top_r2  trk  vdda  0  sample_switch
+cr2   top_r2  0  30f
+ir2   top_r2  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
+vr3   src_r3   0  0.60
+vrx3  srcx_r3  0  0.60
+rr3   src_r3   in_r3   1k
+rrx3  srcx_r3  inx_r3  1k
+xr3   in_r3  inx_r3  top_r3  trk  vdda  0  sample_switch
+cr3   top_r3  0  30f
+ir3   top_r3  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
+vr4   src_r4   0  0.75
+vrx4  srcx_r4  0  0.45
+rr4   src_r4   in_r4   1k
+rrx4  srcx_r4  inx_r4  1k
+xr4   in_r4  inx_r4  top_r4  trk  vdda  0  sample_switch
+cr4   top_r4  0  30f
+ir4   top_r4  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
+vr5   src_r5   0  0.90
+vrx5  srcx_r5  0  0.30
+rr5   src_r5   in_r5   1k
+rrx5  srcx_r5  inx_r5  1k
+xr5   in_r5  inx_r5  top_r5  trk  vdda  0  sample_switch
+cr5   top_r5  0  30f
+ir5   top_r5  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
+vr6   src_r6   0  1.05
+vrx6  srcx_r6  0  0.15
+rr6   src_r6   in_r6   1k
+rrx6  srcx_r6  inx_r6  1k
+xr6   in_r6  inx_r6  top_r6  trk  vdda  0  sample_switch
+cr6   top_r6  0  30f
+ir6   top_r6  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
+.csparam t_h1 = {t_h1}
+.csparam t_r1 = {t_r1}
+.csparam t_t3 = {t_t3}
+.csparam t_h2 = {t_h2}
+.csparam t_r2 = {t_r2}
+.csparam t_slow = {t_slow}
+.csparam lsb = {lsb}
+.csparam vdda_level = {vdd}
+
 .option method=gear reltol=1e-4
-.tran 0.05n 44400n 0 10n
-.save v(ina) v(inb) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5)
-.save v(out6) v(topa) v(topb) v(trk) v(vdda) v(vi0) v(vi1) v(vi2)
-.save v(vi3) v(vi4) v(vi5) v(vi6) v(xa.cbb) v(xa.cbt) v(xa.g) v(xa.keep)
-.save v(xa.kp) v(xa.n1) v(xa.trkb) v(xa.trkbd) v(xa.trkbs) v(xa.trkd) v(xa.trkds) v(xa.x)
-.save v(xa.xn) v(xb.cbb) v(xb.cbt) v(xb.g) v(xb.keep) v(xb.kp) v(xb.n1) v(xb.trkb)
-.save v(xb.trkbd) v(xb.trkbs) v(xb.trkd) v(xb.trkds) v(xb.x) v(xb.xn)
+.tran 0.05n {t_end} 0 10n
 
 .control
 run
-let lsb = 1.758m
 
-* on-resistance
+* on-resistance across the switch, with the input behind its 1 kohm
 let ron = vector(7)
-meas tran r0a find v(out0) at=1295n
-meas tran r0b find v(out0) at=1515n
-let ron[0] = (r0a - r0b) / 20u
-meas tran r1a find v(out1) at=1295n
-meas tran r1b find v(out1) at=1515n
-let ron[1] = (r1a - r1b) / 20u
-meas tran r2a find v(out2) at=1295n
-meas tran r2b find v(out2) at=1515n
-let ron[2] = (r2a - r2b) / 20u
-meas tran r3a find v(out3) at=1295n
-meas tran r3b find v(out3) at=1515n
-let ron[3] = (r3a - r3b) / 20u
-meas tran r4a find v(out4) at=1295n
-meas tran r4b find v(out4) at=1515n
-let ron[4] = (r4a - r4b) / 20u
-meas tran r5a find v(out5) at=1295n
-meas tran r5b find v(out5) at=1515n
-let ron[5] = (r5a - r5b) / 20u
-meas tran r6a find v(out6) at=1295n
-meas tran r6b find v(out6) at=1515n
-let ron[6] = (r6a - r6b) / 20u
+let drop0 = v(in_r0) - v(top_r0)
+meas tran ra0 find drop0 at=1295n
+meas tran rb0 find drop0 at=1515n
+let ron[0] = (rb0 - ra0) / 20u
+let drop1 = v(in_r1) - v(top_r1)
+meas tran ra1 find drop1 at=1295n
+meas tran rb1 find drop1 at=1515n
+let ron[1] = (rb1 - ra1) / 20u
+let drop2 = v(in_r2) - v(top_r2)
+meas tran ra2 find drop2 at=1295n
+meas tran rb2 find drop2 at=1515n
+let ron[2] = (rb2 - ra2) / 20u
+let drop3 = v(in_r3) - v(top_r3)
+meas tran ra3 find drop3 at=1295n
+meas tran rb3 find drop3 at=1515n
+let ron[3] = (rb3 - ra3) / 20u
+let drop4 = v(in_r4) - v(top_r4)
+meas tran ra4 find drop4 at=1295n
+meas tran rb4 find drop4 at=1515n
+let ron[4] = (rb4 - ra4) / 20u
+let drop5 = v(in_r5) - v(top_r5)
+meas tran ra5 find drop5 at=1295n
+meas tran rb5 find drop5 at=1515n
+let ron[5] = (rb5 - ra5) / 20u
+let drop6 = v(in_r6) - v(top_r6)
+meas tran ra6 find drop6 at=1295n
+meas tran rb6 find drop6 at=1515n
+let ron[6] = (rb6 - ra6) / 20u
 let ron_max = vecmax(ron)
 let ron_spread = vecmax(ron) - vecmin(ron)
 
-* tracking error at the sampling edge
-meas tran up_end find v(topa) at=1520n
-meas tran down_end find v(topa) at=23520n
-let track_up = abs(1.05 - up_end) / lsb
-let track_down = abs(down_end - 0.15) / lsb
-let track_err = track_up
-if track_down > track_err
-  let track_err = track_down
-end
+* differential tracking error just before TRK falls
+let t_track1 = t_h1 - 1e-9
+let t_track2 = t_h2 - 1e-9
+let track = v(top_hp) - v(top_hn) - v(src_hp) + v(src_hn)
+meas tran track_up find track at=$&t_track1
+meas tran track_down find track at=$&t_track2
+let track_err = max(abs(track_up), abs(track_down)) / lsb
 
-* hold droop over 20.8 us, input held
-meas tran a1 find v(topa) at=1570n
-meas tran a2 find v(topa) at=22370n
-meas tran a3 find v(topa) at=23570n
-meas tran a4 find v(topa) at=44370n
-let droop = abs(a2 - a1) / lsb
-if abs(a4 - a3) / lsb > droop
-  let droop = abs(a4 - a3) / lsb
+* Differential droop over each hold, with the nine array steps taken out.
+* A step is read 10 ns before and 30 ns after its edge, where leakage adds
+* under 2 % of the droop.
+foreach pair h x
+  let top_diff = v(top_{$pair}p) - v(top_{$pair}n)
+  let worst = 0
+  foreach hold 1 2
+    let t_begin = t_h{$hold} + 50e-9
+    let t_finish = t_r{$hold} - 10e-9
+    meas tran d_begin find top_diff at=$&t_begin
+    meas tran d_finish find top_diff at=$&t_finish
+    let steps = 0
+    let bit = 1
+    while bit <= 9
+      let t_before = t_h{$hold} + bit * t_slow - 10e-9
+      let t_after = t_h{$hold} + bit * t_slow + 30e-9
+      meas tran d_before find top_diff at=$&t_before
+      meas tran d_after find top_diff at=$&t_after
+      let steps = steps + d_after - d_before
+      let bit = bit + 1
+    end
+    let worst = max(worst, abs(d_finish - d_begin - steps) / lsb)
+  end
+  let droop_{$pair} = worst
 end
+let droop_held = droop_h
+let droop_next = droop_x
+let droop = max(droop_held, droop_next)
 
-* hold droop, input at the other end
-meas tran b1 find v(topb) at=1570n
-meas tran b2 find v(topb) at=22370n
-meas tran b3 find v(topb) at=23570n
-meas tran b4 find v(topb) at=44370n
-let droop_cross = abs(b2 - b1) / lsb
-if abs(b4 - b3) / lsb > droop_cross
-  let droop_cross = abs(b4 - b3) / lsb
+* terminal voltages of every device, and junctions, in both pairs
+let vdev = 0
+let vjunction = 0
+foreach s hp hn xp xn
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.g)-v(top_{$s}))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.g)-v(in_{$s}))))
+  let vdev = max(vdev, vecmax(abs(v(in_{$s})-v(top_{$s}))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb)-v(x{$s}.g))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb)-v(in_{$s}))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.g)-v(vdda))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbt)-v(x{$s}.g))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbt)-v(vdda))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbt)-v(x{$s}.x))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.g)-v(x{$s}.x))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb)-v(x{$s}.x))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.n1)-v(vdda))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.g)-v(x{$s}.n1))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.keep))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.keep)-v(x{$s}.n1))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.n1))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.keep)-v(vdda))))
+  let vdev = max(vdev, vecmax(abs(v(vdda)-v(x{$s}.xn))))
+  let vdev = max(vdev, vecmax(abs(v(vdda)-v(x{$s}.x))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.x)-v(x{$s}.xn))))
+  let vdev = max(vdev, vecmax(abs(v(trk)-v(vdda))))
+  let vdev = max(vdev, vecmax(abs(v(trk)-v(x{$s}.xn))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb)-v(trk))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb)-v(x{$s}.xn))))
+  let vdev = max(vdev, vecmax(abs(v(trk)-v(x{$s}.trkb))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkb)-v(vdda))))
+  let vdev = max(vdev, vecmax(abs(v(trk))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkb))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkb)-v(x{$s}.trkd))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkd)-v(vdda))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkd))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkbd)-v(x{$s}.trkd))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkbd)-v(vdda))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkbd))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkb)-v(x{$s}.trkds))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkds)-v(vdda))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkds))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkbs)-v(x{$s}.trkds))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkbs)-v(vdda))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkbs))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.kp)-v(trk))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.kp)-v(vdda))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.kp)-v(x{$s}.trkds))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.keep)-v(x{$s}.trkds))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.keep)-v(x{$s}.kp))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.keep)-v(trk))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb)-v(x{$s}.trkbs))))
+  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb))))
+  let vdev = max(vdev, vecmax(abs(v(top_{$s}))))
+  let vdev = max(vdev, vecmax(abs(v(inx_{$s}))))
+  let vdev = max(vdev, vecmax(abs(v(inx_{$s})-v(top_{$s}))))
+  let vjunction = max(vjunction, vecmax(abs(v(in_{$s}))))
+  let vjunction = max(vjunction, vecmax(abs(v(top_{$s}))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.cbb))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.cbt)-v(vdda))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.cbt))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.cbt)-v(x{$s}.g))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.g))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.n1))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.n1)-v(vdda))))
+  let vjunction = max(vjunction, vecmax(abs(v(vdda))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.cbt)-v(x{$s}.x))))
+  let vjunction = max(vjunction, vecmax(abs(-v(x{$s}.x))))
+  let vjunction = max(vjunction, vecmax(abs(-v(x{$s}.xn))))
+  let vjunction = max(vjunction, vecmax(abs(v(vdda)-v(x{$s}.xn))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkb)-v(vdda))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkb))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkd)-v(vdda))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkd))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkbd)-v(vdda))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkbd))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkds)-v(vdda))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkds))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkbs)-v(vdda))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkbs))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.kp)-v(vdda))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.keep)-v(vdda))))
+  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.keep))))
+  let vjunction = max(vjunction, vecmax(abs(v(inx_{$s}))))
 end
-
-* device voltages over the whole run
-let terminal = vector(96)
-let terminal[0] = vecmax(abs(v(xa.g)-v(topa)))
-let terminal[1] = vecmax(abs(v(xa.g)-v(ina)))
-let terminal[2] = vecmax(abs(v(ina)-v(topa)))
-let terminal[3] = vecmax(abs(v(xa.g)-v(xa.cbb)))
-let terminal[4] = vecmax(abs(v(ina)-v(xa.cbb)))
-let terminal[5] = vecmax(abs(v(xa.g)-v(vdda)))
-let terminal[6] = vecmax(abs(v(xa.g)-v(xa.cbt)))
-let terminal[7] = vecmax(abs(v(xa.cbt)-v(vdda)))
-let terminal[8] = vecmax(abs(v(xa.x)-v(xa.cbt)))
-let terminal[9] = vecmax(abs(v(xa.x)-v(xa.g)))
-let terminal[10] = vecmax(abs(v(xa.x)-v(xa.cbb)))
-let terminal[11] = vecmax(abs(v(vdda)-v(xa.n1)))
-let terminal[12] = vecmax(abs(v(xa.g)-v(xa.n1)))
-let terminal[13] = vecmax(abs(v(xa.keep)))
-let terminal[14] = vecmax(abs(v(xa.keep)-v(xa.n1)))
-let terminal[15] = vecmax(abs(v(xa.n1)))
-let terminal[16] = vecmax(abs(v(xa.keep)-v(vdda)))
-let terminal[17] = vecmax(abs(v(vdda)-v(xa.xn)))
-let terminal[18] = vecmax(abs(v(vdda)-v(xa.x)))
-let terminal[19] = vecmax(abs(v(xa.x)-v(xa.xn)))
-let terminal[20] = vecmax(abs(v(trk)-v(vdda)))
-let terminal[21] = vecmax(abs(v(trk)-v(xa.xn)))
-let terminal[22] = vecmax(abs(v(trk)-v(xa.cbb)))
-let terminal[23] = vecmax(abs(v(xa.xn)-v(xa.cbb)))
-let terminal[24] = vecmax(abs(v(trk)-v(xa.trkb)))
-let terminal[25] = vecmax(abs(v(xa.trkb)-v(vdda)))
-let terminal[26] = vecmax(abs(v(trk)))
-let terminal[27] = vecmax(abs(v(xa.trkb)))
-let terminal[28] = vecmax(abs(v(xa.trkb)-v(xa.trkd)))
-let terminal[29] = vecmax(abs(v(xa.trkd)-v(vdda)))
-let terminal[30] = vecmax(abs(v(xa.trkd)))
-let terminal[31] = vecmax(abs(v(xa.trkd)-v(xa.trkbd)))
-let terminal[32] = vecmax(abs(v(xa.trkbd)-v(vdda)))
-let terminal[33] = vecmax(abs(v(xa.trkbd)))
-let terminal[34] = vecmax(abs(v(xa.trkb)-v(xa.trkds)))
-let terminal[35] = vecmax(abs(v(xa.trkds)-v(vdda)))
-let terminal[36] = vecmax(abs(v(xa.trkds)))
-let terminal[37] = vecmax(abs(v(xa.trkds)-v(xa.trkbs)))
-let terminal[38] = vecmax(abs(v(xa.trkbs)-v(vdda)))
-let terminal[39] = vecmax(abs(v(xa.trkbs)))
-let terminal[40] = vecmax(abs(v(trk)-v(xa.kp)))
-let terminal[41] = vecmax(abs(v(xa.kp)-v(vdda)))
-let terminal[42] = vecmax(abs(v(xa.trkds)-v(xa.kp)))
-let terminal[43] = vecmax(abs(v(xa.trkds)-v(xa.keep)))
-let terminal[44] = vecmax(abs(v(xa.keep)-v(xa.kp)))
-let terminal[45] = vecmax(abs(v(trk)-v(xa.keep)))
-let terminal[46] = vecmax(abs(v(xa.trkbs)-v(xa.cbb)))
-let terminal[47] = vecmax(abs(v(xa.cbb)))
-let terminal[48] = vecmax(abs(v(xb.g)-v(topb)))
-let terminal[49] = vecmax(abs(v(xb.g)-v(inb)))
-let terminal[50] = vecmax(abs(v(inb)-v(topb)))
-let terminal[51] = vecmax(abs(v(xb.g)-v(xb.cbb)))
-let terminal[52] = vecmax(abs(v(inb)-v(xb.cbb)))
-let terminal[53] = vecmax(abs(v(xb.g)-v(vdda)))
-let terminal[54] = vecmax(abs(v(xb.g)-v(xb.cbt)))
-let terminal[55] = vecmax(abs(v(xb.cbt)-v(vdda)))
-let terminal[56] = vecmax(abs(v(xb.x)-v(xb.cbt)))
-let terminal[57] = vecmax(abs(v(xb.x)-v(xb.g)))
-let terminal[58] = vecmax(abs(v(xb.x)-v(xb.cbb)))
-let terminal[59] = vecmax(abs(v(vdda)-v(xb.n1)))
-let terminal[60] = vecmax(abs(v(xb.g)-v(xb.n1)))
-let terminal[61] = vecmax(abs(v(xb.keep)))
-let terminal[62] = vecmax(abs(v(xb.keep)-v(xb.n1)))
-let terminal[63] = vecmax(abs(v(xb.n1)))
-let terminal[64] = vecmax(abs(v(xb.keep)-v(vdda)))
-let terminal[65] = vecmax(abs(v(vdda)-v(xb.xn)))
-let terminal[66] = vecmax(abs(v(vdda)-v(xb.x)))
-let terminal[67] = vecmax(abs(v(xb.x)-v(xb.xn)))
-let terminal[68] = vecmax(abs(v(trk)-v(vdda)))
-let terminal[69] = vecmax(abs(v(trk)-v(xb.xn)))
-let terminal[70] = vecmax(abs(v(trk)-v(xb.cbb)))
-let terminal[71] = vecmax(abs(v(xb.xn)-v(xb.cbb)))
-let terminal[72] = vecmax(abs(v(trk)-v(xb.trkb)))
-let terminal[73] = vecmax(abs(v(xb.trkb)-v(vdda)))
-let terminal[74] = vecmax(abs(v(trk)))
-let terminal[75] = vecmax(abs(v(xb.trkb)))
-let terminal[76] = vecmax(abs(v(xb.trkb)-v(xb.trkd)))
-let terminal[77] = vecmax(abs(v(xb.trkd)-v(vdda)))
-let terminal[78] = vecmax(abs(v(xb.trkd)))
-let terminal[79] = vecmax(abs(v(xb.trkd)-v(xb.trkbd)))
-let terminal[80] = vecmax(abs(v(xb.trkbd)-v(vdda)))
-let terminal[81] = vecmax(abs(v(xb.trkbd)))
-let terminal[82] = vecmax(abs(v(xb.trkb)-v(xb.trkds)))
-let terminal[83] = vecmax(abs(v(xb.trkds)-v(vdda)))
-let terminal[84] = vecmax(abs(v(xb.trkds)))
-let terminal[85] = vecmax(abs(v(xb.trkds)-v(xb.trkbs)))
-let terminal[86] = vecmax(abs(v(xb.trkbs)-v(vdda)))
-let terminal[87] = vecmax(abs(v(xb.trkbs)))
-let terminal[88] = vecmax(abs(v(trk)-v(xb.kp)))
-let terminal[89] = vecmax(abs(v(xb.kp)-v(vdda)))
-let terminal[90] = vecmax(abs(v(xb.trkds)-v(xb.kp)))
-let terminal[91] = vecmax(abs(v(xb.trkds)-v(xb.keep)))
-let terminal[92] = vecmax(abs(v(xb.keep)-v(xb.kp)))
-let terminal[93] = vecmax(abs(v(trk)-v(xb.keep)))
-let terminal[94] = vecmax(abs(v(xb.trkbs)-v(xb.cbb)))
-let terminal[95] = vecmax(abs(v(xb.cbb)))
-let junction = vector(56)
-let junction[0] = vecmax(abs(-v(ina)))
-let junction[1] = vecmax(abs(-v(topa)))
-let junction[2] = vecmax(abs(-v(xa.g)))
-let junction[3] = vecmax(abs(-v(xa.cbb)))
-let junction[4] = vecmax(abs(v(xa.cbt)-v(vdda)))
-let junction[5] = vecmax(abs(v(xa.cbt)-v(xa.g)))
-let junction[6] = vecmax(abs(v(xa.cbt)-v(xa.x)))
-let junction[7] = vecmax(abs(-v(xa.x)))
-let junction[8] = vecmax(abs(-v(xa.n1)))
-let junction[9] = vecmax(abs(-v(vdda)))
-let junction[10] = vecmax(abs(-v(xa.keep)))
-let junction[11] = vecmax(abs(v(vdda)-v(xa.n1)))
-let junction[12] = vecmax(abs(v(vdda)-v(xa.keep)))
-let junction[13] = vecmax(abs(-v(xa.xn)))
-let junction[14] = vecmax(abs(v(vdda)-v(xa.xn)))
-let junction[15] = vecmax(abs(v(vdda)-v(trk)))
-let junction[16] = vecmax(abs(-v(trk)))
-let junction[17] = vecmax(abs(v(vdda)-v(xa.trkb)))
-let junction[18] = vecmax(abs(-v(xa.trkb)))
-let junction[19] = vecmax(abs(v(vdda)-v(xa.trkd)))
-let junction[20] = vecmax(abs(-v(xa.trkd)))
-let junction[21] = vecmax(abs(v(vdda)-v(xa.trkbd)))
-let junction[22] = vecmax(abs(-v(xa.trkbd)))
-let junction[23] = vecmax(abs(v(vdda)-v(xa.trkds)))
-let junction[24] = vecmax(abs(-v(xa.trkds)))
-let junction[25] = vecmax(abs(v(vdda)-v(xa.trkbs)))
-let junction[26] = vecmax(abs(-v(xa.trkbs)))
-let junction[27] = vecmax(abs(v(vdda)-v(xa.kp)))
-let junction[28] = vecmax(abs(-v(inb)))
-let junction[29] = vecmax(abs(-v(topb)))
-let junction[30] = vecmax(abs(-v(xb.g)))
-let junction[31] = vecmax(abs(-v(xb.cbb)))
-let junction[32] = vecmax(abs(v(xb.cbt)-v(vdda)))
-let junction[33] = vecmax(abs(v(xb.cbt)-v(xb.g)))
-let junction[34] = vecmax(abs(v(xb.cbt)-v(xb.x)))
-let junction[35] = vecmax(abs(-v(xb.x)))
-let junction[36] = vecmax(abs(-v(xb.n1)))
-let junction[37] = vecmax(abs(-v(vdda)))
-let junction[38] = vecmax(abs(-v(xb.keep)))
-let junction[39] = vecmax(abs(v(vdda)-v(xb.n1)))
-let junction[40] = vecmax(abs(v(vdda)-v(xb.keep)))
-let junction[41] = vecmax(abs(-v(xb.xn)))
-let junction[42] = vecmax(abs(v(vdda)-v(xb.xn)))
-let junction[43] = vecmax(abs(v(vdda)-v(trk)))
-let junction[44] = vecmax(abs(-v(trk)))
-let junction[45] = vecmax(abs(v(vdda)-v(xb.trkb)))
-let junction[46] = vecmax(abs(-v(xb.trkb)))
-let junction[47] = vecmax(abs(v(vdda)-v(xb.trkd)))
-let junction[48] = vecmax(abs(-v(xb.trkd)))
-let junction[49] = vecmax(abs(v(vdda)-v(xb.trkbd)))
-let junction[50] = vecmax(abs(-v(xb.trkbd)))
-let junction[51] = vecmax(abs(v(vdda)-v(xb.trkds)))
-let junction[52] = vecmax(abs(-v(xb.trkds)))
-let junction[53] = vecmax(abs(v(vdda)-v(xb.trkbs)))
-let junction[54] = vecmax(abs(-v(xb.trkbs)))
-let junction[55] = vecmax(abs(v(vdda)-v(xb.kp)))
-let vdev_max = vecmax(terminal)
-let vbulk_max = vecmax(junction)
+let vdev_ratio = vdev / vdda_level
+let vjunction_ratio = vjunction / (2 * vdda_level)
 
 echo "ron_max_ohm = $&ron_max"
 echo "ron_spread_ohm = $&ron_spread"
 echo "track_err_lsb = $&track_err"
+echo "droop_held_lsb = $&droop_held"
+echo "droop_next_lsb = $&droop_next"
 echo "droop_lsb = $&droop"
-echo "droop_cross_lsb = $&droop_cross"
-echo "vdev_max_v = $&vdev_max"
-echo "vbulk_max_v = $&vbulk_max"
+echo "vdev_max_v = $&vdev"
+echo "vdev_ratio = $&vdev_ratio"
+echo "vjunction_max_v = $&vjunction"
+echo "vjunction_ratio = $&vjunction_ratio"
 .endc
 
 .end

@@ -50,7 +50,8 @@ proc conversions::read_samples {path vectors} {
 }
 
 # Schedule lines are "key value": vddd, period and first always, conversions or
-# one "level k vin" line a conversion in order, cycles for a sine record.
+# one "level k vin" line a conversion in order, cycles for a sine record, and
+# "residue k volts" for a record that keeps its last top-plate difference.
 proc conversions::read_schedule {path} {
     if {![file readable $path]} {
         error "schedule: cannot read $path"
@@ -59,7 +60,7 @@ proc conversions::read_schedule {path} {
     set text [read $channel]
     close $channel
 
-    set schedule [dict create levels {}]
+    set schedule [dict create levels {} residues {}]
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {$fields eq ""} continue
@@ -76,6 +77,12 @@ proc conversions::read_schedule {path} {
                     error "schedule: bad line '$line'"
                 }
                 dict lappend schedule levels [lindex $fields 2]
+            }
+            residue {
+                if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 2]]} {
+                    error "schedule: bad line '$line'"
+                }
+                dict lappend schedule residues [lindex $fields 2]
             }
             default {
                 error "schedule: unknown key '$key'"
@@ -256,4 +263,76 @@ proc conversions::sndr {codes cycles} {
         error "sndr: no signal or no noise, the record is not a converter output"
     }
     return [expr {10.0 * log10($signal / $rest)}]
+}
+
+# ------------------------------------------------------------------------------
+# Multiplexed-channel crosstalk
+# ------------------------------------------------------------------------------
+
+# Visit k converts channel k of `channels` while channel k + 1 sits on the
+# input during its hold, so `channels` is one longer than `codes`. A visit is
+# compared with every other visit of its channel whose neighbour differs, the
+# neighbour being the channel converted before it or the one held after it.
+# With residues, each code is refined below one LSB first. Returns the largest
+# difference, and fails where a channel never follows itself or the other.
+proc conversions::crosstalk {channels codes args} {
+    set count [llength $codes]
+    if {$count < 2 || [llength $channels] != $count + 1} {
+        error "crosstalk: $count codes need [expr {$count + 1}] channel visits, got [llength $channels]"
+    }
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0} {
+            error "crosstalk: a conversion has no code"
+        }
+    }
+    set values $codes
+    if {[llength $args] == 1} {
+        set values [fine_codes $codes [lindex $args 0]]
+    }
+
+    set worst 0.0
+    foreach side {before after} {
+        set groups [dict create]
+        for {set visit 0} {$visit < $count} {incr visit} {
+            if {$side eq "before"} {
+                if {$visit == 0} continue
+                set neighbour [lindex $channels [expr {$visit - 1}]]
+            } else {
+                set neighbour [lindex $channels [expr {$visit + 1}]]
+            }
+            set channel [lindex $channels $visit]
+            set same [expr {$neighbour == $channel ? "self" : "other"}]
+            dict lappend groups $channel,$same [lindex $values $visit]
+        }
+        foreach channel [lsort -unique -real [lrange $channels 0 end-1]] {
+            foreach same {self other} {
+                if {![dict exists $groups $channel,$same]} {
+                    error "crosstalk: channel $channel never has its $same as the neighbour $side it"
+                }
+            }
+            foreach first [dict get $groups $channel,self] {
+                foreach second [dict get $groups $channel,other] {
+                    set difference [expr {abs($first - $second)}]
+                    if {$difference > $worst} {
+                        set worst $difference
+                    }
+                }
+            }
+        }
+    }
+    return [expr {double($worst)}]
+}
+
+# Code with sub-LSB resolution from the residue left after the last
+# capacitor: the input sits at code - D0 - 511 + residue / LSB from mid-scale.
+proc conversions::fine_codes {codes residues} {
+    variable lsb_nominal
+    if {[llength $residues] != [llength $codes]} {
+        error "crosstalk: [llength $codes] codes but [llength $residues] residues"
+    }
+    set result {}
+    foreach code $codes residue $residues {
+        lappend result [expr {$code - ($code & 1) + 0.5 + $residue / $lsb_nominal}]
+    }
+    return $result
 }

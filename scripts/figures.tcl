@@ -45,6 +45,20 @@ proc main {measure folder} {
             print_figure first_code [lindex $codes 0]
             print_figure settled_code [lindex $codes end]
         }
+        crosstalk {
+            if {$bad > 0} {
+                error "crosstalk: $bad conversions without exactly one DONE"
+            }
+            set channels [dict get $schedule levels]
+            print_figure crosstalk_lsb [conversions::crosstalk $channels $codes]
+            print_figure crosstalk_fine_lsb \
+                [conversions::crosstalk $channels $codes [dict get $schedule residues]]
+            set index 0
+            foreach code $codes {
+                incr index
+                print_figure code_$index $code
+            }
+        }
         default {
             error "unknown measure '$measure'"
         }
@@ -53,7 +67,7 @@ proc main {measure folder} {
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {[llength $argv] < 1 || [llength $argv] > 2} {
-        puts stderr "usage: tclsh figures.tcl staircase|sine|wake ?folder?"
+        puts stderr "usage: tclsh figures.tcl staircase|sine|wake|crosstalk ?folder?"
         exit 2
     }
     set folder [expr {[llength $argv] == 2 ? [lindex $argv 1] : [pwd]}]
