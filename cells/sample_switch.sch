@@ -12,7 +12,7 @@ C {devices/ipin.sym} -400 -820 0 0 {name=p3 lab=TRK}
 C {devices/iopin.sym} -400 -780 0 0 {name=p4 lab=VDDA}
 C {devices/iopin.sym} -400 -740 0 0 {name=p5 lab=VSS}
 T {Main switch and bootstrap} 0 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -750 0 0 {name=MS l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -750 0 0 {name=MS l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -750 0 0 {name=l6 lab=G}
 C {devices/lab_pin.sym} 20 -780 0 1 {name=l7 lab=VIN}
 C {devices/lab_pin.sym} 20 -720 0 1 {name=l8 lab=VOUT}
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 3450 -230 0 0 {name=l136 lab=VIN}
 C {devices/lab_pin.sym} 3450 -170 0 0 {name=l137 lab=VSS}
 T {CBB includes the bottom-plate parasitic of CB} 2700 -120 0 0 0.2 0.2 {}
 T {Cross-coupled dummy} 1600 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -750 0 0 {name=MSX l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -750 0 0 {name=MSX l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -750 0 0 {name=l1001 lab=VSS}
 C {devices/lab_pin.sym} 1620 -780 0 1 {name=l1002 lab=VINX}
 C {devices/lab_pin.sym} 1620 -720 0 1 {name=l1003 lab=VOUT}
