@@ -17,8 +17,9 @@ C {devices/lab_pin.sym} -20 -750 0 0 {name=l6 lab=G}
 C {devices/lab_pin.sym} 20 -780 0 1 {name=l7 lab=VIN}
 C {devices/lab_pin.sym} 20 -720 0 1 {name=l8 lab=VOUT}
 C {devices/lab_pin.sym} 20 -750 0 1 {name=l9 lab=VSS}
-T {Narrowest width with the Ron spread under 50 ohm at ss_cold, because the hold
-leakage scales with width. L stays at minimum since longer channels leak more (halo)} 100 -780 0 0 0.2 0.2 {}
+T {11 um puts the ff_hot hold droop (leakage grows with width) and the ss_cold
+Ron spread (falls with width) both just inside their budgets.
+L stays at minimum since longer channels leak more (halo)} 100 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -550 0 0 {name=MB l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -550 0 0 {name=l10 lab=G}
 C {devices/lab_pin.sym} 20 -580 0 1 {name=l11 lab=VIN}
