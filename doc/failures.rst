@@ -40,15 +40,34 @@ that showed them.
    * - Preamplifier gain below 5 at 1.05 V input common mode (4.4 to 4.8 in
        fast mode, 3.8 in slow mode at ff_hot)
      - The input pair has 0.15 to 0.25 V across it there
-     - Not fixed. A cascode has no headroom at 0.6 V and ss_cold. The noise
-       and decision-time rows are met with this gain, so the shortfall is
-       kept on the pending list as a budget
+     - Not fixed in the first circuit. The split capacitors then moved the
+       top of the range to 0.72 V, where the retuned preamplifier holds 5.10
+       or more
    * - Preamplifier gain of 0.042 at 1.05 V input common mode at ff_hot with
        VDDA at 1.08 V (comparator_noise, doc/crossings.rst)
      - The input pair leaves saturation: its gate-source voltage is small at
        ff and 85 C, and the PTAT load drop is largest there
      - A 0.21 V load drop in place of 0.26 V gave only 0.19 and was taken
-       back. Not fixed, and kept on the pending list
+       back. Fixed by the split capacitors, which keep the common mode
+       at 0.72 V or below
+
+   * - Fast-mode gain of 4.78 at 0.6 V and 4.63 at 0.72 V common mode at ff,
+       85 C with VDDA at 1.08 V, with the first circuit's 24u/0.5u pair
+       (comparator_noise)
+     - The pair sat in moderate inversion with an intrinsic gain of 15 to 17,
+       and a larger load pushed it into triode at 0.72 V, most of all in slow
+       mode where its source rises to 0.59 V
+     - A 36u/0.5u pair drawn as four units a side and 38u load segments
+       (0.31 V drop). The gain is 5.10 or more at every corner and crossing
+   * - comparator_noise stopped with timestep too small at ss_bcs_cold
+     - The latch-pair replica drew about 260 uA through its 1 H chokes from
+       time zero
+     - The replica gates start at 0 V and are set to the preamplifier output
+       level before each noise run, with gear integration
+   * - The first comparator_offset bisection found both ends of its bracket
+       on the same side
+     - In ngspice control code ``let x = a > b`` redirects output to a file
+     - The comparison is written with ``gt``
 
 1.2 Bias
 --------
@@ -111,16 +130,47 @@ that showed them.
        the boost capacitor's bottom plate above VIN
      - Reduced from 1.345, 1.368 and 1.476 V by a smaller main switch, a
        holding PMOS on the cascode node and a MIM load on the delay node.
-       Not met, and kept on the pending list
+       Three more attempts are recorded below. Not met, and kept on the
+       pending list
    * - Hold droop with the input at the far end of the range, 2.3 LSB over ten
        slow-mode cycles at ff_hot (droop_cross_lsb)
      - Channel and gate leakage of the 28 um main switch with 0.9 V across it
-     - Main switch halved to 14 um, 1.15 LSB. A longer channel leaks more in
-       this kit and the NMOS has no isolated well, so the rest is kept on the
-       pending list
+     - Main switch halved to 14 um, 1.15 LSB. That figure came from a bench
+       that tied the later dummy switch to the switch's own input, so it
+       counted the leakage twice. The cross-coupled dummy below replaced it
    * - Timestep too small at the hold edge in the switch bench
      - Fast edges on the boosted nodes
      - A 0.05 ns step limit in the switch bench
+
+   * - Hold droop of 0.33 LSB over ten slow cycles at ff_hot with the
+       cross-coupled dummy and the arrays stepping (sample_switch, 14 um
+       switch)
+     - Before the decisions on capacitors 8 and 7 the top plates are up to
+       0.9 V apart, so the main switch and its dummy leak alike and cancel
+       little
+     - MS and MSX narrowed together to 11 um: 0.244 LSB at ff_hot, with the
+       Ron spread 48.6 ohm at ss_cold
+   * - Device voltages of the switch over VDDA during edges, vdev_ratio 1.041
+       at tt, 1.085 at ss_cold and 1.039 at ff_hot
+     - The kick node overshoots VDDA by about 50 mV at hold, and at ss_cold
+       the gate charge dumped into CBB lifts it to 1.17 V
+     - Three attempts: the 11 um switch (kept, figures above); CBB reset
+       1 um, X keeper 2 um, kick inverter PMOS 4 um and CBS 12 um square
+       (1.065, 1.050, 1.120, Ron spread 78 ohm at ss_cold, dropped); X keeper
+       and kick inverter alone (1.042, 1.085, 1.090, Ron spread 73 ohm,
+       dropped). Not met. A different kick or a clamp on CBB is needed
+   * - Ron spread 54.5 ohm at ss_bcs_cold against 50 ohm
+     - Slow transistors with low-resistance passives, outside the locked
+       corners
+     - A wider switch would miss the droop at ff_hot. Kept on the pending
+       list
+   * - The crosstalk deck printed no residues on its first run
+     - ``linearize`` in record.spice leaves only the output vectors in the
+       current plot
+     - ``setplot tran1`` before the residue measurements
+   * - The DAC time constant read 298 ns at ss_cold
+     - The 63 % crossing was found on the power-up ramp
+     - The crossings are searched from 595 ns
 
 1.4 Logic
 ---------
