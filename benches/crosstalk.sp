@@ -43,11 +43,12 @@ xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 r
 * ------------------------------------------------------------------------------
 
 * The multiplexer moves to the next channel 10 ns after the CLK edge that drops
-* TRK, once the switches are open, so every hold sees the next channel.
+* TRK, once the switches are open, so every hold sees the next channel. The
+* inputs ramp up with the supplies to give the first operating point a start.
 .param t_move = {t_start + 2 * t_clock + 10n}
 .param t_edge = 10n
 
-vinp input_p 0 pwl(0 {0.6 + channel1 / 2}
+vinp input_p 0 pwl(0 0 {t_ramp} {0.6 + channel1 / 2}
 + {t_move + 0 * t_conversion}  {0.6 + channel1 / 2}  {t_move + 0 * t_conversion + t_edge}  {0.6 + channel2 / 2}
 + {t_move + 1 * t_conversion}  {0.6 + channel2 / 2}  {t_move + 1 * t_conversion + t_edge}  {0.6 + channel3 / 2}
 + {t_move + 2 * t_conversion}  {0.6 + channel3 / 2}  {t_move + 2 * t_conversion + t_edge}  {0.6 + channel4 / 2}
@@ -62,7 +63,7 @@ vinp input_p 0 pwl(0 {0.6 + channel1 / 2}
 + {t_move + 11 * t_conversion} {0.6 + channel12 / 2} {t_move + 11 * t_conversion + t_edge} {0.6 + channel13 / 2})
 rinp input_p VINP 1k
 
-vinn input_n 0 pwl(0 {0.6 - channel1 / 2}
+vinn input_n 0 pwl(0 0 {t_ramp} {0.6 - channel1 / 2}
 + {t_move + 0 * t_conversion}  {0.6 - channel1 / 2}  {t_move + 0 * t_conversion + t_edge}  {0.6 - channel2 / 2}
 + {t_move + 1 * t_conversion}  {0.6 - channel2 / 2}  {t_move + 1 * t_conversion + t_edge}  {0.6 - channel3 / 2}
 + {t_move + 2 * t_conversion}  {0.6 - channel3 / 2}  {t_move + 2 * t_conversion + t_edge}  {0.6 - channel4 / 2}

@@ -203,7 +203,9 @@ ir6   top_r6  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
 .csparam lsb = {lsb}
 .csparam vdda_level = {vdd}
 
-.option method=gear reltol=1e-4
+* The default gmin of 1e-12 stopped the run with timestep too small at the
+* first TRK edge at ss_cold with VDDA at 1.32 V.
+.option method=gear reltol=1e-4 gmin=1e-15
 .tran 0.05n {t_end} 0 10n
 
 .control
