@@ -4,12 +4,15 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := sample_switch cdac comparator bias
+LAYOUTS  := bias
 CORNER   ?= tt
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists logic test conversion signoff clean
+.PHONY: all netlists logic layout plots test conversion signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 # ------------------------------------------------------------------------------
 # Leaf cells: xschem to SPICE subcircuits
@@ -37,6 +40,26 @@ build/sar_logic.vvp: rtl/sar_logic.sv
 build/sar_logic.spice: rtl/sar_logic.sv scripts/synth.tcl
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -c scripts/synth.tcl
+
+# ------------------------------------------------------------------------------
+# Drawn blocks: Magic scripts to GDS, and the plots in doc/
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic reports a script error and carries on, so the old GDS goes first and
+# a missing one fails the rule.
+build/layout/%.gds: scripts/layout_%.tcl scripts/layout_common.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@grep '^layout:' build/layout/$*.log
+	@test -s $@ || { tail -20 build/layout/$*.log; false; }
+
+plots: $(LAYOUTS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # ------------------------------------------------------------------------------
 # Tests and runs

@@ -118,12 +118,3 @@ C {devices/lab_pin.sym} 1780 400 0 0 {name=l286 lab=KICK}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l287 lab=IBIAS}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l288 lab=VSS}
 T {precharges IBIAS during start-up} 1860 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l289 lab=PGATE}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l290 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 360 570 0 1 {name=l291 lab=NGATE}
-C {devices/lab_pin.sym} 360 630 0 1 {name=l292 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 600 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 720 570 0 1 {name=l293 lab=IBIAS}
-C {devices/lab_pin.sym} 720 630 0 1 {name=l294 lab=VSS}
