@@ -171,15 +171,76 @@ proc layout::via {kind x y} {
 }
 
 # ------------------------------------------------------------------------------
+# Vertical stacking
+# ------------------------------------------------------------------------------
+# A cursor walks down the block: a rail, the gate channel, a row of devices
+# and its source and drain channel, then the next rail.
+
+namespace eval layout {
+    variable cursor 0.0
+}
+
+proc layout::rail_here {name} {
+    variable cursor
+    set ::rail($name) $cursor
+    set cursor [expr {$cursor - 1.0}]
+}
+
+proc layout::channel_here {name nets} {
+    variable cursor
+    variable track_pitch
+    set ::track($name) [tracks $cursor $nets]
+    set cursor [expr {$cursor - $track_pitch * [llength $nets] - 0.3}]
+}
+
+# Returns the centre of a row whose widest device is width um, with the
+# gate contacts above it
+proc layout::row_here {width} {
+    variable cursor
+    set centre [expr {$cursor - $width / 2.0 - 0.6}]
+    set cursor [expr {$centre - $width / 2.0 - 0.7}]
+    return $centre
+}
+
+proc layout::skip {distance} {
+    variable cursor
+    set cursor [expr {$cursor - $distance}]
+}
+
+proc layout::here {} {
+    variable cursor
+    return $cursor
+}
+
+# Places devices on one row and joins gates to the gate channel (or its
+# rail) and sources and drains to the channel below (or its rail). Each
+# device is: name, kit device, x, flip, sizes, pins and nets.
+proc layout::row {y gate_channel gate_rail sd_channel sd_rail devices} {
+    foreach {name device x flip parameters nets} $devices {
+        device $name $device $x $y $flip $parameters
+        foreach {pin net} $nets {
+            if {$pin eq "G"} {
+                connect $name G $net $gate_channel $gate_rail
+            } else {
+                connect $name $pin $net $sd_channel $sd_rail
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Channels
 # ------------------------------------------------------------------------------
 
-# Returns a list of net and y pairs for tracks spaced downwards from y
+# Returns a list of net and y pairs for tracks spaced downwards from y. Nets
+# written as LEFT/RIGHT share one track height on the two sides of the block.
 proc layout::tracks {y nets} {
     variable track_pitch
     set result {}
-    foreach net $nets {
-        lappend result $net $y
+    foreach entry $nets {
+        foreach net [split $entry /] {
+            lappend result $net $y
+        }
         set y [expr {$y - $track_pitch}]
     }
     return $result
@@ -326,7 +387,9 @@ proc layout::draw_labels {} {
 # ------------------------------------------------------------------------------
 # Magic writes rppd without its EXTBlock layer (111/0), which both the kit's
 # DRC deck and the extraction need. Every pSD boundary (14/0) inside an rppd
-# cell is copied onto 111/0, as the kit's own PCell draws it.
+# cell is copied onto 111/0, as the kit's own PCell draws it. The library and
+# structure dates are cleared on the way, so that a rebuild gives the same
+# file.
 
 proc layout::add_extblock {gds} {
     set channel [open $gds rb]
@@ -348,6 +411,9 @@ proc layout::add_extblock {gds} {
             error "add_extblock: corrupt record in $gds"
         }
         switch -- $kind {
+            1 - 5 {
+                set record [string range $record 0 3][binary format S12 {0 1 1 0 0 0 0 1 1 0 0 0}]
+            }
             6 {
                 set structure [string trimright [string range $record 4 end] \0]
             }

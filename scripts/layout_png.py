@@ -25,7 +25,7 @@ SHOWN = [
     (30, 0, 0x20a0a0),   # Metal3
 ]
 
-WIDTH = 1200
+SIZE = 1200
 
 
 def main(gds, png):
@@ -49,11 +49,14 @@ def main(gds, png):
         node.transparent = True
         view.insert_layer(view.end_layers(), node)
 
+    # the longer side of the block gets SIZE pixels
     box = top.dbbox()
-    height = max(200, int(WIDTH * box.height() / box.width()))
+    scale = SIZE / max(box.width(), box.height())
+    width = max(100, int(box.width() * scale))
+    height = max(100, int(box.height() * scale))
     view.zoom_box(box.enlarged(1.0, 1.0))
-    view.save_image(png, WIDTH, height)
-    print(f"{png}: {WIDTH} x {height} from {os.path.basename(gds)}, "
+    view.save_image(png, width, height)
+    print(f"{png}: {width} x {height} from {os.path.basename(gds)}, "
           f"{box.width():.1f} x {box.height():.1f} um")
 
 

@@ -1,0 +1,342 @@
+# ==============================================================================
+# layout_comparator.tcl  Comparator layout in Magic
+# ==============================================================================
+
+source [file join [file dirname [info script]] layout_common.tcl]
+
+# ------------------------------------------------------------------------------
+# Preamplifier sizes
+# ------------------------------------------------------------------------------
+# These follow cells/comparator.sch. Each input device is split into
+# input_fingers units of equal width, four or a multiple of four for the
+# common-centroid quad. Each load is a chain of equal rppd strips: the outer
+# strips (R3, R4) from VDDA to MID, then the inner ones (R1, R2) to AMP.
+
+set input_width   24
+set input_length  0.5
+set input_fingers 4
+set strip_length  34
+set outer_strips  7
+set inner_strips  1
+set tail_unit     {w 1 l 2}
+set tail_rows {
+    {F F S F F S F F S F F}
+    {F S F F F I F F F S F}
+    {F S F F F I F F F S F}
+    {F S F F S F F S F}
+}
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# The block is mirrored about x = 0, with the P side (AMP_P, LATCH_P, OUTP)
+# on the left. Gates leave each row upwards and sources and drains
+# downwards into channels of Metal2 tracks, and Metal3 columns join the
+# channels. Mirrored nets have mirrored columns and share track heights.
+
+layout::begin comparator
+
+set pairs {AMP LATCH DRAIN BUFFER SET OUT MID IN}
+set x 7.5
+foreach pair $pairs {
+    if {$pair eq "OUT"} {
+        set column(OUTP) -$x
+        set column(OUTN) $x
+    } elseif {$pair eq "IN"} {
+        set column(INN) -$x
+        set column(INP) $x
+    } else {
+        set column(${pair}_P) -$x
+        set column(${pair}_N) $x
+    }
+    set x [expr {$x + 0.7}]
+}
+foreach left {TRK PD COMMON ENABLE} right {MODE IBIAS TAIL_SLOW TAIL_FAST} {
+    set column($left) -$x
+    set column($right) $x
+    set x [expr {$x + 0.7}]
+}
+set column(ENABLE_FAST) $x
+set column(CLKC) 0.0
+
+# The widest row sets the supply straps.
+set tail_pitch [expr {[dict get $tail_unit l] + 1.1}]
+set widest 0
+foreach order $tail_rows {
+    set widest [expr {max($widest, [llength $order] + 2)}]
+}
+set strap_x [expr {max($x, $widest * $tail_pitch / 2.0) + 1.5}]
+set half    [expr {$strap_x - 1.0}]
+
+proc small {width} {
+    return [list w $width l 0.13 nf 1]
+}
+
+# ------------------------------------------------------------------------------
+# Load resistors
+# ------------------------------------------------------------------------------
+# The two chains alternate strip by strip (N, P, N, P ...), so each is the
+# mirror image of the other. Consecutive strips of a chain are bridged
+# alternately at the bottom and the top, each chain on its own track.
+
+set chain_strips [expr {$outer_strips + $inner_strips}]
+set strips       [expr {2 * $chain_strips}]
+set strip_pitch  1.4
+set strip_x0     [expr {-($strips - 1) * $strip_pitch / 2.0}]
+
+# bridge nets: bridge k joins strips k and k+1 of a chain
+foreach side {N P} {
+    for {set k 1} {$k < $chain_strips} {incr k} {
+        if {$k == $outer_strips} {
+            set bridge($side,$k) MID_$side
+        } else {
+            set bridge($side,$k) LOAD_${side}$k
+        }
+    }
+}
+proc strip_end {k} {
+    return [expr {$k % 2 ? "bottom" : "top"}]
+}
+foreach side {N P} {
+    set nets($side,top) {}
+    set nets($side,bottom) {}
+    for {set k 1} {$k < $chain_strips} {incr k} {
+        lappend nets($side,[strip_end $k]) $bridge($side,$k)
+    }
+    lappend nets($side,[strip_end $chain_strips]) AMP_$side
+}
+layout::channel_here RT [list VDDA [join $nets(N,top) /] [join $nets(P,top) /]]
+set strip_top [layout::here]
+set strip_mid [expr {$strip_top - 0.6 - ($strip_length + 0.86) / 2.0}]
+layout::skip [expr {$strip_length + 2.4}]
+layout::channel_here RB [list [join $nets(N,bottom) /] [join $nets(P,bottom) /]]
+
+for {set i 0} {$i < $strips} {incr i} {
+    set x [expr {$strip_x0 + $i * $strip_pitch}]
+    if {$i % 2 == 0} {
+        set side N
+        set k [expr {$i / 2 + 1}]
+    } else {
+        set side P
+        set k [expr {($strips - 1 - $i) / 2 + 1}]
+    }
+    set name R${side}_$k
+    layout::device $name rppd $x $strip_mid 0 [list w 0.5 l $strip_length]
+    # R1 is the top head, R2 the bottom one
+    if {$k == 1} {
+        layout::connect $name R1 VDDA RT A
+    } else {
+        set previous $bridge($side,[expr {$k - 1}])
+        layout::connect $name [expr {[strip_end [expr {$k - 1}]] eq "top" ? "R1" : "R2"}] $previous \
+            [expr {[strip_end [expr {$k - 1}]] eq "top" ? "RT" : "RB"}] A
+    }
+    if {$k < $chain_strips} {
+        set net $bridge($side,$k)
+    } else {
+        set net AMP_$side
+    }
+    set end [strip_end $k]
+    layout::connect $name [expr {$end eq "top" ? "R1" : "R2"}] $net [expr {$end eq "top" ? "RT" : "RB"}] A
+}
+
+# ------------------------------------------------------------------------------
+# Preamplifier PMOS: MODE switches, equalizer, enable logic
+# ------------------------------------------------------------------------------
+layout::rail_here PA
+layout::channel_here GPA {MODE ENABLE TRK PD}
+set y [layout::row_here 2]
+layout::channel_here SDPA {MID_P/MID_N AMP_P/AMP_N ENABLE/ENABLE_FAST ENABLE_MID/FAST_MID1 FAST_MID2}
+layout::rail_here PB
+layout::row $y GPA PA SDPA PB [list \
+    M9  sg13_lv_pmos  0.0  1 [small 0.5] {D AMP_N     G ENABLE S AMP_P} \
+    M8  sg13_lv_pmos -2.5  0 [small 2]   {D MID_P     G MODE   S VDDA} \
+    M7  sg13_lv_pmos  2.5  1 [small 2]   {D MID_N     G MODE   S VDDA} \
+    M10 sg13_lv_pmos -5.3  0 [small 1]   {D ENABLE_MID G TRK   S VDDA} \
+    M11 sg13_lv_pmos -6.9  0 [small 1]   {D ENABLE    G PD     S ENABLE_MID} \
+    M16 sg13_lv_pmos  5.3  1 [small 1]   {D FAST_MID1 G TRK    S VDDA} \
+    M17 sg13_lv_pmos  6.9  1 [small 1]   {D FAST_MID2 G PD     S FAST_MID1} \
+    M18 sg13_lv_pmos  8.5  1 [small 1]   {D ENABLE_FAST G MODE S FAST_MID2} \
+]
+set nwell_preamp [list $rail(PA) $rail(PB)]
+layout::skip 2.0
+
+# ------------------------------------------------------------------------------
+# Input quad
+# ------------------------------------------------------------------------------
+# ABBA over BAAB with a dummy at each end of both rows. A is M1 (INP to
+# AMP_N) and B is M2 (INN to AMP_P).
+set unit_width [expr {double($input_width) / $input_fingers}]
+set quarter    [expr {$input_fingers / 4}]
+set unit       [list w $unit_width l $input_length nf 1]
+set unit_pitch [expr {$input_length + 1.4}]
+set nets(A)     {D AMP_N G INP S COMMON}
+set nets(B)     {D AMP_P G INN S COMMON}
+set nets(DUMMY) {D VSS   G VSS S VSS}
+set first [lrepeat $quarter A]
+set second [lrepeat $quarter B]
+set quad_rows [list [concat DUMMY $first $second $second $first DUMMY] \
+                    [concat DUMMY $second $first $first $second DUMMY]]
+set row_count 0
+set above Q1
+layout::rail_here $above
+foreach order $quad_rows {
+    incr row_count
+    layout::channel_here GQ$row_count {INP INN}
+    set y [layout::row_here $unit_width]
+    layout::channel_here SDQ$row_count {AMP_N AMP_P COMMON}
+    set below [expr {$row_count == 1 ? "Q2" : "S"}]
+    layout::rail_here $below
+    set x [expr {-([llength $order] - 1) * $unit_pitch / 2.0}]
+    set devices {}
+    set index 0
+    foreach kind $order {
+        lappend devices Q${row_count}_[incr index]_$kind sg13_lv_nmos $x [expr {$x > 0}] $unit $nets($kind)
+        set x [expr {$x + $unit_pitch}]
+    }
+    layout::row $y GQ$row_count $above SDQ$row_count $below $devices
+    set above $below
+}
+
+# ------------------------------------------------------------------------------
+# Tail switches and enable logic
+# ------------------------------------------------------------------------------
+layout::channel_here GS {ENABLE ENABLE_FAST TRK PD MODE}
+set y [layout::row_here 1.5]
+layout::channel_here SDS {COMMON TAIL_SLOW TAIL_FAST IBIAS ENABLE ENABLE_FAST}
+layout::rail_here T1
+layout::row $y GS S SDS T1 [list \
+    M3   sg13_lv_nmos -0.8 0 [small 1]    {D COMMON      G ENABLE      S TAIL_SLOW} \
+    M14a sg13_lv_nmos  0.8 1 [small 1.5]  {D COMMON      G ENABLE_FAST S TAIL_FAST} \
+    M14b sg13_lv_nmos  2.4 1 [small 1.5]  {D COMMON      G ENABLE_FAST S TAIL_FAST} \
+    M6   sg13_lv_nmos -2.4 0 [small 0.5]  {D IBIAS       G PD          S VSS} \
+    M12  sg13_lv_nmos -4.0 0 [small 0.5]  {D ENABLE      G TRK         S VSS} \
+    M13  sg13_lv_nmos -5.6 0 [small 0.5]  {D ENABLE      G PD          S VSS} \
+    M19  sg13_lv_nmos  4.0 1 [small 0.5]  {D ENABLE_FAST G TRK         S VSS} \
+    M39  sg13_lv_nmos  5.6 1 [small 0.5]  {D ENABLE_FAST G PD          S VSS} \
+    M40  sg13_lv_nmos  7.2 1 [small 0.5]  {D ENABLE_FAST G MODE        S VSS} \
+]
+
+# ------------------------------------------------------------------------------
+# Tail mirrors
+# ------------------------------------------------------------------------------
+# Rows of equal units with a dummy at each end: F for M15 (fast tail), S for
+# M4 (slow tail) and I for the IBIAS diode M5.
+set nets(F) {D TAIL_FAST G IBIAS S VSS}
+set nets(S) {D TAIL_SLOW G IBIAS S VSS}
+set nets(I) {D IBIAS     G IBIAS S VSS}
+set row_count 0
+foreach order $tail_rows {
+    incr row_count
+    set order [concat DUMMY $order DUMMY]
+    layout::channel_here GT$row_count {IBIAS}
+    set y [layout::row_here [dict get $tail_unit w]]
+    layout::channel_here SDT$row_count {TAIL_SLOW TAIL_FAST IBIAS}
+    layout::rail_here T[expr {$row_count + 1}]
+    set x [expr {-([llength $order] - 1) * $tail_pitch / 2.0}]
+    set devices {}
+    set index 0
+    foreach kind $order {
+        lappend devices T${row_count}_[incr index]_$kind sg13_lv_nmos $x 0 \
+            [dict merge {nf 1} $tail_unit] $nets($kind)
+        set x [expr {$x + $tail_pitch}]
+    }
+    layout::row $y GT$row_count T$row_count SDT$row_count T[expr {$row_count + 1}] $devices
+}
+set tail_rails [lsort [array names rail T*]]
+layout::skip 2.5
+
+# ------------------------------------------------------------------------------
+# StrongARM latch and output stages
+# ------------------------------------------------------------------------------
+# Every pair below is mirrored about x = 0. The cross-coupled gates cross
+# the axis on two tracks of equal length.
+
+proc pair {left right device distance parameters left_nets right_nets} {
+    return [list $left $device -$distance 0 $parameters $left_nets \
+                 $right $device $distance 1 $parameters $right_nets]
+}
+
+layout::rail_here LA
+layout::channel_here GLA {CLKC LATCH_P LATCH_N}
+set y [layout::row_here 1]
+layout::channel_here SDLA {LATCH_P/LATCH_N DRAIN_P/DRAIN_N}
+layout::rail_here LB
+layout::row $y GLA LA SDLA LB [concat \
+    [pair M25 M26 sg13_lv_pmos 0.9 [small 1]   {D LATCH_P G LATCH_N S VDDA} {D LATCH_N G LATCH_P S VDDA}] \
+    [pair M27 M28 sg13_lv_pmos 2.5 [small 0.5] {D LATCH_P G CLKC S VDDA}    {D LATCH_N G CLKC S VDDA}] \
+    [pair M29 M30 sg13_lv_pmos 4.1 [small 0.5] {D DRAIN_P G CLKC S VDDA}    {D DRAIN_N G CLKC S VDDA}] \
+]
+
+layout::channel_here GLB {LATCH_P/LATCH_N BUFFER_P/BUFFER_N SET_P/SET_N OUTP OUTN}
+set y [layout::row_here 1]
+layout::channel_here SDLB {BUFFER_P/BUFFER_N SET_P/SET_N OUTP/OUTN}
+layout::rail_here LC
+layout::row $y GLB LB SDLB LC [concat \
+    [pair M32 M36 sg13_lv_pmos 0.9 [small 1]   {D OUTP G OUTN S VDDA}     {D OUTN G OUTP S VDDA}] \
+    [pair M31 M35 sg13_lv_pmos 2.5 [small 1]   {D OUTP G SET_P S VDDA}    {D OUTN G SET_N S VDDA}] \
+    [pair M43 M47 sg13_lv_pmos 4.1 [small 1]   {D SET_P G BUFFER_P S VDDA} {D SET_N G BUFFER_N S VDDA}] \
+    [pair M41 M45 sg13_lv_pmos 5.7 [small 0.5] {D BUFFER_P G LATCH_P S VDDA} {D BUFFER_N G LATCH_N S VDDA}] \
+]
+set nwell_latch [list $rail(LA) $rail(LC)]
+layout::skip 2.0
+
+# The latch tail M20 (4u, two fingers) is split into two 2u halves, one on
+# each side of the axis.
+layout::rail_here LD
+layout::channel_here GLD {CLKC AMP_P/AMP_N LATCH_N LATCH_P}
+set y [layout::row_here 2]
+layout::channel_here SDLD {LATCH_TAIL DRAIN_P/DRAIN_N LATCH_P/LATCH_N}
+layout::rail_here LE
+layout::row $y GLD LD SDLD LE [concat \
+    [pair M20a M20b sg13_lv_nmos 0.9 [small 2]          {D LATCH_TAIL G CLKC S VSS}      {D LATCH_TAIL G CLKC S VSS}] \
+    [pair M21a M22a sg13_lv_nmos 2.5 {w 2 l 0.2 nf 1}   {D DRAIN_P G AMP_P S LATCH_TAIL} {D DRAIN_N G AMP_N S LATCH_TAIL}] \
+    [pair M21b M22b sg13_lv_nmos 4.1 {w 2 l 0.2 nf 1}   {D DRAIN_P G AMP_P S LATCH_TAIL} {D DRAIN_N G AMP_N S LATCH_TAIL}] \
+    [pair M23 M24 sg13_lv_nmos 5.7 [small 2]            {D LATCH_P G LATCH_N S DRAIN_P}  {D LATCH_N G LATCH_P S DRAIN_N}] \
+]
+
+layout::channel_here GLE {LATCH_P/LATCH_N BUFFER_P/BUFFER_N SET_P/SET_N OUTN OUTP}
+set y [layout::row_here 1]
+layout::channel_here SDLE {BUFFER_P/BUFFER_N SET_P/SET_N OUTP/OUTN STACK_P/STACK_N}
+layout::rail_here LF
+layout::row $y GLE LE SDLE LF [concat \
+    [pair M34 M38 sg13_lv_nmos 0.9 [small 1]   {D STACK_P G OUTN S VSS}     {D STACK_N G OUTP S VSS}] \
+    [pair M33 M37 sg13_lv_nmos 2.5 [small 1]   {D OUTP G SET_P S STACK_P}   {D OUTN G SET_N S STACK_N}] \
+    [pair M44 M48 sg13_lv_nmos 4.1 [small 0.5] {D SET_P G BUFFER_P S VSS}   {D SET_N G BUFFER_N S VSS}] \
+    [pair M42 M46 sg13_lv_nmos 5.7 [small 0.5] {D BUFFER_P G LATCH_P S VSS} {D BUFFER_N G LATCH_N S VSS}] \
+]
+
+# ------------------------------------------------------------------------------
+# Rails, wells, straps and columns
+# ------------------------------------------------------------------------------
+foreach name {PA PB LA LB LC} {
+    layout::rail ntap $rail($name) -$strap_x $half
+}
+foreach name [concat Q1 Q2 S $tail_rails LD LE LF] {
+    layout::rail ptap $rail($name) -$half $strap_x
+}
+foreach span [list $nwell_preamp $nwell_latch] {
+    lassign $span top bottom
+    layout::nwell [expr {-$strap_x - 0.6}] [expr {$bottom - 0.8}] [expr {$half + 0.5}] [expr {$top + 0.8}]
+}
+set bottom [expr {$rail(LF) - 1.5}]
+layout::strap VDDA [expr {-$strap_x - 0.4}] $bottom [dict get $track(RT) VDDA]
+layout::strap VSS [expr {$strap_x - 0.4}] $bottom $rail(Q1)
+
+foreach net [array names column] {
+    if {$net in {INP INN CLKC TRK IBIAS MODE PD OUTP OUTN}} {
+        layout::column $net $column($net) $bottom
+    } else {
+        layout::column $net $column($net)
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+foreach net {INP INN CLKC TRK IBIAS MODE PD OUTP OUTN} {
+    layout::port $net metal3
+}
+layout::port VDDA metal1
+layout::port VSS  metal1
+
+layout::finish
