@@ -316,34 +316,6 @@ C {devices/lab_pin.sym} 1060 1600 0 0 {name=l198 lab=OUTP}
 C {devices/lab_pin.sym} 1100 1630 0 1 {name=l199 lab=VSS}
 C {devices/lab_pin.sym} 1100 1600 0 1 {name=l200 lab=VSS}
 T {nand} 1140 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 1600 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1570 0 1 {name=l201 lab=AMP_P}
-C {devices/lab_pin.sym} 1440 1630 0 1 {name=l202 lab=VSS}
-T {wire estimate} 1500 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1600 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1570 0 1 {name=l203 lab=AMP_N}
-C {devices/lab_pin.sym} 1800 1630 0 1 {name=l204 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1770 0 1 {name=l205 lab=INP}
-C {devices/lab_pin.sym} 0 1830 0 1 {name=l206 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 1800 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 360 1770 0 1 {name=l207 lab=INN}
-C {devices/lab_pin.sym} 360 1830 0 1 {name=l208 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 1800 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 720 1770 0 1 {name=l209 lab=LATCH_P}
-C {devices/lab_pin.sym} 720 1830 0 1 {name=l210 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1080 1800 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1080 1770 0 1 {name=l211 lab=LATCH_N}
-C {devices/lab_pin.sym} 1080 1830 0 1 {name=l212 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1440 1800 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1770 0 1 {name=l213 lab=OUTP}
-C {devices/lab_pin.sym} 1440 1830 0 1 {name=l214 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 1800 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1770 0 1 {name=l215 lab=OUTN}
-C {devices/lab_pin.sym} 1800 1830 0 1 {name=l216 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1970 0 1 {name=l217 lab=IBIAS}
-C {devices/lab_pin.sym} 0 2030 0 1 {name=l218 lab=VSS}
 T {Slow-mode loads, seven equal segments a side} 0 2480 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=R3 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 2570 0 1 {name=lr3a lab=VDDA}

@@ -87,10 +87,10 @@ proc layout::device {name device x y flip parameters} {
     variable folder
     variable pins
     variable children
-    if {[string match sg13_* $device]} {
-        set defaults {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 1}
-    } else {
-        set defaults {guard 0 vias 0 bar 0}
+    switch -glob -- $device {
+        sg13_*  { set defaults {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 1} }
+        rppd    { set defaults {guard 0 vias 0 bar 0} }
+        default { set defaults {} }
     }
     box 0 0 0 0
     magic::gencell sg13g2::$device $name {*}[dict merge $defaults $parameters]

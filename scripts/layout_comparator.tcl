@@ -12,10 +12,10 @@ source [file join [file dirname [info script]] layout_common.tcl]
 # common-centroid quad. Each load is a chain of equal rppd strips: the outer
 # strips (R3, R4) from VDDA to MID, then the inner ones (R1, R2) to AMP.
 
-set input_width   24
+set input_width   36
 set input_length  0.5
-set input_fingers 4
-set strip_length  34
+set input_fingers 8
+set strip_length  38
 set outer_strips  7
 set inner_strips  1
 set tail_unit     {w 1 l 2}
@@ -51,12 +51,13 @@ foreach pair $pairs {
     }
     set x [expr {$x + 0.7}]
 }
-foreach left {TRK PD COMMON ENABLE} right {MODE IBIAS TAIL_SLOW TAIL_FAST} {
+foreach left {TRK PD COMMON ENABLE TRK_HOLD TRK_SLOW} right {MODE IBIAS TAIL_SLOW TAIL_FAST ENABLE_FAST {}} {
     set column($left) -$x
-    set column($right) $x
+    if {$right ne ""} {
+        set column($right) $x
+    }
     set x [expr {$x + 0.7}]
 }
-set column(ENABLE_FAST) $x
 set column(CLKC) 0.0
 
 # The widest row sets the supply straps.
@@ -65,7 +66,7 @@ set widest 0
 foreach order $tail_rows {
     set widest [expr {max($widest, [llength $order] + 2)}]
 }
-set strap_x [expr {max($x, $widest * $tail_pitch / 2.0) + 1.5}]
+set strap_x [expr {max($x + 5.0, $widest * $tail_pitch / 2.0) + 1.5}]
 set half    [expr {$strap_x - 1.0}]
 
 proc small {width} {
@@ -90,7 +91,7 @@ foreach side {N P} {
         if {$k == $outer_strips} {
             set bridge($side,$k) MID_$side
         } else {
-            set bridge($side,$k) LOAD_${side}$k
+            set bridge($side,$k) SLOW_${side}$k
         }
     }
 }
@@ -143,17 +144,19 @@ for {set i 0} {$i < $strips} {incr i} {
 # Preamplifier PMOS: MODE switches, equalizer, enable logic
 # ------------------------------------------------------------------------------
 layout::rail_here PA
-layout::channel_here GPA {MODE ENABLE TRK PD}
+layout::channel_here GPA {MODE ENABLE TRK PD TRK_HOLD TRK_SLOW}
 set y [layout::row_here 2]
-layout::channel_here SDPA {MID_P/MID_N AMP_P/AMP_N ENABLE/ENABLE_FAST ENABLE_MID/FAST_MID1 FAST_MID2}
+layout::channel_here SDPA {MID_P/MID_N AMP_P/AMP_N ENABLE/ENABLE_FAST ENABLE_MID/FAST_MID1 TRK_HOLD/FAST_MID2 TRK_SLOW}
 layout::rail_here PB
 layout::row $y GPA PA SDPA PB [list \
     M9  sg13_lv_pmos  0.0  1 [small 0.5] {D AMP_N     G ENABLE S AMP_P} \
     M8  sg13_lv_pmos -2.5  0 [small 2]   {D MID_P     G MODE   S VDDA} \
     M7  sg13_lv_pmos  2.5  1 [small 2]   {D MID_N     G MODE   S VDDA} \
-    M10 sg13_lv_pmos -5.3  0 [small 1]   {D ENABLE_MID G TRK   S VDDA} \
+    M10 sg13_lv_pmos -5.3  0 [small 1]   {D ENABLE_MID G TRK_HOLD S VDDA} \
     M11 sg13_lv_pmos -6.9  0 [small 1]   {D ENABLE    G PD     S ENABLE_MID} \
-    M16 sg13_lv_pmos  5.3  1 [small 1]   {D FAST_MID1 G TRK    S VDDA} \
+    M51 sg13_lv_pmos -8.5  0 [small 1]   {D TRK_HOLD  G TRK_SLOW S VDDA} \
+    M49 sg13_lv_pmos -11.5 0 {w 0.5 l 3 nf 1} {D TRK_SLOW G TRK S VDDA} \
+    M16 sg13_lv_pmos  5.3  1 [small 1]   {D FAST_MID1 G TRK_HOLD S VDDA} \
     M17 sg13_lv_pmos  6.9  1 [small 1]   {D FAST_MID2 G PD     S FAST_MID1} \
     M18 sg13_lv_pmos  8.5  1 [small 1]   {D ENABLE_FAST G MODE S FAST_MID2} \
 ]
@@ -200,21 +203,52 @@ foreach order $quad_rows {
 # ------------------------------------------------------------------------------
 # Tail switches and enable logic
 # ------------------------------------------------------------------------------
-layout::channel_here GS {ENABLE ENABLE_FAST TRK PD MODE}
-set y [layout::row_here 1.5]
-layout::channel_here SDS {COMMON TAIL_SLOW TAIL_FAST IBIAS ENABLE ENABLE_FAST}
+layout::channel_here GS {ENABLE ENABLE_FAST TRK_HOLD PD MODE TRK TRK_SLOW}
+set y [layout::row_here 1]
+layout::channel_here SDS {COMMON TAIL_SLOW TAIL_FAST IBIAS ENABLE ENABLE_FAST TRK_SLOW TRK_HOLD}
 layout::rail_here T1
 layout::row $y GS S SDS T1 [list \
     M3   sg13_lv_nmos -0.8 0 [small 1]    {D COMMON      G ENABLE      S TAIL_SLOW} \
-    M14a sg13_lv_nmos  0.8 1 [small 1.5]  {D COMMON      G ENABLE_FAST S TAIL_FAST} \
-    M14b sg13_lv_nmos  2.4 1 [small 1.5]  {D COMMON      G ENABLE_FAST S TAIL_FAST} \
+    M14a sg13_lv_nmos  0.8 1 [small 1]    {D COMMON      G ENABLE_FAST S TAIL_FAST} \
+    M14b sg13_lv_nmos  2.4 1 [small 1]    {D COMMON      G ENABLE_FAST S TAIL_FAST} \
+    M14c sg13_lv_nmos  4.0 1 [small 1]    {D COMMON      G ENABLE_FAST S TAIL_FAST} \
     M6   sg13_lv_nmos -2.4 0 [small 0.5]  {D IBIAS       G PD          S VSS} \
-    M12  sg13_lv_nmos -4.0 0 [small 0.5]  {D ENABLE      G TRK         S VSS} \
+    M12  sg13_lv_nmos -4.0 0 [small 0.5]  {D ENABLE      G TRK_HOLD    S VSS} \
     M13  sg13_lv_nmos -5.6 0 [small 0.5]  {D ENABLE      G PD          S VSS} \
-    M19  sg13_lv_nmos  4.0 1 [small 0.5]  {D ENABLE_FAST G TRK         S VSS} \
-    M39  sg13_lv_nmos  5.6 1 [small 0.5]  {D ENABLE_FAST G PD          S VSS} \
-    M40  sg13_lv_nmos  7.2 1 [small 0.5]  {D ENABLE_FAST G MODE        S VSS} \
+    M50  sg13_lv_nmos -7.2 0 [small 1]    {D TRK_SLOW    G TRK         S VSS} \
+    M52  sg13_lv_nmos -8.8 0 [small 0.5]  {D TRK_HOLD    G TRK_SLOW    S VSS} \
+    M19  sg13_lv_nmos  5.6 1 [small 0.5]  {D ENABLE_FAST G TRK_HOLD    S VSS} \
+    M39  sg13_lv_nmos  7.2 1 [small 0.5]  {D ENABLE_FAST G PD          S VSS} \
+    M40  sg13_lv_nmos  8.8 1 [small 0.5]  {D ENABLE_FAST G MODE        S VSS} \
 ]
+
+# ------------------------------------------------------------------------------
+# TRK delay capacitor
+# ------------------------------------------------------------------------------
+# C10 stands left of the first quad row. A TopMetal1 tab takes its top plate
+# to a TopVia1 beside it, which steps down to the TRK_SLOW column on Metal3.
+# A Metal5 tab takes the bottom plate down to the VSS rail between the quad
+# rows. Every via keeps 0.81 um from the MIM edge.
+set cap_x [expr {$column(TRK_SLOW) - 4.6}]
+set cap_y [expr {$rail(Q2) + 5.5}]
+layout::device C10 cap_cmim $cap_x $cap_y 0 {w 6 l 6}
+set tab_x $column(TRK_SLOW)
+layout::paint_box metal6 [expr {$cap_x + 2.5}] [expr {$cap_y - 0.82}] [expr {$tab_x + 0.82}] [expr {$cap_y + 0.82}]
+layout::paint_box via5 [expr {$tab_x - 0.31}] [expr {$cap_y - 0.31}] [expr {$tab_x + 0.31}] [expr {$cap_y + 0.31}]
+layout::segment metal5 $tab_x $cap_y $tab_x [expr {$cap_y - 0.95}] 0.3
+layout::via via4 $tab_x [expr {$cap_y - 0.8}]
+layout::segment metal4 $tab_x [expr {$cap_y - 0.65}] $tab_x [expr {$cap_y - 1.75}] 0.3
+layout::via via3 $tab_x [expr {$cap_y - 1.6}]
+
+set foot $rail(Q2)
+layout::segment metal5 $cap_x [expr {$cap_y - 3.6}] $cap_x [expr {$foot + 1.35}] 0.3
+layout::via via4 $cap_x [expr {$foot + 1.5}]
+layout::segment metal4 $cap_x [expr {$foot + 1.65}] $cap_x [expr {$foot + 0.85}] 0.3
+layout::via via3 $cap_x [expr {$foot + 1.0}]
+layout::segment metal3 $cap_x [expr {$foot + 1.15}] $cap_x [expr {$foot + 0.35}] 0.3
+layout::via via2 $cap_x [expr {$foot + 0.5}]
+layout::segment metal2 $cap_x [expr {$foot + 0.65}] $cap_x [expr {$foot - 0.15}] 0.3
+layout::via via1 $cap_x $foot
 
 # ------------------------------------------------------------------------------
 # Tail mirrors
