@@ -85,7 +85,7 @@ set strips       [expr {2 * $chain_strips}]
 set strip_pitch  1.4
 set strip_x0     [expr {-($strips - 1) * $strip_pitch / 2.0}]
 
-# bridge nets: bridge k joins strips k and k+1 of a chain
+# Bridge k joins strips k and k+1 of a chain.
 foreach side {N P} {
     for {set k 1} {$k < $chain_strips} {incr k} {
         if {$k == $outer_strips} {
@@ -95,9 +95,16 @@ foreach side {N P} {
         }
     }
 }
+
 proc strip_end {k} {
     return [expr {$k % 2 ? "bottom" : "top"}]
 }
+
+# Head pin (R1 on top, R2 below) and channel at the end of bridge k
+proc head {k} {
+    return [expr {[strip_end $k] eq "top" ? {R1 RT} : {R2 RB}}]
+}
+
 foreach side {N P} {
     set nets($side,top) {}
     set nets($side,bottom) {}
@@ -123,21 +130,18 @@ for {set i 0} {$i < $strips} {incr i} {
     }
     set name R${side}_$k
     layout::device $name rppd $x $strip_mid 0 [list w 0.5 l $strip_length]
-    # R1 is the top head, R2 the bottom one
     if {$k == 1} {
-        layout::connect $name R1 VDDA RT A
+        layout::connect $name R1 VDDA RT -
     } else {
-        set previous $bridge($side,[expr {$k - 1}])
-        layout::connect $name [expr {[strip_end [expr {$k - 1}]] eq "top" ? "R1" : "R2"}] $previous \
-            [expr {[strip_end [expr {$k - 1}]] eq "top" ? "RT" : "RB"}] A
+        lassign [head [expr {$k - 1}]] pin channel
+        layout::connect $name $pin $bridge($side,[expr {$k - 1}]) $channel -
     }
+    lassign [head $k] pin channel
     if {$k < $chain_strips} {
-        set net $bridge($side,$k)
+        layout::connect $name $pin $bridge($side,$k) $channel -
     } else {
-        set net AMP_$side
+        layout::connect $name $pin AMP_$side $channel -
     }
-    set end [strip_end $k]
-    layout::connect $name [expr {$end eq "top" ? "R1" : "R2"}] $net [expr {$end eq "top" ? "RT" : "RB"}] A
 }
 
 # ------------------------------------------------------------------------------
