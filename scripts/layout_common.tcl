@@ -6,37 +6,34 @@ namespace eval layout {
     variable cell      ""
     variable folder    ""
     variable pins      ;# pin position by instance,pin
-    variable tracks    ;# track y by channel,net
     variable spans     ;# x positions joined to a track, by channel,net
     variable columns   ;# metal3 column x and bottom, by net
     variable straps    ;# metal1 strap centre, by net
     variable labels    ;# port label box and layer, by net
     variable children  ;# bounding box and label text, by generated cell
     array set pins {}
-    array set tracks {}
     array set spans {}
     array set columns {}
     array set straps {}
     array set labels {}
     array set children {}
 
-    variable wire 0.2
     variable track_pitch 0.6
+    variable cursor 0.0
 }
+
+# Track heights by channel and rail heights by name live in the layout
+# script's own arrays, track and rail.
 
 # ------------------------------------------------------------------------------
 # Set-up and output
 # ------------------------------------------------------------------------------
 
-# The output folder comes from LAYOUT_DIR, else build/layout beside scripts/.
+# The GDS goes to build/layout beside scripts/.
 proc layout::begin {name} {
     variable cell $name
     variable folder
-    if {[info exists ::env(LAYOUT_DIR)]} {
-        set folder [file normalize $::env(LAYOUT_DIR)]
-    } else {
-        set folder [file normalize [file join [file dirname [info script]] .. build layout]]
-    }
+    set folder [file normalize [file join [file dirname [info script]] .. build layout]]
     # Generated cells are saved beside the GDS to read their labels back.
     file mkdir [file join $folder $name.cells]
     cd [file join $folder $name.cells]
@@ -175,10 +172,6 @@ proc layout::via {kind x y} {
 # ------------------------------------------------------------------------------
 # A cursor walks down the block: a rail, the gate channel, a row of devices
 # and its source and drain channel, then the next rail.
-
-namespace eval layout {
-    variable cursor 0.0
-}
 
 proc layout::rail_here {name} {
     variable cursor
