@@ -123,3 +123,107 @@ their own run.
        high.
      - every converter bench (supply ramp in benches/include/harness.spice)
      - Held for every bench run listed in the README.
+
+2. Second review
+================
+
+The first circuit was reviewed once it had landed, from its netlists, benches
+and one whole CI run. Each finding below names its failing case, the fix, the
+run that covers it and its result. Row figures come from the whole
+``signoff run signoff/radel.toml`` that the README quotes. Other figures name
+their own run, and all come from the schematic unless marked extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - S2
+     - With set-and-up switching the top plates ended near 1.04 V. At ff,
+       85 C and VDDA 1.08 V the preamplifier had no gain above about 0.95 V
+       common mode, and every slow-mode code read 0 or 1023.
+     - serious
+     - Capacitors 8 and 7 split in a VREF half and a VSS half, with each
+       array's DN[8:7] wired to the other's UP[8:7]. The preamplifier was
+       retuned for 0.6 to 0.72 V (36u/0.5u pair, 38u load segments).
+     - staircase_fast_low_supply, staircase_slow_low_supply and the
+       preamp_gain rows; comparator_delay and comparator_noise at 0.6 and
+       0.72 V
+     - RESULT_S2
+   * - S3
+     - The off main switch leaked 1.15 LSB over a slow-mode hold at ff_hot
+       with the next channel's voltage on the input.
+     - moderate
+     - An always-off copy of the main switch from the other side's input to
+       each top plate (port VINX).
+     - crosstalk_ff_hot, crosstalk_ff_hot_low_supply, switch_droop
+     - RESULT_S3
+   * - S4
+     - The sample_switch and cdac benches had no rows, so CI never ran them.
+     - moderate
+     - Project rows on every switch and DAC budget.
+     - switch_* and dac_* rows at every corner
+     - RESULT_S4
+   * - S5
+     - The staircase and wake decks found their first operating point only
+       through ngspice's transient fallback.
+     - minor
+     - The input sources stood at their levels while every supply was at
+       0 V. The inputs now ramp up with the supplies.
+     - signoff's notes in the whole run
+     - RESULT_S5
+   * - S6
+     - The fast-mode preamplifier time constant is about 30 times shorter
+       than the half cycle needs, at 30 uA.
+     - note
+     - None. The power row holds with margin.
+     - power_fast
+     - RESULT_S6
+   * - S7
+     - Each DAC bit is one cap_cmim strip, which no array could be drawn
+       from.
+     - note
+     - None while the DAC is a schematic. Unit capacitors are to be repeated
+       as instances when it is drawn.
+     - none
+     - Open, the DAC is not drawn.
+   * - S8
+     - The preamplifier tail turned on one gate delay after TRK fell, before
+       the switch had opened, so the steered tail drew charge from a
+       connected top plate.
+     - moderate
+     - The tail enable follows TRK_HOLD, a copy of TRK whose falling edge is
+       delayed by a 0.5u/3u PMOS into a 54 fF cap_cmim.
+     - sine (conversion_tt); a hand deck with the switch and comparator
+     - The tail turns on 6.7 ns (ff_hot) to 11.4 ns (ss_cold) after TRK
+       falls, 6.4 to 10.6 ns after the switch is off. RESULT_S8
+   * - S9
+     - With the top plates 0.9 V apart before the decisions on capacitors 8
+       and 7, the dummy cancels little, about 0.35 LSB against 0.25.
+     - moderate
+     - The main switch and its dummy narrowed together from 14 to 11 um.
+     - crosstalk rows, switch_droop, switch_ron_spread
+     - Droop 0.244 LSB at ff_hot, Ron spread 48.6 ohm at ss_cold
+       (sample_switch bench). The crosstalk codes never move, and the
+       sub-LSB residue of the crosstalk bench is 0.014 LSB at ff_hot, because
+       the droop is the same whichever channel follows.
+   * - S10
+     - At the return to the starting levels a top plate can overshoot its
+       new input if the switch closes first.
+     - minor
+     - The decks print top_max_v and top_headroom_v (VDDA less the highest
+       top-plate voltage).
+     - top_plate_headroom_fast and top_plate_headroom_slow at every corner
+     - RESULT_S10
+   * - S11
+     - The plan still said every bottom plate is at VSS at cycle 0 and in
+       PD.
+     - minor
+     - The VREF halves sit at VREF in PD and return there at cycle 0.
+     - pd_current at ff_hot, dac_leak
+     - RESULT_S11
