@@ -44,19 +44,21 @@ rlow   lowin   upn_low  50
 * DN high puts the VREF halves on VSS, so bit 0 alone moves in xa, and xb
 * moves every bit with both halves of 8 and 7.
 vramp  ramp  0  pwl(0 0 10n {vref} 300n {vref} 320n {vref+0.1})
-vtopa  topa  0  0.6
+* Sources ramp up with the supplies, so the first operating point is found
+* without ngspice's transient fallback.
+vtopa  topa  0  pwl(0 0 10n 0.6)
 xa     topa  0 0 0 0 0 0 0 0 vddd  vddd vddd  ramp  vddd  0  cdac
-vtopb  topb  0  0.6
+vtopb  topb  0  pwl(0 0 10n 0.6)
 xb     topb  vddd vddd vddd vddd vddd vddd vddd vddd vddd  0 0  ramp  vddd  0  cdac
-vtopc  topc  0  pwl(0 0.6 300n 0.6 320n 0.7)
+vtopc  topc  0  pwl(0 0 10n 0.6 300n 0.6 320n 0.7)
 xc     topc  0 0 0 0 0 0 0 0 0  0 0  vref  vddd  0  cdac
 
 * ------------------------------------------------------------------------------
 * Pair sampled at full scale, stepping as in a conversion
 * ------------------------------------------------------------------------------
 
-vinp   srcp  0  1.05
-vinn   srcn  0  0.15
+vinp   srcp  0  pwl(0 0 10n 1.05)
+vinn   srcn  0  pwl(0 0 10n 0.15)
 rinp   srcp  inp   1k
 rinn   srcn  inn   1k
 rinpx  srcn  inpx  1k
@@ -74,7 +76,7 @@ xcn    topn  0  cparasitic c=30f
 
 * Every UP and DN low: the VSS halves and bits 6 to 0 on VSS, the VREF
 * halves on VREF. The top plates sit at mid-range.
-vtop4  top4  0  0.6
+vtop4  top4  0  pwl(0 0 10n 0.6)
 x4p    top4  0 0 0 0 0 0 0 0 0  0 0  vrefl  vddd  0  cdac
 x4n    top4  0 0 0 0 0 0 0 0 0  0 0  vrefl  vddd  0  cdac
 

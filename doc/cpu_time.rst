@@ -95,3 +95,32 @@ tolerance and a 20 ns output step, which also caps the internal step. At tt
 the staircase_fast deck gave the same eight codes with reltol 1e-4 (151 s) as
 with the default (81 s), and a 20 ns step cut that to 71 s, again with the same
 codes. The slow-mode decks give the step limit explicitly.
+
+3. Extracted blocks
+===================
+
+Once the comparator and the bias were drawn, every bench that holds them
+simulates their extracted netlists (capacitance only). The block benches were
+timed again at tt as in section 1, with both blocks extracted and the retuned
+comparator, using ``/usr/bin/time`` on ``signoff sim signoff/radel.toml
+BENCH --corner tt``. The times include signoff's own extraction, which takes a
+few seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25
+
+   * - Bench
+     - Schematic (s)
+     - Extracted (s)
+   * - comparator_delay
+     - 15
+     - 98
+   * - bias_startup
+     - 9
+     - 34
+
+The schematic times are those of section 1, taken on the first circuit's
+comparator. The extracted netlists carry about 460 fF of wiring in the
+comparator and 220 fF in the bias, split over many more nodes, and ngspice
+takes smaller steps at the latch edges. CI_TIME_SENTENCE

@@ -31,8 +31,9 @@ their own run.
        at sampling and at the last decision.
      - sine (conversion_tt); the model's DC sweep and agreement are not
        built yet
-     - sine at tt: 60.5 dB against 56 dB. Agreement and the model's
-       input-charge figure stay on the pending list.
+     - sine at tt: 59.35 dB against 56 dB, with the comparator and bias
+       extracted. Agreement and the model's input-charge figure stay on the
+       pending list.
    * - R2
      - The first cycle 0 after a wake raised DONE with the reset code, the
        last conversion of a burst was never delivered and D changed on the
@@ -45,7 +46,7 @@ their own run.
        of both staircases
      - The Icarus test passes, with planted copies for a DONE without the
        valid flag and a DONE on the rising edge both caught. order_errors is
-       0 in both staircases at tt.
+       0 in both staircases at every corner.
    * - R3
      - With the logic as transistors, one 64-sample sine record costs 11 to
        80 CPU-minutes, and a slow deck with a 1 ns print step runs 225,000
@@ -73,12 +74,12 @@ their own run.
      - The DAC and the preamplifier each had 100 ns of a 130 ns half cycle,
        so the residue in cascade was 0.12 LSB.
      - moderate
-     - One chain budget of 0.1 LSB at 120 ns at ss_cold. The DAC time
-       constant is 0.79 ns and the preamplifier's 0.45 ns in fast mode.
+     - One chain budget of 0.1 LSB at 120 ns at ss_cold (DAC time constant
+       3 ns, preamplifier 10 ns).
      - cdac and comparator_delay benches, staircase_fast at ss_cold
-     - cdac bench at ss_cold: 0.0002 LSB left 120 ns after the bit edge
-       (``signoff sim signoff/radel.toml cdac --corner ss_cold``), and
-       staircase_fast at ss_cold 0.58 LSB.
+     - cdac bench at ss_cold: tau 1.60 ns and 0.0003 LSB left 120 ns after
+       the bit edge (``signoff sim signoff/radel.toml cdac --corner
+       ss_cold``). staircase_fast is 0 LSB at ss_cold in the whole run.
    * - R6
      - .noise at a DC point sees the StrongARM in reset or latched and adds
        nothing, so 0.14 to 0.2 mV of latch noise was left out.
@@ -87,7 +88,8 @@ their own run.
        share at its start-of-evaluation bias, referred through the
        preamplifier gain.
      - comparator_noise at every corner
-     - At tt, 165.6 uV preamplifier and 39.5 uV latch, 170.3 uV in all.
+     - At tt, 109.0 uV preamplifier and 30.0 uV latch, 113.0 uV in all, on
+       the extracted comparator.
    * - R7
      - Start-up was shown in fast mode alone, although every slow burst
        starts from PD in slow mode with less current.
@@ -96,22 +98,25 @@ their own run.
        states, against the settled current of the ramp case.
      - bias_startup at every corner, and the planted fault
        startup_injector_shorted
-     - 219 ns at tt, 250 ns at ss_cold, 239 ns at ff_hot. The planted fault
+     - 350 ns at tt, 416 ns at ss_cold, 307 ns at ff_hot on the extracted
+       bias and comparator. The planted fault, now drawn in the layout too,
        reads 2999.5 ns at tt and fails the row.
    * - R8
      - The boosted switch gate reaches 2.2 to 2.37 V against a bulk at VSS.
      - moderate
      - Terminal voltages are held to VDDA and the boosted well and bulk
        junctions are listed apart. The gate pull-down has a cascode.
-     - sample_switch bench (vdev_max_v, vbulk_max_v), and switch_vg_max_v and
-       switch_vds_max_v printed by the converter decks
+     - switch_device_voltage and switch_junction_voltage rows (sample_switch
+       bench), and switch_vg_max_v and switch_vds_max_v printed by the
+       converter decks
      - The main switch holds: the sine record gives a worst gate voltage of
        1.130 V and a worst drain-source voltage of 0.846 V at tt (VDDA
        1.2 V), and 1.196 V and 0.844 V at ff_hot (VDDA 1.32 V, run
        ``signoff sim signoff/radel.toml sine --corner ff_hot``). The bootstrap
-       devices do not: vdev_max_v is 1.249 V at tt, 1.176 V at ss_cold and
-       1.371 V at ff_hot, above VDDA during the track and hold edges
-       (doc/failures.rst, pending list).
+       devices do not: switch_device_voltage is 1.041 of VDDA at tt, 1.085
+       at ss_cold and 1.039 at ff_hot, above VDDA during the track and hold
+       edges, after three recorded attempts (doc/failures.rst, pending
+       list). The junctions stay within twice VDDA (0.986 at ss_cold).
    * - S1
      - Nothing resets the logic when the supplies rise with PD low, so the
        counter, valid flag and UP registers start in arbitrary states and a
@@ -154,7 +159,9 @@ their own run, and all come from the schematic unless marked extracted.
      - staircase_fast_low_supply, staircase_slow_low_supply and the
        preamp_gain rows; comparator_delay and comparator_noise at 0.6 and
        0.72 V
-     - RESULT_S2
+     - staircase_slow_low_supply 0.405 LSB and staircase_fast_low_supply
+       0.405 LSB with no order errors. Preamplifier gain 5.76 or more at the
+       three corners and 5.09 at ff_hot with 1.08 V (fast mode, 0.72 V).
    * - S3
      - The off main switch leaked 1.15 LSB over a slow-mode hold at ff_hot
        with the next channel's voltage on the input.
@@ -162,13 +169,16 @@ their own run, and all come from the schematic unless marked extracted.
      - An always-off copy of the main switch from the other side's input to
        each top plate (port VINX).
      - crosstalk_ff_hot, crosstalk_ff_hot_low_supply, switch_droop
-     - RESULT_S3
+     - crosstalk_lsb 0 at ff_hot and at ff_hot with 1.08 V, droop 0.244 LSB at
+       ff_hot.
    * - S4
      - The sample_switch and cdac benches had no rows, so CI never ran them.
      - moderate
      - Project rows on every switch and DAC budget.
      - switch_* and dac_* rows at every corner
-     - RESULT_S4
+     - Every budget row met except switch_device_voltage (1.085 of VDDA at
+       ss_cold), which stands on the pending list with three recorded
+       attempts.
    * - S5
      - The staircase and wake decks found their first operating point only
        through ngspice's transient fallback.
@@ -176,14 +186,17 @@ their own run, and all come from the schematic unless marked extracted.
      - The input sources stood at their levels while every supply was at
        0 V. The inputs now ramp up with the supplies.
      - signoff's notes in the whole run
-     - RESULT_S5
+     - The note no longer appears for the converter decks. The cdac and
+       crosstalk decks had the same fault and got the same fix. The
+       sample_switch deck keeps the fallback, for the reason in
+       doc/failures.rst.
    * - S6
      - The fast-mode preamplifier time constant is about 30 times shorter
        than the half cycle needs, at 30 uA.
      - note
      - None. The power row holds with margin.
      - power_fast
-     - RESULT_S6
+     - power_fast 36.5 uW at tt.
    * - S7
      - Each DAC bit is one cap_cmim strip, which no array could be drawn
        from.
@@ -201,7 +214,8 @@ their own run, and all come from the schematic unless marked extracted.
        delayed by a 0.5u/3u PMOS into a 54 fF cap_cmim.
      - sine (conversion_tt); a hand deck with the switch and comparator
      - The tail turns on 6.7 ns (ff_hot) to 11.4 ns (ss_cold) after TRK
-       falls, 6.4 to 10.6 ns after the switch is off. RESULT_S8
+       falls, 6.4 to 10.6 ns after the switch is off. conversion_tt 59.35 dB at tt with the comparator and bias
+       extracted.
    * - S9
      - With the top plates 0.9 V apart before the decisions on capacitors 8
        and 7, the dummy cancels little, about 0.35 LSB against 0.25.
@@ -219,11 +233,13 @@ their own run, and all come from the schematic unless marked extracted.
      - The decks print top_max_v and top_headroom_v (VDDA less the highest
        top-plate voltage).
      - top_plate_headroom_fast and top_plate_headroom_slow at every corner
-     - RESULT_S10
+     - top_plate_headroom 0.079 V at ss_cold (highest top plate 1.00 V with
+       VDDA at 1.08 V, the sampled input itself), 0.20 V at tt and 0.32 V at
+       ff_hot, in both modes.
    * - S11
      - The plan still said every bottom plate is at VSS at cycle 0 and in
        PD.
      - minor
      - The VREF halves sit at VREF in PD and return there at cycle 0.
      - pd_current at ff_hot, dac_leak
-     - RESULT_S11
+     - pd_current 0.128 uA at ff_hot, dac_leak 0.0045 uA at ff_hot.

@@ -164,6 +164,16 @@ that showed them.
        corners
      - A wider switch would miss the droop at ff_hot. Kept on the pending
        list
+   * - The sample_switch deck stopped with timestep too small at its first
+       TRK edge at ss_cold with VDDA at 1.32 V
+     - Not found beyond the node named (VREF). gmin at 1e-15 in place of
+       1e-12 let every corner and crossing run
+     - gmin 1e-15 in the deck. Ramping its input sources with the supplies,
+       as the converter decks do, made the run stop at ff_hot instead, so
+       this deck still finds its first operating point through ngspice's
+       transient fallback. That is harmless here: at time zero every supply
+       is at 0 V, the first TRK pulse and a full track phase pass before any
+       figure is taken, and every figure is a difference within one run
    * - The crosstalk deck printed no residues on its first run
      - ``linearize`` in record.spice leaves only the output vectors in the
        current plot
@@ -257,3 +267,40 @@ that showed them.
        floating boost nodes had no solution that Newton could reach
      - The inputs ramp up with the supplies over the first 200 ns. The
        fallback no longer appears in wake or staircase_fast at ss_cold
+
+1.6 Layout
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Via1 enclosure errors in Magic's DRC
+     - Metal1 stubs 0.2 um wide left Via1 without Metal1 overlap on two sides
+     - Stubs widened to 0.3 um
+   * - NW.e at the strap ends
+     - The ntap rails ran past the N-well edge
+     - The N-well is extended over the rail ends
+   * - Via on an rppd head refused
+     - The head's Metal1 was too short to enclose a via and under minimum
+       area
+     - A Metal1 pad at each via
+   * - A second save of a generated cell failed
+     - ``save path/cell`` renamed the cell in memory
+     - Cells are saved by name from inside the cells folder, once each
+   * - DRC and extraction did not see the rppd resistors
+     - Magic writes rppd without EXTBlock (111/0)
+     - The scripts copy each rppd pSD shape onto 111/0 in the GDS
+   * - LVS refused both schematics
+     - The cparasitic wire loads count as ideal elements
+     - The wire loads left both schematics once the blocks were drawn
+   * - The GDS differed between two builds of the same script
+     - Magic stamps dates on the library and every structure
+     - The dates are cleared when EXTBlock is added
+   * - A layout script stopped on a procedure call
+     - A procedure named ``join`` in the layout namespace shadowed Tcl's own
+     - Renamed ``connect``
+

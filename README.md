@@ -5,7 +5,11 @@ neural recorder. It converts at 320 kS/s for spike recording (sixteen
 multiplexed channels of 20 kS/s) and at 40 kS/s for local field potentials. A
 conversion begun 1 us after power-down ends already gives its settled code. A
 bootstrapped NMOS switch pair samples onto the top plates of two binary-weighted
-cap_cmim arrays with monotonic set-and-up switching. A resistor-loaded
+cap_cmim arrays with monotonic set-and-up switching. The two largest capacitors
+of each array are split in halves that move in opposite directions, so the
+comparator common mode stays between 0.6 and 0.72 V. Each switch has an
+always-off copy driven from the other side's input, so hold leakage cancels in
+the difference. A resistor-loaded
 preamplifier drives a StrongARM latch, and a beta multiplier biases the
 preamplifier. MODE switches that bias, so the preamplifier tail falls by eight
 and its load rises by eight in slow mode. Gain and output common mode stay put
@@ -27,10 +31,10 @@ The blocks are listed below.
 
 | Block         | Source                        | Function                                            |
 |---------------|-------------------------------|-----------------------------------------------------|
-| sample_switch | cells/sample_switch.sch       | Bootstrapped NMOS switch with cascoded gate pull-down |
-| cdac          | cells/cdac.sch                | One side's 512-unit array, VREF drivers, dummy unit |
-| comparator    | cells/comparator.sch          | Preamplifier, StrongARM latch, NAND SR latch        |
-| bias          | cells/bias.sch                | Beta multiplier with rppd, start-up leg, PD, MODE   |
+| sample_switch | cells/sample_switch.sch       | Bootstrapped NMOS switch, cascoded gate pull-down, cross-coupled dummy |
+| cdac          | cells/cdac.sch                | One side's 512-unit array, split MSBs, VREF drivers, dummy unit |
+| comparator    | cells/comparator.sch, scripts/layout_comparator.tcl | Preamplifier, StrongARM latch, NAND SR latch, drawn |
+| bias          | cells/bias.sch, scripts/layout_bias.tcl | Beta multiplier with rppd, start-up leg, PD, MODE, drawn |
 | sar_logic     | rtl/sar_logic.sv              | Sequencer, synthesised to sg13g2_stdcell            |
 | radel_adc     | netlist/radel_adc.spice       | Assembly with gate-level logic                      |
 | radel_adc_rtl | netlist/radel_adc_rtl.spice   | Assembly with the RTL in Icarus through d_cosim     |
@@ -38,37 +42,69 @@ The blocks are listed below.
 ## 2. Results
 
 Every figure below comes from one whole `signoff run signoff/radel.toml`, as
-`.ci/run` runs it, on the schematic netlists (no block is drawn yet). The worst
-value over the corners that a row names is given, with the corner where it
-fell. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot
-(1.32 V, 85 C), with five mismatch samples where a row asks for them.
+`.ci/run` runs it on a clean clone. The comparator and the bias are simulated
+from their extracted layouts (capacitance only) in every row that holds them,
+and the other blocks from their schematics. The worst value over the corners
+that a row names is given, with the corner where it fell. The corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C), with five
+mismatch samples where a row asks for them.
 
 | Row                | Limit        | Worst figure | Where         | Source    |
 |--------------------|--------------|--------------|---------------|-----------|
-| conversion_tt      | 56 dB min    | 60.48 dB     | tt            | schematic |
-| staircase_fast     | 3 LSB max    | 0.583 LSB    | ss_cold       | schematic |
-| staircase_slow     | 3 LSB max    | 0.464 LSB    | tt            | schematic |
-| staircase_mismatch | 3 LSB max    | 0.464 LSB    | tt, 5 samples | schematic |
-| monotonic_fast     | 0 max        | 0            | every corner  | schematic |
-| monotonic_slow     | 0 max        | 0            | every corner  | schematic |
-| decision_time      | 25 ns max    | 0.813 ns     | ss_cold       | schematic |
-| comparator_noise   | 600 uV max   | 235.9 uV     | ff_hot        | schematic, .noise estimate |
-| wake               | 3 LSB max    | 0 LSB        | every corner  | schematic |
-| power_fast         | 80 uW max    | 38.19 uW     | tt            | schematic |
-| pd_current         | 0.5 uA max   | 0.117 uA     | ff_hot        | schematic |
-| bias_startup       | 500 ns max   | 250.5 ns     | ss_cold       | schematic |
-| power_slow (stretch) | 15 uW max  | 6.31 uW      | tt            | schematic |
-| offset (reported)  | none         | 0.526 LSB sigma | tt, 5 samples | schematic |
+| conversion_tt      | 56 dB min    | 59.35 dB     | tt            | schematic, comparator and bias extracted |
+| staircase_fast     | 3 LSB max    | 0.726 LSB    | tt            | schematic, comparator and bias extracted |
+| staircase_slow     | 3 LSB max    | 0.726 LSB    | tt            | schematic, comparator and bias extracted |
+| staircase_mismatch | 3 LSB max    | 0.464 LSB    | tt, 5 samples | schematic, comparator and bias extracted |
+| monotonic_fast     | 0 max        | 0            | every corner  | schematic, comparator and bias extracted |
+| monotonic_slow     | 0 max        | 0            | every corner  | schematic, comparator and bias extracted |
+| decision_time      | 25 ns max    | 1.665 ns     | ss_cold       | extracted |
+| comparator_noise   | 600 uV max   | 124.0 uV     | ff_hot        | extracted, .noise estimate |
+| wake               | 3 LSB max    | 0 LSB        | every corner  | schematic, comparator and bias extracted |
+| power_fast         | 80 uW max    | 36.50 uW     | tt            | schematic, comparator and bias extracted |
+| pd_current         | 0.5 uA max   | 0.128 uA     | ff_hot        | schematic, comparator and bias extracted |
+| bias_startup       | 500 ns max   | 415.6 ns     | ss_cold       | extracted |
+| power_slow (stretch) | 15 uW max  | 6.10 uW      | tt            | schematic, comparator and bias extracted |
+| offset (reported)  | none         | 1.30 LSB sigma | tt, 5 samples | schematic, comparator and bias extracted |
 | model_sndr_fast, model_sndr_slow, model_dnl, agreement | see the specification | not measured | | model not built |
 | logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast | see the specification | not measured | | not built |
 
-The comparator noise splits into 228.6 uV from the preamplifier and 58.5 uV from
-the latch at ff_hot (165.6 and 39.5 uV at tt). The long decks run the RTL in
-Icarus through d_cosim, and pd_current runs the gate-level logic. Open items,
-including the plan budgets that the circuit misses, are listed in
-signoff/pending. Design failures and their fixes are in doc/failures.rst, the
-design-review table in doc/design_review.rst, range crossings in
-doc/crossings.rst and CPU times in doc/cpu_time.rst.
+The project's own rows in signoff/radel.toml hold the range crossing at ff_hot
+with VDDA and VDDD at 1.08 V, the preamplifier gain, the top-plate headroom,
+the multiplexed-channel crosstalk and the plan's switch and DAC budgets. Their
+figures from the same run are given below.
+
+| Row                       | Limit        | Worst figure | Where             |
+|---------------------------|--------------|--------------|-------------------|
+| staircase_fast_low_supply | 3 LSB max    | 0.405 LSB    | ff_hot, 1.08 V    |
+| staircase_slow_low_supply | 3 LSB max    | 0.405 LSB    | ff_hot, 1.08 V    |
+| monotonic (both, low supply) | 0 max     | 0            | ff_hot, 1.08 V    |
+| preamp_gain (four rows)   | 5 min        | 5.76         | ff_hot, fast, 0.72 V |
+| preamp_gain, low supply   | 5 min        | 5.09         | ff_hot, 1.08 V, fast, 0.72 V |
+| top_plate_headroom        | 0 V min      | 0.079 V      | ss_cold           |
+| crosstalk_ff_hot          | 0.5 LSB max  | 0 LSB        | ff_hot            |
+| crosstalk_ff_hot_low_supply | 0.5 LSB max | 0 LSB       | ff_hot, 1.08 V    |
+| switch_ron                | 200 ohm max  | 137.4 ohm    | ss_cold           |
+| switch_ron_spread         | 50 ohm max   | 48.6 ohm     | ss_cold           |
+| switch_track              | 0.25 LSB max | 0.006 LSB    | ff_hot            |
+| switch_droop              | 0.25 LSB max | 0.244 LSB    | ff_hot            |
+| switch_device_voltage     | 1 max (of VDDA) | 1.085     | ss_cold, not met  |
+| switch_junction_voltage   | 1 max (of 2 VDDA) | 0.986   | ss_cold           |
+| dac_unit                  | 10 to 14 fF  | 11.04 to 13.38 fF | ff_hot, ss_cold |
+| dac_ct                    | 8 pF max     | 6.85 pF      | ss_cold           |
+| dac_gain_error            | 3 % max      | 1.74 %       | ff_hot            |
+| dac_tau                   | 3 ns max     | 1.60 ns      | ss_cold           |
+| dac_leak                  | 0.3 uA max   | 0.0045 uA    | ff_hot            |
+| comparator_offset (reported) | none      | 1.92 mV sigma | tt, 5 samples    |
+
+The comparator noise splits into 119.8 uV from the preamplifier and 31.8 uV
+from the latch at ff_hot (109.0 and 30.0 uV at tt). signoff/comparator.toml and
+signoff/bias.toml pass DRC, LVS and their rows on the extracted netlists
+(doc/layout.rst). The long decks run the RTL in Icarus through d_cosim, and
+pd_current runs the gate-level logic. Open items, including the plan budgets
+that the circuit misses, are listed in signoff/pending. Design failures and
+their fixes are in doc/failures.rst, the design-review table in
+doc/design_review.rst, range crossings in doc/crossings.rst and CPU times in
+doc/cpu_time.rst.
 
 ## 3. Use
 
@@ -94,8 +130,9 @@ the last result of a burst needs one more cycle 0 and 1 before PD rises.
 ## 4. Building and testing
 
 The project needs the machine's ngspice 45 (with the ivlng co-simulation
-library), xschem, Icarus Verilog, Yosys, tclsh with tcllib, the IHP SG13G2 kit
-under `PDK_ROOT`, and `signoff`, the project's sign-off command. Two commands do
+library), xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout, tclsh with
+tcllib, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's
+sign-off command. Two commands do
 all the set-up and run the work:
 
 ```
@@ -104,6 +141,13 @@ make test          # builds every view, runs the Tcl and Icarus tests
 ```
 
 `make signoff` runs `signoff run signoff/radel.toml` on every bench at every
-corner, as CI does. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failing item stands on signoff/pending, the list of what is
-not met or not built yet, which CI prints.
+corner, as CI does, and CI also runs signoff/comparator.toml and
+signoff/bias.toml, which check the drawn blocks (DRC, LVS and their rows on the
+extracted netlists). Only a last line of SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failing item stands on signoff/pending, the list of what
+is not met or not built yet, which CI prints.
+
+The layouts are written to build/layout/ by `make layout`, which `make all`
+runs, and `make plots` redraws doc/layout_bias.png and doc/layout_comparator.png
+from them with scripts/layout_png.py. `make crossings` runs the block benches at
+the range crossings that the locked corners leave out (doc/crossings.rst).
