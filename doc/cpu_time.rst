@@ -123,4 +123,11 @@ few seconds.
 The schematic times are those of section 1, taken on the first circuit's
 comparator. The extracted netlists carry about 460 fF of wiring in the
 comparator and 220 fF in the bias, split over many more nodes, and ngspice
-takes smaller steps at the latch edges. CI_TIME_SENTENCE
+takes smaller steps at the latch edges.
+
+The whole ``.ci/run`` on a clean clone, with both blocks extracted in every
+configuration, took 20.5 minutes of wall time on 8 cores. The spec check of
+``signoff run signoff/radel.toml`` took 1021 s of that, and the runs of
+signoff/bias.toml and signoff/comparator.toml about 4 minutes together. One
+crosstalk deck takes 130 to 170 CPU-seconds, and signoff runs it once for each
+of its two rows. The sample_switch deck takes 50 to 67 CPU-seconds.
