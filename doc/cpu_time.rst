@@ -128,6 +128,6 @@ takes smaller steps at the latch edges.
 The whole ``.ci/run`` on a clean clone, with both blocks extracted in every
 configuration, took 20.5 minutes of wall time on 8 cores. The spec check of
 ``signoff run signoff/radel.toml`` took 1021 s of that, and the runs of
-signoff/bias.toml and signoff/comparator.toml about 4 minutes together. One
+signoff/bias.toml and signoff/comparator.toml under 3 minutes together. One
 crosstalk deck takes 130 to 170 CPU-seconds, and signoff runs it once for each
 of its two rows. The sample_switch deck takes 50 to 67 CPU-seconds.
