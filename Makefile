@@ -77,12 +77,16 @@ signoff: all
 # Block benches at the range crossings that the locked corners leave out
 CROSSING_BENCHES := comparator_delay comparator_noise bias_startup sample_switch cdac
 
+# Every run goes ahead after a miss, so the whole sweep is recorded, and the
+# target fails at the end if any run did.
 crossings: all
-	signoff run crossings/passives.toml
+	status=0; \
+	signoff run crossings/passives.toml || status=1; \
 	for bench in $(CROSSING_BENCHES); do \
-	    signoff sim signoff/radel.toml $$bench --corner ss_cold --samples 0 --at vdd=1.32 --at vddd=1.32 || exit 1; \
-	    signoff sim signoff/radel.toml $$bench --corner ff_hot --samples 0 --at vdd=1.08 --at vddd=1.08 || exit 1; \
-	done
+	    signoff sim signoff/radel.toml $$bench --corner ss_cold --samples 0 --at vdd=1.32 --at vddd=1.32 || status=1; \
+	    signoff sim signoff/radel.toml $$bench --corner ff_hot --samples 0 --at vdd=1.08 --at vddd=1.08 || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
