@@ -125,9 +125,10 @@ comparator. The extracted netlists carry about 460 fF of wiring in the
 comparator and 220 fF in the bias, split over many more nodes, and ngspice
 takes smaller steps at the latch edges.
 
-The whole ``.ci/run`` on a clean clone, with both blocks extracted in every
-configuration, took 20.5 minutes of wall time on 8 cores. The spec check of
-``signoff run signoff/radel.toml`` took 1021 s of that, and the runs of
-signoff/bias.toml and signoff/comparator.toml under 3 minutes together. One
+The whole ``.ci/run`` of commit 3fb195d on a clean clone, with both blocks
+extracted in every configuration, took 18.3 minutes of wall time on 8 cores.
+The spec check of ``signoff run signoff/radel.toml`` took 894 s of that, and
+the runs of signoff/bias.toml and signoff/comparator.toml under 3 minutes
+together. One
 crosstalk deck takes 130 to 170 CPU-seconds, and signoff runs it once for each
 of its two rows. The sample_switch deck takes 50 to 67 CPU-seconds.

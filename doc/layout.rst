@@ -58,7 +58,8 @@ delay capacitor C10 (6 um by 6 um cap_cmim) stands left of the input quad.
 ==========
 
 The figures below come from ``signoff run signoff/bias.toml`` and ``signoff
-run signoff/comparator.toml`` on the extracted netlists (capacitance only).
+run signoff/comparator.toml`` in the ``.ci/run`` of commit 3fb195d on a clean
+clone, on the extracted netlists (capacitance only).
 The kit's KLayout deck finds no violation in either block.
 
 .. list-table::

@@ -41,8 +41,8 @@ The blocks are listed below.
 
 ## 2. Results
 
-Every figure below comes from one whole `signoff run signoff/radel.toml`, as
-`.ci/run` runs it on a clean clone. The comparator and the bias are simulated
+Every figure below comes from the whole `.ci/run` of commit 3fb195d on a
+clean clone (18 minutes on 8 cores), from its `signoff run signoff/radel.toml`. The comparator and the bias are simulated
 from their extracted layouts (capacitance only) in every row that holds them,
 and the other blocks from their schematics. The worst value over the corners
 that a row names is given, with the corner where it fell. The corners are tt
@@ -98,8 +98,8 @@ figures from the same run are given below.
 
 The comparator noise splits into 119.8 uV from the preamplifier and 31.8 uV
 from the latch at ff_hot (109.0 and 30.0 uV at tt). signoff/comparator.toml and
-signoff/bias.toml pass DRC, LVS and their rows on the extracted netlists
-(doc/layout.rst). The long decks run the RTL in Icarus through d_cosim, and
+signoff/bias.toml pass DRC, LVS and their rows on the extracted netlists in
+the same run (doc/layout.rst). The long decks run the RTL in Icarus through d_cosim, and
 pd_current runs the gate-level logic. Open items, including the plan budgets
 that the circuit misses, are listed in signoff/pending. Design failures and
 their fixes are in doc/failures.rst, the design-review table in
