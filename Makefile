@@ -10,7 +10,7 @@ LAYOUTS  := bias comparator
 CORNER   ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists logic layout plots test conversion signoff crossings clean
+.PHONY: all netlists logic layout plots test conversion model agreement logic_bench flow signoff crossings clean
 
 all: netlists logic layout
 
@@ -68,8 +68,27 @@ doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 test: all
 	tclsh tests/all.tcl
 
+# signoff sim prints nothing while ngspice runs, so each long run is framed
+# by a start and an end line
+RUN = @run() { echo "run: $$* starts at $$(date +%T)"; \
+	signoff sim signoff/radel.toml "$$@"; status=$$?; \
+	echo "run: $$* ends at $$(date +%T) with status $$status"; return $$status; }; run
+
 conversion: all
-	signoff sim signoff/radel.toml sine --corner $(CORNER)
+	$(RUN) sine --corner $(CORNER)
+
+# The model at one corner, about a minute: the quick look at a conversion
+model: all
+	$(RUN) model --corner $(CORNER) --samples 0
+
+agreement: all
+	$(RUN) agreement --corner $(CORNER)
+
+logic_bench: all
+	tclsh scripts/logic.tcl
+
+flow: all
+	tclsh scripts/flow.tcl
 
 signoff: all
 	signoff run signoff/radel.toml
@@ -81,10 +100,16 @@ CROSSING_BENCHES := comparator_delay comparator_noise bias_startup sample_switch
 # target fails at the end if any run did.
 crossings: all
 	status=0; \
+	echo "run: crossings/passives.toml starts at $$(date +%T)"; \
 	signoff run crossings/passives.toml || status=1; \
+	echo "run: crossings/passives.toml ends at $$(date +%T)"; \
 	for bench in $(CROSSING_BENCHES); do \
-	    signoff sim signoff/radel.toml $$bench --corner ss_cold --samples 0 --at vdd=1.32 --at vddd=1.32 || status=1; \
-	    signoff sim signoff/radel.toml $$bench --corner ff_hot --samples 0 --at vdd=1.08 --at vddd=1.08 || status=1; \
+	    for crossing in "ss_cold 1.32" "ff_hot 1.08"; do \
+	        set -- $$crossing; \
+	        echo "run: $$bench at $$1 with $$2 V starts at $$(date +%T)"; \
+	        signoff sim signoff/radel.toml $$bench --corner $$1 --samples 0 --at vdd=$$2 --at vddd=$$2 || status=1; \
+	        echo "run: $$bench at $$1 with $$2 V ends at $$(date +%T)"; \
+	    done; \
 	done; \
 	exit $$status
 
