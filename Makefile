@@ -56,7 +56,14 @@ build/layout/%.gds: scripts/layout_%.tcl scripts/layout_common.tcl
 	@grep '^layout:' build/layout/$*.log
 	@test -s $@ || { tail -20 build/layout/$*.log; false; }
 
-plots: $(LAYOUTS:%=doc/layout_%.png)
+FLOW_GDS := build/flow/results/ihp-sg13g2/sar_logic/base/6_final.gds
+
+plots: $(LAYOUTS:%=doc/layout_%.png) doc/layout_sar_logic.png
+
+# The routed sequencer is drawn smaller, because its fill cells make a large PNG
+doc/layout_sar_logic.png: scripts/layout_png.py
+	test -s $(FLOW_GDS) || tclsh scripts/flow.tcl
+	$(PYTHON_EXE) scripts/layout_png.py $(FLOW_GDS) $@ 700
 
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@

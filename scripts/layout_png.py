@@ -2,7 +2,7 @@
 # layout_png.py  Small PNG plot of a drawn block's GDS
 # ==============================================================================
 # Run with the Python that carries the klayout module:
-#   $PYTHON_EXE scripts/layout_png.py build/layout/bias.gds doc/layout_bias.png
+#   $PYTHON_EXE scripts/layout_png.py build/layout/bias.gds doc/layout_bias.png [PIXELS]
 
 import os
 import sys
@@ -32,7 +32,7 @@ SHOWN = [
 SIZE = 1200
 
 
-def main(gds, png):
+def main(gds, png, size=SIZE):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -55,7 +55,7 @@ def main(gds, png):
 
     # the longer side of the block gets SIZE pixels
     box = top.dbbox()
-    scale = SIZE / max(box.width(), box.height())
+    scale = size / max(box.width(), box.height())
     width = max(100, int(box.width() * scale))
     height = max(100, int(box.height() * scale))
     view.zoom_box(box.enlarged(1.0, 1.0))
@@ -65,6 +65,6 @@ def main(gds, png):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: layout_png.py LAYOUT.gds PLOT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: layout_png.py LAYOUT.gds PLOT.png [PIXELS]")
+    main(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:]))
