@@ -280,6 +280,7 @@ module radel_comparator #(
     real    charge_decide_c   [0:8];
     real    track_p_c;
     real    track_n_c;
+    real    vd_sampled;
     real    vd;
     real    delay_s;
     logic   decision;
@@ -411,10 +412,10 @@ module radel_comparator #(
 
     always @(negedge TRK) begin
         #(APERTURE);
-        vd        = INP - INN;
-        track_p_c = charge_track(vd);
-        track_n_c = charge_track(-vd);
-        draw_charge(vd);
+        vd_sampled = INP - INN;
+        track_p_c  = charge_track(vd_sampled);
+        track_n_c  = charge_track(-vd_sampled);
+        draw_charge(vd_sampled);
     end
 
     // -------------------------------------------------------------------------

@@ -34,18 +34,21 @@ proc model::compile {folder} {
     variable sources
     file mkdir $folder
     set image [file join $folder radel_model.vvp]
-    if {[file exists $image]} {
-        return $image
-    }
     set paths {}
+    set newest 0
     foreach source $sources {
-        lappend paths [file join $root $source]
+        set path [file join $root $source]
+        lappend paths $path
+        set newest [expr {max($newest, [file mtime $path])}]
+    }
+    if {[file exists $image] && [file mtime $image] >= $newest} {
+        return $image
     }
     if {[catch {exec {*}[tool iverilog] -g2012 -o $image.part {*}$paths 2>@1} message]} {
         file delete $image.part
         error "iverilog failed: $message"
     }
-    file rename $image.part $image
+    file rename -force $image.part $image
     return $image
 }
 
