@@ -517,7 +517,8 @@ module radel_model (
     end
 
     always @* held_v  = HELDP - HELDN;
-    always @* noise_v = xcomparator.noise_v(MODE);
+    always @(MODE or xcomparator.noise_fast_v or xcomparator.noise_slow_v)
+        noise_v = xcomparator.noise_v(MODE);
 
     // Deterministic code of a held differential input: the array weights and
     // the comparator offset, with no noise, droop or input charge
