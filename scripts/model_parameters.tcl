@@ -413,13 +413,16 @@ proc model_parameters::parse_charge {text} {
 
 # Sign-dependent input charge: the charge that INP gives up between the track
 # state at the sampled input and the decide state at 0 V, less INN's (INP's at
-# the opposite input), at full scale, halved. The linear part that the
-# track-state slope about 0 V predicts acts as part of Cp and is taken out, so
-# what remains is the channel and Miller charge of the design review's R1.
+# the opposite input), at full scale, halved. The part that a linear input
+# capacitance would move acts as part of Cp and is taken out, with the slope of
+# the two outer track-state intervals, where the pair is wholly steered. What
+# remains is the channel and Miller charge of the design review's R1.
 proc model_parameters::input_charge {params} {
     set full [dict get $params charge_8_in_v]
-    set step [dict get $params charge_5_in_v]
-    set slope [expr {([dict get $params charge_track_5_c] - [dict get $params charge_track_3_c]) / (2.0 * $step)}]
+    set outer [expr {$full - [dict get $params charge_7_in_v]}]
+    set slope [expr {([dict get $params charge_track_8_c] - [dict get $params charge_track_7_c]
+                      + [dict get $params charge_track_1_c] - [dict get $params charge_track_0_c])
+                     / (2.0 * $outer)}]
     set moved [expr {[dict get $params charge_track_0_c] - [dict get $params charge_track_8_c]}]
     return [expr {($moved + 2.0 * $slope * $full) / 2.0}]
 }

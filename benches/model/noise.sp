@@ -73,10 +73,10 @@ foreach slow 0 1
     let gain = mag(v(xdut.amp_p) - v(xdut.amp_n))
     set gain = "$&gain"
     set band = "$&band"
-    noise v(xdut.amp_p, xdut.amp_n) vinp dec 40 10 $band
+    noise v(xdut.amp_p, xdut.amp_n) vinp dec 20 10 $band
     let preamp = onoise_total / $gain
     set preamp = "$&preamp"
-    noise v(drainp, drainn) vgatep dec 40 10 $band
+    noise v(drainp, drainn) vgatep dec 20 10 $band
     let latch = inoise_total / $gain
     set latch = "$&latch"
     echo "noise $slow $common $gain $preamp $latch"

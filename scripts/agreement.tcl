@@ -1,0 +1,90 @@
+# ==============================================================================
+# agreement.tcl  Transistor staircase codes for the model agreement
+# ==============================================================================
+
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] model_parameters.tcl]
+source [file join [file dirname [file normalize [info script]]] conversions.tcl]
+
+namespace eval agreement {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# ------------------------------------------------------------------------------
+# Transistor half
+# ------------------------------------------------------------------------------
+
+# The fast staircase deck is rewritten with the run's corner and cells, the
+# project root in place of $ROOT, and the Icarus image linked into its own
+# folder, as d_cosim takes its path from the working folder.
+proc agreement::staircase_deck {settings folder} {
+    variable root
+    set image [file join $root build sar_logic.vvp]
+    if {![file readable $image]} {
+        error "agreement: $image is missing, run make logic"
+    }
+    file delete [file join $folder sar_logic.vvp]
+    file link -symbolic [file join $folder sar_logic.vvp] $image
+
+    set channel [open [file join $root netlist sar_logic_cosim.spice] r]
+    set cosim [read $channel]
+    close $channel
+    set cosim [string map [list {$ROOT/build/sar_logic.vvp} ./sar_logic.vvp] $cosim]
+    set channel [open [file join $folder sar_logic_cosim.spice] w]
+    puts -nonewline $channel $cosim
+    close $channel
+
+    set channel [open [file join $root benches staircase_fast.sp] r]
+    set text [read $channel]
+    close $channel
+    set text [string map [list \
+        {$ROOT/netlist/sar_logic_cosim.spice} [file join $folder sar_logic_cosim.spice] \
+        {$ROOT} $root] $text]
+    set deck [file join $folder staircase_source.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    return $deck
+}
+
+proc agreement::transistor_codes {settings} {
+    set folder [file join [dict get $settings dir] transistor]
+    file mkdir $folder
+    model_parameters::spiceinit $folder
+    set local [dict replace $settings dir $folder]
+
+    model_parameters::wrap [staircase_deck $settings $folder] $local staircase {}
+    model_parameters::simulate $local staircase
+
+    set schedule [conversions::read_schedule [file join $folder schedule.txt]]
+    set rows [conversions::read_samples [file join $folder samples.dat] 11]
+    set strobes [conversions::strobes $rows [dict get $schedule vddd]]
+    set count [dict get $schedule conversions]
+    lassign [conversions::by_window $strobes [dict get $schedule first] \
+        [dict get $schedule period] $count] codes bad
+    set levels [dict get $schedule levels]
+    if {$bad > 0 || [llength $levels] != $count} {
+        error "agreement: $bad conversions without exactly one DONE"
+    }
+
+    set path [file join [dict get $settings dir] transistor_codes.txt]
+    set channel [open $path w]
+    foreach level $levels code $codes {
+        puts $channel "$level $code"
+    }
+    close $channel
+    return [list $levels $codes]
+}
+
+proc agreement::main {} {
+    lassign [transistor_codes [model_parameters::environment]] levels codes
+    puts "transistor_codes = [llength $codes]"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {agreement::main} message]} {
+        puts stderr "agreement: $message"
+        exit 1
+    }
+}
