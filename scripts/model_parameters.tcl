@@ -530,7 +530,6 @@ proc model_parameters::run_comparator {settings mode} {
 }
 
 proc model_parameters::run {settings} {
-    variable lsb
     set folder [dict get $settings dir]
     file mkdir $folder
     spiceinit $folder
