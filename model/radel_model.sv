@@ -278,6 +278,7 @@ module radel_comparator #(
     real    charge_in_v       [0:8];
     real    charge_track_c    [0:8];
     real    charge_decide_c   [0:8];
+    real    decide_slope_c_per_v;
     real    track_p_c;
     real    track_n_c;
     real    vd_sampled;
@@ -308,6 +309,8 @@ module radel_comparator #(
         end
         for (int i = 1; i <= 8; i++)
             check_ascending("charge", i, charge_in_v[i - 1], charge_in_v[i]);
+        decide_slope_c_per_v = (charge_decide_c[5] - charge_decide_c[3])
+                             / (charge_in_v[5] - charge_in_v[3]);
         if (!(delay_fast_in_v[0] > 0.0) || !(delay_slow_in_v[0] > 0.0))
             $fatal(1, "model: delay table inputs must be positive");
         for (int i = 0; i <= 7; i++) begin
@@ -366,21 +369,28 @@ module radel_comparator #(
     endfunction
 
     // INP's charge at a differential input, held flat beyond the sweep. INN's
-    // is INP's at the opposite input.
+    // is INP's at the opposite input. The small-signal input capacitance of
+    // the deciding comparator is already part of parasitic_SIDE_f, so its
+    // linear charge is taken out here and only the rest moves a top plate.
     function automatic real charge_c(input real vd_v, input logic decide);
-        int i;
+        int  i;
+        real raw;
         if (vd_v <= charge_in_v[0])
-            return decide ? charge_decide_c[0] : charge_track_c[0];
-        if (vd_v >= charge_in_v[8])
-            return decide ? charge_decide_c[8] : charge_track_c[8];
-        i = 0;
-        while (vd_v > charge_in_v[i + 1])
-            i++;
-        if (decide)
-            return radel_params::between(vd_v, charge_in_v[i], charge_in_v[i + 1],
-                                         charge_decide_c[i], charge_decide_c[i + 1]);
-        return radel_params::between(vd_v, charge_in_v[i], charge_in_v[i + 1],
-                                     charge_track_c[i], charge_track_c[i + 1]);
+            raw = decide ? charge_decide_c[0] : charge_track_c[0];
+        else if (vd_v >= charge_in_v[8])
+            raw = decide ? charge_decide_c[8] : charge_track_c[8];
+        else begin
+            i = 0;
+            while (vd_v > charge_in_v[i + 1])
+                i++;
+            if (decide)
+                raw = radel_params::between(vd_v, charge_in_v[i], charge_in_v[i + 1],
+                                            charge_decide_c[i], charge_decide_c[i + 1]);
+            else
+                raw = radel_params::between(vd_v, charge_in_v[i], charge_in_v[i + 1],
+                                            charge_track_c[i], charge_track_c[i + 1]);
+        end
+        return raw - decide_slope_c_per_v * vd_v;
     endfunction
 
     function automatic real charge_track(input real vd_v);

@@ -9,11 +9,13 @@ namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable sources {rtl/sar_logic.sv model/radel_model.sv model/radel_model_tb.sv}
 
-    # Record lengths
+    # Record lengths. The ramp passes full scale by 16 LSB at each end,
+    # because the comparator's input charge and the hold droop shrink the
+    # range by a few LSB at ff_hot, and keeps 32 conversions a code.
     variable sine_count   4096
     variable sine_cycles  2039
-    variable ramp_count   32768
-    variable ramp_margin  4
+    variable ramp_count   33792
+    variable ramp_margin  16
 }
 
 # ------------------------------------------------------------------------------
@@ -150,11 +152,15 @@ proc model::input_charge_lsb {params} {
         set gain($side) [expr {$array / $total($side)}]
     }
     set lsb [expr {[param $params vref_v] * ($gain(p) + $gain(n)) / 1024.0}]
+    # The deciding comparator's linear input charge is part of Cp
+    set slope [expr {([param $params charge_decide_5_c] - [param $params charge_decide_3_c])
+                     / ([param $params charge_5_in_v] - [param $params charge_3_in_v])}]
     set inputs {}
     set charges {}
     for {set index 0} {$index <= 8} {incr index} {
-        lappend inputs [param $params charge_${index}_in_v]
-        lappend charges [param $params charge_track_${index}_c]
+        set input [param $params charge_${index}_in_v]
+        lappend inputs $input
+        lappend charges [expr {[param $params charge_track_${index}_c] - $slope * $input}]
     }
     set worst 0.0
     foreach input $inputs charge $charges mirror [lreverse $charges] {
