@@ -309,8 +309,9 @@ module radel_comparator #(
         end
         for (int i = 1; i <= 8; i++)
             check_ascending("charge", i, charge_in_v[i - 1], charge_in_v[i]);
-        decide_slope_c_per_v = (charge_decide_c[5] - charge_decide_c[3])
-                             / (charge_in_v[5] - charge_in_v[3]);
+        // Half the single-ended input capacitance, because the table's
+        // input is the difference of two plates that move apart
+        decide_slope_c_per_v = radel_params::value("input_cap_f") / 2.0;
         if (!(delay_fast_in_v[0] > 0.0) || !(delay_slow_in_v[0] > 0.0))
             $fatal(1, "model: delay table inputs must be positive");
         for (int i = 0; i <= 7; i++) begin
@@ -369,8 +370,8 @@ module radel_comparator #(
     endfunction
 
     // INP's charge at a differential input, held flat beyond the sweep. INN's
-    // is INP's at the opposite input. The small-signal input capacitance of
-    // the deciding comparator is already part of parasitic_SIDE_f, so its
+    // is INP's at the opposite input. The deciding comparator's own input
+    // capacitance (INN held) is already part of parasitic_SIDE_f, so its
     // linear charge is taken out here and only the rest moves a top plate.
     function automatic real charge_c(input real vd_v, input logic decide);
         int  i;

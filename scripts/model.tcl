@@ -152,9 +152,8 @@ proc model::input_charge_lsb {params} {
         set gain($side) [expr {$array / $total($side)}]
     }
     set lsb [expr {[param $params vref_v] * ($gain(p) + $gain(n)) / 1024.0}]
-    # The deciding comparator's linear input charge is part of Cp
-    set slope [expr {([param $params charge_decide_5_c] - [param $params charge_decide_3_c])
-                     / ([param $params charge_5_in_v] - [param $params charge_3_in_v])}]
+    # The deciding comparator's own input capacitance is part of Cp
+    set slope [expr {[param $params input_cap_f] / 2.0}]
     set inputs {}
     set charges {}
     for {set index 0} {$index <= 8} {incr index} {

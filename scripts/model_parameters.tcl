@@ -192,6 +192,19 @@ proc model_parameters::parse_dac {text} {
 }
 
 # Lines "droop CASE held_volts rate"; the three levels in rising order.
+# The comparator's input capacitance at INP with INN held, in farads
+proc model_parameters::parse_input_cap {text} {
+    set values [regexp -all -inline -line {^input_cap\s+(\S+)\s*$} $text]
+    if {[llength $values] != 2} {
+        error "input_cap: [expr {[llength $values] / 2}] values, expected 1"
+    }
+    set value [number [lindex $values 1] "input_cap"]
+    if {$value < 1e-15 || $value > 2e-12} {
+        error "input_cap: $value F is not a comparator input capacitance"
+    }
+    return [dict create input_cap_f $value]
+}
+
 proc model_parameters::parse_droop {text} {
     set rows {}
     foreach line [split $text \n] {
@@ -485,6 +498,7 @@ proc model_parameters::names {} {
     foreach index {0 1 2 3 4 5 6 7 8} {
         lappend names charge_${index}_in_v charge_track_${index}_c charge_decide_${index}_c
     }
+    lappend names input_cap_f
     return $names
 }
 
@@ -556,6 +570,9 @@ proc model_parameters::run {settings} {
 
     wrap [deck charge] $settings charge {}
     set params [dict merge $params [parse_charge [simulate $settings charge]]]
+
+    wrap [deck input_cap] $settings input_cap {}
+    set params [dict merge $params [parse_input_cap [simulate $settings input_cap]]]
 
     set ordered [dict create]
     foreach name [names] {

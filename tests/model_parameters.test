@@ -217,7 +217,28 @@ test params-3 {a value without a number is not written} -body {
 
 test names-1 {every name of the interface} -body {
     set names [model_parameters::names]
-    list [llength $names] [lsearch $names cap_n_8_dn_f] [lsearch $names charge_decide_8_c]
-} -result {97 25 96}
+    list [llength $names] [lsearch $names cap_n_8_dn_f] [lsearch $names charge_decide_8_c] \
+        [lsearch $names input_cap_f]
+} -result {98 25 96 97}
+
+# ------------------------------------------------------------------------------
+# Comparator input capacitance
+# ------------------------------------------------------------------------------
+
+test input_cap-1 {a measured capacitance is read} -body {
+    model_parameters::parse_input_cap "bias 0.41\ninput_cap 1.37614E-13\n"
+} -result {input_cap_f 1.37614e-13}
+
+test input_cap-2 {a missing value fails} -body {
+    model_parameters::parse_input_cap "bias 0.41\n"
+} -returnCodes error -match glob -result {*0 values*}
+
+test input_cap-3 {a value of a measure that failed fails} -body {
+    model_parameters::parse_input_cap "input_cap 0\n"
+} -returnCodes error -match glob -result {*not a comparator input capacitance*}
+
+test input_cap-4 {a capacitance off by a factor of a thousand fails} -body {
+    model_parameters::parse_input_cap "input_cap 1.37614E-10\n"
+} -returnCodes error -match glob -result {*not a comparator input capacitance*}
 
 cleanupTests
