@@ -10,7 +10,7 @@ LAYOUTS  := bias comparator
 CORNER   ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists logic layout plots test conversion model agreement logic_bench flow signoff crossings clean
+.PHONY: all netlists logic layout plots curves test conversion model agreement logic_bench flow signoff crossings clean
 
 all: netlists logic layout
 
@@ -58,7 +58,14 @@ build/layout/%.gds: scripts/layout_%.tcl scripts/layout_common.tcl
 
 FLOW_GDS := build/flow/results/ihp-sg13g2/sar_logic/base/6_final.gds
 
-plots: $(LAYOUTS:%=doc/layout_%.png) doc/layout_sar_logic.png
+plots: $(LAYOUTS:%=doc/layout_%.png) doc/layout_sar_logic.png curves
+
+# Datasheet curves from the model, agreement and comparator figures of the
+# last whole sign-off run
+SIGNOFF_RUN ?= build/signoff/radel
+
+curves: scripts/plots.py
+	/usr/bin/python3 scripts/plots.py $(SIGNOFF_RUN) doc
 
 # The routed sequencer is drawn smaller, because its fill cells make a large PNG
 doc/layout_sar_logic.png: scripts/layout_png.py

@@ -132,3 +132,47 @@ the runs of signoff/bias.toml and signoff/comparator.toml under 3 minutes
 together. One
 crosstalk deck takes 130 to 170 CPU-seconds, and signoff runs it once for each
 of its two rows. The sample_switch deck takes 50 to 67 CPU-seconds.
+
+4. Model, logic and flow
+========================
+
+The command benches were timed with ``/usr/bin/time`` on ``signoff sim
+signoff/radel.toml BENCH --corner CORNER --samples 0``, one at a time or two
+side by side, with the comparator and the bias extracted. The table gives the
+CPU seconds of the whole command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 15 15 15
+
+   * - Bench
+     - Content
+     - tt (s)
+     - ss_cold (s)
+     - ff_hot (s)
+   * - model
+     - block decks, model in Icarus
+     - 125
+     - not timed
+     - 136
+   * - agreement
+     - staircase_fast, block decks, model
+     - not timed
+     - 225
+     - 242
+   * - logic
+     - two Icarus testbenches
+     - under 1
+     - not run
+     - not run
+   * - flow
+     - stock OpenROAD flow, 2 cores
+     - 61 (54 s wall)
+     - not run
+     - not run
+
+Of the model bench, the block decks take about 100 s (the two decision decks
+50 s, the two threshold searches 34 s) and the four model records about 25 s
+(0.6 ms of CPU a conversion in Icarus, of which the 33792-conversion ramp
+takes most). The model rows run at three corners with four mismatch samples,
+and the planted DAC fault runs them all once more.

@@ -304,3 +304,81 @@ that showed them.
      - A procedure named ``join`` in the layout namespace shadowed Tcl's own
      - Renamed ``connect``
 
+
+1.7 Model, logic bench and flow
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model's codes spread 5.4 LSB rms wider than the transistor fast
+       staircase at ss_cold (agreement bench, schematic arrays with the
+       comparator and bias extracted)
+     - The input-charge table holds the comparator's linear input charge,
+       which Cp from the DAC deck already holds, so it was counted twice
+     - The linear part is taken out of the table before use (0.5 LSB rms)
+   * - Agreement 1.118 LSB rms at ff_hot with that linear part taken as the
+       table's slope about 0 V
+     - The table's input moves both plates apart, so its slope is
+       (Cpp - Cpn) / 2, while Cp holds Cpp alone (137.6 fF and -75.6 fF at
+       ff_hot, from an AC run of the comparator)
+     - benches/model/input_cap.sp measures Cpp, and half of it per volt of
+       differential input is taken out. The agreement bench then gave 0.5,
+       0 and 0.5 LSB rms at tt, ss_cold and ff_hot (signoff sim, one run
+       each).
+   * - The DNL ramp stopped at codes 3 and 1020 at ff_hot and the bench
+       failed
+     - The comparator's input charge and the droop shrink the range by a few
+       LSB, and the ramp passed full scale by 4 LSB only
+     - The ramp passes full scale by 16 LSB at both ends
+   * - The logic bench's noise tolerance read zero
+     - The model's noise_v was set by an always block that ran before the
+       comparator had read its parameters, and only MODE woke it again
+     - noise_v also follows the comparator's noise parameters
+   * - Icarus rejected the model's table functions
+     - Icarus 13 takes no unpacked-array arguments, and ``table`` is a
+       reserved word
+     - Each module interpolates over its own arrays
+   * - Every model run printed ``VVP ERROR: %cmp/u operand width mismatch``
+       and took the default branch
+     - ``case`` on strings in Icarus
+     - if and else on string comparisons
+   * - A call through the parameter package failed to compile
+     - Icarus reads ``package::function(...);`` of a void function as a
+       syntax error
+     - The function is imported into the modules that use it
+   * - One model record cost 0.9 ms a conversion
+     - DAC weights summed in a loop at every step, droop updated at every
+       event
+     - Weights precomputed, droop brought up to date on CLKC rising only
+       (0.6 ms)
+   * - Ideal DNL read 0.134 LSB
+     - kT/C noise spreads 16 conversions a code from 14 to 18
+     - 32 conversions a code
+   * - ``let x = (a > b)`` was rejected in ngspice's control language
+     - ``>`` is read as output redirection in a let line
+     - ``gt`` and ``lt``
+   * - "no such variable" after a second analysis
+     - Vectors of one plot are lost when the next ac or op makes a new one
+     - Each value is computed inline or printed before the next analysis
+   * - The slow-mode decision deck stopped with "timestep too small" at the
+       first CLKC rise after a 31.6 mV input step made with ``alter``
+     - The step on the floating comparator input in slow mode; gmin and
+       input loads did not help
+     - ``alter`` only for the bisection (steps up to 16 mV); the delay table
+       runs as a second transient with PWL inputs of 1 ns edges
+   * - reltol=1e-3 or trtol=20 cut the parameter run by 20 to 40 % but gave
+       wrong decisions and thresholds
+     - Too loose for a regenerative latch
+     - reltol=1e-4 stays, with a 20 ns step limit
+   * - The flow added 42 hold buffers (253 cells)
+     - A hold margin of 0.2 ns against register loops that already had
+       0.138 ns
+     - HOLD_SLACK_MARGIN of 0.05 ns, no hold buffers, 211 cells
+   * - The flow's own picture of the routed block was 389 kB
+     - Its fill cells, drawn at full size
+     - scripts/layout_png.py draws 6_final.gds at 700 pixels

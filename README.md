@@ -130,15 +130,26 @@ the last result of a burst needs one more cycle 0 and 1 before PD rises.
 ## 4. Building and testing
 
 The project needs the machine's ngspice 45 (with the ivlng co-simulation
-library), xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout, tclsh with
-tcllib, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's
-sign-off command. Two commands do
-all the set-up and run the work:
+library), xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with
+its flow scripts in `FLOW_HOME` (platform ihp-sg13g2), tclsh with tcllib,
+patch, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's
+sign-off command. The datasheet plots also need Debian's python3-matplotlib.
+These commands do all the set-up and run the work:
 
 ```
-make conversion    # builds every view, converts the sine record at typical
 make test          # builds every view, runs the Tcl and Icarus tests
+make model         # block decks and the model at typical, about 2 minutes
+make conversion    # the transistor sine record at typical, about 14 minutes
+make agreement     # transistor fast staircase against the model, about 4 minutes
+make logic_bench   # logic bench around the model and the reset test
+make flow          # sar_logic through the stock OpenROAD flow, about 1 minute
 ```
+
+`make model` is the quick look at a conversion: it simulates the blocks at
+the corner given as `CORNER` (tt by default), then converts a 4096-sample sine
+in each mode and a ramp with the real-number model (doc/model.rst). The long
+targets print a line as each run starts and ends, since signoff prints
+nothing while ngspice runs.
 
 `make signoff` runs `signoff run signoff/radel.toml` on every bench at every
 corner, as CI does, and CI also runs signoff/comparator.toml and
@@ -148,6 +159,7 @@ OPEN means that every failing item stands on signoff/pending, the list of what
 is not met or not built yet, which CI prints.
 
 The layouts are written to build/layout/ by `make layout`, which `make all`
-runs, and `make plots` redraws doc/layout_bias.png and doc/layout_comparator.png
-from them with scripts/layout_png.py. `make crossings` runs the block benches at
+runs, and `make plots` redraws doc/layout_bias.png, doc/layout_comparator.png
+and doc/layout_sar_logic.png from them with scripts/layout_png.py, and the
+datasheet's curves from the last `signoff run` with scripts/plots.py. `make crossings` runs the block benches at
 the range crossings that the locked corners leave out (doc/crossings.rst).
