@@ -382,3 +382,15 @@ that showed them.
    * - The flow's own picture of the routed block was 389 kB
      - Its fill cells, drawn at full size
      - scripts/layout_png.py draws 6_final.gds at 700 pixels
+   * - The planted DAC fault's run at tt, mismatch sample 4, stopped in the
+       droop deck with "timestep too small" at the TRK edge, so the fault
+       check saw an error in place of a missed row
+     - A 200 ns step limit let the solver take a long step into the edge
+     - A 20 ns step limit (3.9 s of CPU for the deck)
+   * - The whole CI run took 34 minutes, 14 of them for the planted DAC
+       fault, whose twelve model runs signoff gives two cores
+     - Every model run ran its eight decks and four records one after
+       another (about 125 s)
+     - The slow-mode comparator decks run in a second process, and the ramp
+       record beside the sine records, so a model run takes about 80 s of
+       wall time for the same CPU time

@@ -46,9 +46,11 @@ rtrk  trkin  trk  50
 .csparam t_begin = {t_begin}
 .csparam t_end   = {t_end}
 
-* The default gmin stops the switch with timestep too small at ss_cold.
+* The default gmin stops the switch with timestep too small at ss_cold, and a
+* 200 ns step limit let the solver run into the TRK edge and stop there in
+* one mismatch sample at tt.
 .option method=gear reltol=1e-4 gmin=1e-15
-.tran 1n {t_end} 0 200n
+.tran 1n {t_end} 0 20n
 .save v(xlow.top) v(xmid.top) v(xhigh.top)
 
 .control
