@@ -393,4 +393,6 @@ that showed them.
        another (about 125 s)
      - The slow-mode comparator decks run in a second process, and the ramp
        record beside the sine records, so a model run takes about 80 s of
-       wall time for the same CPU time
+       wall time for the same CPU time. The agreement bench runs its
+       transistor staircase beside the block decks (134 s in place of 240 s
+       at tt).
