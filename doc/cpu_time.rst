@@ -174,11 +174,13 @@ CPU seconds of the whole command.
 Of the model bench, the block decks take about 100 s (the two decision decks
 50 s, the two threshold searches 34 s) and the four model records about 25 s
 (0.6 ms of CPU a conversion in Icarus, of which the 33792-conversion ramp
-takes most). The model rows run at three corners with four mismatch samples,
-and the planted DAC fault runs them all once more, on the two cores that
-signoff gives each fault. The slow-mode comparator decks therefore run in a
-second process and the ramp beside the sine records, which brings a model run
-at tt to 80 s of wall time for 130 s of CPU. The agreement bench runs its
-transistor staircase beside the block decks, 134 s of wall time at tt for
-235 s of CPU. The whole ``.ci/run`` of commit c8ea36b, before this change,
-took 34 minutes, of which the DAC fault's twelve runs took 14.
+takes most). The model rows run at three corners with four mismatch samples.
+The planted DAC fault runs the model bench at tt alone, once on a clean copy
+and once on the faulted one.
+
+The whole ``.ci/run`` of commit c8ea36b took 34 minutes: the sine record
+(16.5 minutes) bounds the spec check of signoff/radel.toml, and the planted
+faults start after it. The DAC fault then ran the model rows' twelve runs on
+two cores in 14 minutes. A later run with the model and agreement benches
+split over two processes each was stopped after 27 minutes, when its sine
+record had taken 23 minutes and was still running.

@@ -388,11 +388,19 @@ that showed them.
      - A 200 ns step limit let the solver take a long step into the edge
      - A 20 ns step limit (3.9 s of CPU for the deck)
    * - The whole CI run took 34 minutes, 14 of them for the planted DAC
-       fault, whose twelve model runs signoff gives two cores
-     - Every model run ran its eight decks and four records one after
-       another (about 125 s)
-     - The slow-mode comparator decks run in a second process, and the ramp
-       record beside the sine records, so a model run takes about 80 s of
-       wall time for the same CPU time. The agreement bench runs its
-       transistor staircase beside the block decks (134 s in place of 240 s
-       at tt).
+       fault, whose twelve model runs signoff gives two cores once the sine
+       record has ended
+     - A fault with fails = "spec:ROW" runs the row at every corner and
+       mismatch sample, and each model run takes about 125 s
+     - The fault runs the model bench at tt alone, on a clean copy and on
+       the faulted one, and looks for the missed model_sndr_fast row. The
+       configurations of the drawn blocks run beside the converter's in
+       .ci/run, at a lower priority.
+   * - Running the model bench's slow-mode decks, its ramp record and the
+       agreement's transistor staircase in second processes cut a model run
+       to 80 s of wall time, but the next CI run's sine record took over
+       23 minutes in place of 16.5
+     - The extra processes loaded every core during the spec phase, and the
+       sine record, the longest single run, lost speed even with the extra
+       processes at a lower priority
+     - The benches run their decks one after another again

@@ -205,3 +205,16 @@ launches it. The script prints violations (routing DRC markers, antenna
 nets, and max slew, capacitance and fanout violators), slack_slow_ns and
 slack_fast_ns (the worse of setup and hold at each corner), and fails on a
 missing report or an unparsed line.
+
+8. Planted circuit fault
+========================
+
+tests/faults/cdac_bit6_half_size.patch draws capacitor 6 of the DAC array with
+the width and length of capacitor 5, a copy slip between neighbouring bits, so
+bit 6 weighs 32 units in place of 64. The DAC deck measures the smaller
+capacitor in both arrays, and the model's SNDR falls far below the 56 dB of
+model_sndr_fast. The fault entry of signoff/radel.toml runs the model bench at
+tt with two mismatch samples on a clean copy and on the faulted one, and looks
+for the missed row. By hand (``signoff sim signoff/radel.toml model --corner
+tt --samples 2`` on a patched copy) the faulted model gives 20.2 dB in both
+modes and 34.3 LSB of DNL.

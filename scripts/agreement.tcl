@@ -10,7 +10,6 @@ source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 namespace eval agreement {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable script [file normalize [info script]]
 }
 
 # ------------------------------------------------------------------------------
@@ -104,30 +103,10 @@ proc agreement::difference {model transistor} {
 # The transistor staircase and the model at the same corner, sample and
 # levels. The model's parameters come from this run's block simulations.
 proc agreement::main {} {
-    variable script
     set settings [model_parameters::environment]
-    set folder [dict get $settings dir]
-    file mkdir $folder
+    lassign [transistor_codes $settings] levels codes
 
-    # The transistor staircase runs in a second process beside the block decks
-    set staircase [open |[list [info nameofexecutable] $script transistor \
-        2> [file join $folder transistor.err]] r]
-    set failed [catch {model_parameters::run $settings} message]
-    set output [read $staircase]
-    if {[catch {close $staircase}]} {
-        set channel [open [file join $folder transistor.err] r]
-        set reason [string trim [read $channel]]
-        close $channel
-        error "transistor staircase failed: $reason"
-    }
-    if {$failed} {
-        error $message
-    }
-    if {[llength $output] != 2 || [llength [lindex $output 0]] != [llength [lindex $output 1]]} {
-        error "transistor staircase returned '[string range $output 0 80]'"
-    }
-    lassign $output levels codes
-
+    set params [model_parameters::run $settings]
     set folder [file join [dict get $settings dir] model]
     file mkdir $folder
     set image [model::compile $folder]
@@ -146,15 +125,8 @@ proc agreement::main {} {
     puts "largest_lsb = $largest"
 }
 
-# With the argument `transistor` the script runs the transistor staircase
-# alone and prints its levels and codes.
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {$argv eq "transistor"} {
-        if {[catch {puts [agreement::transistor_codes [model_parameters::environment]]} message]} {
-            puts stderr "agreement: $message"
-            exit 1
-        }
-    } elseif {[catch {agreement::main} message]} {
+    if {[catch {agreement::main} message]} {
         puts stderr "agreement: $message"
         exit 1
     }

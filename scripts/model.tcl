@@ -56,9 +56,7 @@ proc model::compile {folder} {
 
 # Runs one record and returns its codes. options holds the testbench's
 # plusargs (mode, stimulus, seed and the stimulus's own).
-# A record runs in the background from start until finish, so the long ramp
-# can share the machine with the sine records
-proc model::start {image params codes_path options} {
+proc model::run {image params codes_path options} {
     if {![file readable $params]} {
         error "cannot read parameter file $params"
     }
@@ -67,25 +65,14 @@ proc model::start {image params codes_path options} {
     dict for {key value} $options {
         lappend arguments +$key=$value
     }
-    set channel [open |[list {*}[tool vvp] -n $image {*}$arguments 2>@1] r]
-    return [list $channel $codes_path]
-}
-
-proc model::finish {record} {
-    lassign $record channel codes_path
-    set output [read $channel]
-    set failed [catch {close $channel} message]
+    set failed [catch {exec {*}[tool vvp] -n $image {*}$arguments 2>@1} output]
     if {$failed || [regexp -nocase {fatal|error} $output]} {
-        error "vvp failed: [string trim "$output $message"]"
+        error "vvp failed: [string trim $output]"
     }
     if {![regexp -line {^tb: (\d+) codes$} $output -> count]} {
         error "vvp ended before its record: [string trim $output]"
     }
     return [read_codes $codes_path $count]
-}
-
-proc model::run {image params codes_path options} {
-    return [finish [start $image $params $codes_path $options]]
 }
 
 proc model::read_codes {path count} {
@@ -368,7 +355,7 @@ proc model::sine_codes {image params folder mode seed {count ""} {cycles ""}} {
 
 # The ramp runs from low to high, in model LSB from zero differential input.
 # By default it passes full scale by a few LSB at both ends.
-proc model::ramp_start {image params folder mode seed {count ""} {low ""} {high ""}} {
+proc model::ramp_codes {image params folder mode seed {count ""} {low ""} {high ""}} {
     variable ramp_count
     variable ramp_margin
     if {$count eq ""} {
@@ -378,12 +365,8 @@ proc model::ramp_start {image params folder mode seed {count ""} {low ""} {high 
         set low [expr {-512 - $ramp_margin}]
         set high [expr {512 + $ramp_margin}]
     }
-    return [start $image $params [file join $folder ramp_$mode.codes] \
+    return [run $image $params [file join $folder ramp_$mode.codes] \
         [dict create mode $mode stimulus ramp seed $seed count $count low $low high $high]]
-}
-
-proc model::ramp_codes {image params folder mode seed {count ""} {low ""} {high ""}} {
-    return [finish [ramp_start $image $params $folder $mode $seed $count $low $high]]
 }
 
 # One conversion at each differential level (volts)
@@ -418,7 +401,6 @@ proc model::main {params folder} {
     file mkdir $folder
     set image [compile $folder]
     set figures [read_params $params]
-    set ramp [ramp_start $image $params $folder fast 3]
 
     foreach mode {fast slow} seed {1 2} {
         set codes [sine_codes $image $params $folder $mode $seed]
@@ -429,7 +411,7 @@ proc model::main {params folder} {
 
     # Fast mode only, because DNL and INL are the array's, and a second mode
     # would double the longest record
-    set result [linearity [finish $ramp]]
+    set result [linearity [ramp_codes $image $params $folder fast 3]]
     set rows {}
     set code 1
     foreach step [dict get $result dnl] sum [dict get $result inl] {

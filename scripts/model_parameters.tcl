@@ -6,7 +6,6 @@ package require Tcl 8.6
 
 namespace eval model_parameters {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable script [file normalize [info script]]
     variable lsb [expr {1.8 / 1024.0}]
     variable periods {fast 260.4e-9 slow 2083.3e-9}
     variable levels {31.6e-6 100e-6 316e-6 1e-3 3.16e-3 10e-3 31.6e-3 100e-3}
@@ -551,38 +550,18 @@ proc model_parameters::run {settings} {
 
     set params [dict create temp_c [dict get $settings temp] vref_v [dict get $settings vref]]
 
-    # The slow-mode comparator decks, the longest chain, run in a second
-    # process beside the others, each ngspice on one thread.
-    variable script
-    set slow [open |[list [info nameofexecutable] $script comparator slow \
-        2> [file join $folder comparator_slow.err]] r]
-    set failed [catch {
-        wrap [deck dac] $settings dac {}
-        set params [dict merge $params [parse_dac [simulate $settings dac]]]
+    wrap [deck dac] $settings dac {}
+    set params [dict merge $params [parse_dac [simulate $settings dac]]]
 
-        wrap [deck droop] $settings droop {}
-        set params [dict merge $params [parse_droop [simulate $settings droop]]]
+    wrap [deck droop] $settings droop {}
+    set params [dict merge $params [parse_droop [simulate $settings droop]]]
 
-        lassign [run_comparator $settings fast] found window
+    set windows [dict create]
+    foreach mode {fast slow} {
+        lassign [run_comparator $settings $mode] found window
         set params [dict merge $params $found]
-        dict set windows fast $window
-    } message]
-    set output [read $slow]
-    if {[catch {close $slow}]} {
-        set channel [open [file join $folder comparator_slow.err] r]
-        set reason [string trim [read $channel]]
-        close $channel
-        error "slow-mode comparator decks failed: $reason"
+        dict set windows $mode $window
     }
-    if {$failed} {
-        error $message
-    }
-    if {[llength $output] != 2 || [catch {dict size [lindex $output 0]}]} {
-        error "slow-mode comparator decks returned '[string range $output 0 80]'"
-    }
-    lassign $output found window
-    set params [dict merge $params $found]
-    dict set windows slow $window
 
     wrap [deck noise] $settings noise [list \
         ".param window_fast = [dict get $windows fast]" \
@@ -647,17 +626,8 @@ proc model_parameters::main {} {
     }
 }
 
-# With the arguments `comparator MODE` the script runs one mode's comparator
-# decks in the run folder and prints their parameters and latch window.
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[llength $argv] == 2 && [lindex $argv 0] eq "comparator"} {
-        if {[catch {
-            puts [model_parameters::run_comparator [model_parameters::environment] [lindex $argv 1]]
-        } message]} {
-            puts stderr "model_parameters: $message"
-            exit 1
-        }
-    } elseif {[catch {model_parameters::main} message]} {
+    if {[catch {model_parameters::main} message]} {
         puts stderr "model_parameters: $message"
         exit 1
     }
