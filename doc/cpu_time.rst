@@ -184,3 +184,8 @@ faults start after it. The DAC fault then ran the model rows' twelve runs on
 two cores in 14 minutes. A later run with the model and agreement benches
 split over two processes each was stopped after 27 minutes, when its sine
 record had taken 23 minutes and was still running.
+
+The whole ``.ci/run`` of commit 6c89529, with the DAC fault at tt and the
+three configurations side by side, took 23.6 minutes on 8 cores: the spec
+check of signoff/radel.toml 1114 s, its faults 281 s, and signoff/bias.toml
+and signoff/comparator.toml beside it.

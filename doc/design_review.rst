@@ -8,7 +8,7 @@ RADEL design review
 The plan was reviewed before design work started. Each finding below names the
 failing case, the fix that the circuit carries and the bench that covers it.
 Results are from the schematic, with the comparator and the bias extracted
-once drawn. Row figures come from the ``.ci/run`` of commit 3fb195d on a clean
+once drawn. Row figures come from the ``.ci/run`` of commit 6c89529 on a clean
 clone, which the README quotes, and the others name their own run.
 
 .. list-table::
@@ -29,11 +29,14 @@ clone, which the README quotes, and the others name their own run.
      - TRK opens the tail switches and a PMOS equalizer holds both
        preamplifier outputs at VDDA, so the input pair sees the same state
        at sampling and at the last decision.
-     - sine (conversion_tt); the model's DC sweep and agreement are not
-       built yet
+     - sine (conversion_tt); input_charge_fc of the model bench's charge
+       sweep at every corner and sample; agreement at every corner
      - sine at tt: 59.35 dB against 56 dB, with the comparator and bias
-       extracted. Agreement and the model's input-charge figure stay on the
-       pending list.
+       extracted. The sign-dependent charge is -0.02 to -0.05 fC at tt and
+       ss_cold, within the plan's budget of 0.1 LSB times Ct (about
+       1.2 fC), but -2.36 fC at ff_hot, twice the budget (pending list).
+       The model takes the whole charge table, and agreement is 0.5 LSB rms
+       at tt and ff_hot and 0 at ss_cold.
    * - R2
      - The first cycle 0 after a wake raised DONE with the reset code, the
        last conversion of a burst was never delivered and D changed on the
@@ -42,11 +45,14 @@ clone, which the README quotes, and the others name their own run.
      - A valid flag, cleared by PD and set on the edge that ends cycle 11,
        gates D and DONE. DONE runs from the falling edge of cycle 0 to the
        falling edge of cycle 1.
-     - tests/sar_logic.test (wake and burst-end cases), wake, order_errors
-       of both staircases
-     - The Icarus test passes, with planted copies for a DONE without the
-       valid flag and a DONE on the rising edge both caught. order_errors is
-       0 in both staircases at every corner.
+     - logic_bench around the model (wake, burst end, bursts cut by PD,
+       MODE under PD), logic_reset, tests/sar_logic.test, wake, order_errors
+       of both staircases, and the planted fault valid_not_cleared
+     - logic_bench 0 failures in 216 checks and logic_reset 0 unknown
+       outputs. The planted valid flag outside the PD reset fails the logic
+       bench. The Icarus test passes, with planted copies for a DONE without
+       the valid flag and a DONE on the rising edge both caught.
+       order_errors is 0 in both staircases at every corner.
    * - R3
      - With the logic as transistors, one 64-sample sine record costs 11 to
        80 CPU-minutes, and a slow deck with a 1 ns print step runs 225,000
@@ -87,9 +93,12 @@ clone, which the README quotes, and the others name their own run.
      - comparator_noise prints the preamplifier share and the latch pair
        share at its start-of-evaluation bias, referred through the
        preamplifier gain.
-     - comparator_noise at every corner
+     - comparator_noise at every corner; the model bench's noise deck,
+       whose sum the model takes
      - At tt, 109.0 uV preamplifier and 30.0 uV latch, 113.0 uV in all, on
-       the extracted comparator.
+       the extracted comparator, and 124.0 uV at ff_hot. The model bench
+       gives 103.6 to 124.8 uV in slow mode and 118.8 to 146.3 uV in fast
+       mode over every corner and sample.
    * - R7
      - Start-up was shown in fast mode alone, although every slow burst
        starts from PD in slow mode with less current.
@@ -135,7 +144,7 @@ clone, which the README quotes, and the others name their own run.
 The first circuit was reviewed once it had landed, from its netlists, benches
 and one whole CI run. Each finding below names its failing case, the fix, the
 run that covers it and its result. Row figures come from the ``.ci/run`` of
-commit 3fb195d on a clean clone, which the README quotes. Other figures name
+commit 6c89529 on a clean clone, which the README quotes. Other figures name
 their own run, and all come from the schematic unless marked extracted.
 
 .. list-table::
@@ -212,10 +221,13 @@ their own run, and all come from the schematic unless marked extracted.
      - moderate
      - The tail enable follows TRK_HOLD, a copy of TRK whose falling edge is
        delayed by a 0.5u/3u PMOS into a 54 fF cap_cmim.
-     - sine (conversion_tt); a hand deck with the switch and comparator
+     - sine (conversion_tt); a hand deck with the switch and comparator;
+       the model bench's charge sweep at every corner
      - The tail turns on 6.7 ns (ff_hot) to 11.4 ns (ss_cold) after TRK
-       falls, 6.4 to 10.6 ns after the switch is off. conversion_tt 59.35 dB at tt with the comparator and bias
-       extracted.
+       falls, 6.4 to 10.6 ns after the switch is off. conversion_tt 59.35 dB
+       at tt with the comparator and bias extracted. input_charge_fc is at
+       most 2.36 fC in magnitude (ff_hot), and the model's SNDR, which
+       carries the charge, is 59.29 dB or more in both modes.
    * - S9
      - With the top plates 0.9 V apart before the decisions on capacitors 8
        and 7, the dummy cancels little, about 0.35 LSB against 0.25.
@@ -243,3 +255,57 @@ their own run, and all come from the schematic unless marked extracted.
      - The VREF halves sit at VREF in PD and return there at cycle 0.
      - pd_current at ff_hot, dac_leak
      - pd_current 0.128 uA at ff_hot, dac_leak 0.0045 uA at ff_hot.
+
+3. Model parameters
+===================
+
+Every parameter of the model comes from a deck of benches/model/ run by the
+model bench at each corner and mismatch sample, with the comparator and the
+bias extracted (doc/model.rst). The figures below come from the same CI run,
+over the twelve runs of the model rows. The budget column is the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 20 36
+
+   * - Parameter
+     - Deck
+     - Budget
+     - Result
+   * - Bit capacitors, split halves, dummy, Cp
+     - dac.sp
+     - Cp under 3 % of gain
+     - Cp over Ct 0.031 to 0.037
+   * - Hold droop against level
+     - droop.sp
+     - 0.25 LSB over ten slow cycles
+     - at most 0.043 LSB/us (ff_hot), about 0.9 LSB over ten slow cycles
+       for one plate held alone, with no DAC stepping
+   * - Comparator offset
+     - threshold.sp
+     - sigma 2 mV expected
+     - -3.57 to 1.55 mV in fast mode
+   * - Decision time against input
+     - decision.sp
+     - 10 ns at 1 mV
+     - 0.47 to 1.60 ns at 1 mV, 2.4 ns at 31.6 uV at ss_cold
+   * - Input-referred noise
+     - noise.sp
+     - 0.35 mV
+     - 103.6 to 146.3 uV, .noise estimate
+   * - Input charge against input
+     - charge.sp, input_cap.sp
+     - 0.1 LSB times Ct
+     - sign-dependent part -0.02 to -2.36 fC, over the budget of about
+       1.2 fC at ff_hot; input capacitance at INP with INN held 137.6 fF at
+       ff_hot (hand run)
+   * - Model SNDR error budget
+     - model bench
+     - 57.3 dB
+     - 59.29 to 60.75 dB over both modes, every corner and sample
+
+The droop table holds one plate with the other side's input on its dummy and
+no DAC steps, so it is larger than the plan's budget row, which steps the
+arrays and cancels in the difference (switch_droop 0.244 LSB at ff_hot). The
+model applies it for the whole hold, which overstates the slow-mode loss at
+ff_hot, and still meets model_sndr_slow.

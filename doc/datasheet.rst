@@ -1,0 +1,525 @@
+================
+RADEL datasheet
+================
+
+1. Description
+==============
+
+RADEL is a 10-bit fully differential successive-approximation ADC for a
+16-channel neural recorder on IHP SG13G2, built from sg13_lv devices only. It
+converts at 320 kS/s for spike recording (sixteen multiplexed channels of
+20 kS/s) and at 40 kS/s for local field potentials, where the comparator bias
+falls with the rate so the analog power falls from 36.5 uW to
+6.10 uW. A conversion begun 1 us after power-down ends gives its settled
+code, so the converter can sleep between bursts.
+
+A bootstrapped NMOS switch pair samples the input onto the top plates of two
+binary-weighted cap_cmim arrays of 512 units each. The arrays use monotonic
+set-and-up switching, with the two largest capacitors split in halves that
+move in opposite directions, so the comparator common mode stays between 0.6
+and 0.72 V. A resistor-loaded preamplifier drives a StrongARM latch and a NAND
+SR latch, and a beta multiplier biases the preamplifier. MODE divides the
+preamplifier tail current by eight and multiplies its load by eight, so gain
+and output common mode stay put while power follows the rate. A sequencer in
+SystemVerilog on sg13g2_stdcell runs each conversion in twelve bit-clock
+cycles.
+
+2. Block diagram
+================
+
+The blocks and their connections are shown below.
+
+::
+
+              VDDA   VREF   VDDD   VSS
+   VINP -[sample_switch]-TOPP-+-[cdac]<-UPP[8:0]-+
+                              +-> INP             |
+                                [comparator]-OUTP/OUTN->[sar_logic]-> D[9:0] DONE
+                              +-> INN  ^IBIAS ^CLKC   |   ^ CLK PD
+   VINN -[sample_switch]-TOPN-+-[cdac]<-UPN[8:0]-+
+                              [bias]-IBIAS (MODE, PD)     MODE -> bias, comparator
+
+The sources of the blocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 37 45
+
+   * - Block
+     - Source
+     - Function
+   * - sample_switch
+     - cells/sample_switch.sch
+     - Bootstrapped NMOS switch with a cascoded gate pull-down and an
+       always-off copy driven from the other side's input
+   * - cdac
+     - cells/cdac.sch
+     - One side's 512-unit array, capacitors 8 and 7 split, VREF drivers
+   * - comparator
+     - cells/comparator.sch, scripts/layout_comparator.tcl
+     - Preamplifier, StrongARM latch and SR latch, drawn
+   * - bias
+     - cells/bias.sch, scripts/layout_bias.tcl
+     - Beta multiplier with rppd, start-up leg, PD and MODE, drawn
+   * - sar_logic
+     - rtl/sar_logic.sv, flow/
+     - Sequencer, synthesised, placed and routed on sg13g2_stdcell
+   * - radel_adc
+     - netlist/radel_adc.spice
+     - Assembly
+   * - radel_model
+     - model/radel_model.sv
+     - Real-number model around the sequencer's RTL
+
+3. Pins
+=======
+
+The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VINP, VINN
+     - input
+     - Differential input, 1.8 Vpp full scale around a 0.6 V common mode,
+       driven through 1 kohm
+   * - VREF
+     - input
+     - 0.9 V reference of the DAC drivers
+   * - CLK
+     - input
+     - Bit clock, 3.84 MHz in fast mode or 480 kHz in slow mode
+   * - MODE
+     - input
+     - 0 fast, 1 slow. It is changed only while PD is high.
+   * - PD
+     - input
+     - Power-down and the sequencer's only reset
+   * - D[9:0]
+     - output
+     - Offset-binary code, 1023 for the most positive input
+   * - DONE
+     - output
+     - High from the falling CLK edge of cycle 0 to that of cycle 1
+   * - VDDA, VDDD, VSS
+     - supply
+     - 1.08 to 1.32 V, with VDDD equal to VDDA
+
+4. Operating modes
+==================
+
+The modes are listed below. Clock frequency and MODE are changed together
+while PD is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 16 44
+
+   * - Mode
+     - MODE
+     - Bit clock
+     - Rate
+     - Use
+   * - Fast
+     - 0
+     - 3.84 MHz
+     - 320 kS/s
+     - Spikes, 16 channels of 20 kS/s
+   * - Slow
+     - 1
+     - 480 kHz
+     - 40 kS/s
+     - Local field potentials
+   * - Off
+     - PD = 1
+     - stopped
+     - none
+     - Sleep between bursts
+
+5. Timing of a conversion
+=========================
+
+A conversion takes twelve bit-clock cycles, numbered 0 to 11, each starting
+on a rising CLK edge. The top plates track the input in cycles 0 and 1, and
+TRK falls on the edge that starts cycle 2, which is the sampling instant. The
+comparator fires on each falling CLK edge from cycle 2, and each decision is
+captured on the next rising edge, so capacitor 8 is switched in cycle 3 and
+the last bit is captured on the edge that starts the next conversion. The
+sequence is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Cycle
+     - CLK high
+     - CLK low
+   * - 0
+     - D[9:0] takes the previous result, the bottom plates return to their
+       starting levels, then TRK rises
+     - DONE rises, tracking
+   * - 1
+     - tracking
+     - DONE falls, tracking
+   * - 2
+     - TRK falls, the held charge and the preamplifier settle
+     - the comparator gives D9
+   * - 3 to 11
+     - D(12 - k) is captured and the lower side raises its next capacitor
+     - the comparator gives D(11 - k)
+
+The first conversion starts on the first rising CLK edge after PD falls. A
+result is delivered in cycle 0 of the next conversion, and D[9:0] is stable
+at both edges of DONE. No DONE follows a wake before a whole conversion, and
+the last result of a burst needs one more cycle 0 and 1 before PD rises.
+
+6. Electrical characteristics
+=============================
+
+Every figure in this section comes from the whole ``.ci/run`` of commit
+6c89529 on a clean clone (23.6 minutes on 8 cores), from its
+``signoff run signoff/radel.toml``. The comparator and the bias are simulated
+from their extracted layouts (capacitance only), and the sampling switches and
+the DAC from their schematics. The sequencer runs as RTL in Icarus through
+ngspice's d_cosim in the converter decks and as gate-level cells in
+pd_current. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and
+ff_hot (1.32 V, 85 C). Mismatch rows use fixed-seed samples at each corner
+that they name. The worst figure over the corners and samples is given, with
+the corner where it fell. The table below lists the transistor figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 16 20
+
+   * - Characteristic
+     - Limit
+     - Figure
+     - Where
+     - Source
+   * - SNDR, 64-sample sine near Nyquist at -1 dBFS, fast mode (conversion_tt)
+     - 56 dB min
+     - 59.35 dB
+     - tt
+     - schematic, comparator and bias extracted
+   * - Staircase error after gain and offset, fast mode (staircase_fast)
+     - 3 LSB max
+     - 0.726 LSB
+     - tt
+     - schematic, comparator and bias extracted
+   * - Staircase error, slow mode (staircase_slow)
+     - 3 LSB max
+     - 0.726 LSB
+     - tt
+     - schematic, comparator and bias extracted
+   * - Staircase error under mismatch, fast mode (staircase_mismatch)
+     - 3 LSB max
+     - 0.464 LSB
+     - tt, 5 samples
+     - schematic, comparator and bias extracted
+   * - Codes that fail to rise, either mode (monotonic_fast, monotonic_slow)
+     - 0
+     - 0
+     - every corner
+     - schematic, comparator and bias extracted
+   * - Staircase error, ff at 85 C with VDDA and VDDD at 1.08 V, either mode
+     - 3 LSB max
+     - 0.405 LSB
+     - ff_hot, 1.08 V
+     - schematic, comparator and bias extracted
+   * - Untrimmed offset (offset, reported)
+     - none
+     - 1.30 LSB sigma
+     - tt, 5 samples
+     - schematic, comparator and bias extracted
+   * - Comparator decision time at 1 mV, fast mode (decision_time)
+     - 25 ns max
+     - 1.665 ns
+     - ss_cold
+     - extracted
+   * - Comparator input-referred noise, slow mode (comparator_noise)
+     - 600 uV rms max
+     - 124.0 uV rms
+     - ff_hot
+     - extracted, .noise estimate
+   * - Comparator untrimmed offset at 0.6 V (comparator_offset)
+     - none
+     - 1.92 mV sigma
+     - tt, 5 samples
+     - extracted
+   * - Preamplifier gain over 0.6 to 0.72 V common mode, both modes
+     - 5 min (plan)
+     - 5.09
+     - ff_hot, 1.08 V, fast, 0.72 V
+     - extracted
+   * - Conversion begun 1 us after PD falls, against its settled code (wake)
+     - 3 LSB max
+     - 0 LSB
+     - every corner
+     - schematic, comparator and bias extracted
+   * - Multiplexed-channel crosstalk, slow mode, +0.8 and -0.8 of full scale
+     - 0.5 LSB max (project)
+     - 0 LSB
+     - ff_hot, and at 1.08 V
+     - schematic, comparator and bias extracted
+   * - Sampling switch on-resistance over 0.15 to 1.05 V
+     - 200 ohm max (plan)
+     - 137.4 ohm
+     - ss_cold
+     - schematic
+   * - Hold droop over ten slow cycles
+     - 0.25 LSB max (plan)
+     - 0.244 LSB
+     - ff_hot
+     - schematic
+   * - Highest top plate below VDDA
+     - 0 V min (project)
+     - 0.079 V
+     - ss_cold
+     - schematic, comparator and bias extracted
+   * - DAC unit capacitance
+     - 10 to 14 fF (plan)
+     - 11.04 to 13.39 fF
+     - ff_hot to ss_cold
+     - schematic
+   * - Full-scale shortfall from the top-plate parasitic
+     - 3 % max (plan)
+     - 1.74 %
+     - ff_hot
+     - schematic
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the comparator noise is an estimate from .noise: the
+preamplifier's share plus the latch pair's share at its bias at the start of
+evaluation, referred through the preamplifier gain (119.8 uV from the preamplifier and 31.8 uV from the latch at ff_hot).
+
+The model figures below come from the same run. The model bench first
+simulates the blocks at the run's corner and mismatch sample (the comparator
+and the bias extracted), then runs the real-number model in Icarus on those
+parameters (doc/model.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 16 20
+
+   * - Characteristic
+     - Limit
+     - Figure
+     - Where
+     - Source
+   * - SNDR, 4096-sample sine near Nyquist at -1 dBFS, fast mode (model_sndr_fast)
+     - 56 dB min
+     - 60.36 dB
+     - ff_hot, sample 2
+     - model on extracted comparator and bias
+   * - SNDR, slow mode (model_sndr_slow)
+     - 56 dB min
+     - 59.29 dB
+     - ff_hot, sample 3
+     - model on extracted comparator and bias
+   * - Worst DNL, fast-mode ramp (model_dnl, stretch)
+     - 0.5 LSB max
+     - 0.268 LSB
+     - ff_hot, sample 4
+     - model
+   * - Model against transistors, fast staircase (agreement)
+     - 1 LSB rms max
+     - 0.5 LSB rms
+     - tt and ff_hot
+     - model and schematic, comparator and bias extracted
+
+The block figures that the model takes are listed below for each corner, from
+the model bench's first mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Block figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator offset, fast mode
+     - -2.01 mV
+     - -3.57 mV
+     - -0.76 mV
+   * - Comparator noise, fast / slow mode
+     - 130.6 / 110.3 uV
+     - 118.8 / 103.6 uV
+     - 142.8 / 121.3 uV
+   * - Decision time at 1 mV, fast mode
+     - 0.780 ns
+     - 1.605 ns
+     - 0.466 ns
+   * - Cp over Ct, worse side
+     - 0.0336
+     - 0.0306
+     - 0.0368
+   * - Largest hold droop
+     - 0.0015 LSB/us
+     - 0.0002 LSB/us
+     - 0.043 LSB/us
+   * - Sign-dependent input charge (R1)
+     - -0.044 fC
+     - -0.022 fC
+     - -2.36 fC
+   * - Model SNDR, fast / slow mode
+     - 60.54 / 60.62 dB
+     - 60.69 / 60.75 dB
+     - 60.39 / 59.60 dB
+   * - Model DNL / INL
+     - 0.195 / 0.185 LSB
+     - 0.194 / 0.156 LSB
+     - 0.196 / 0.279 LSB
+
+7. Power in each mode
+=====================
+
+The analog power counts VDDA and VREF over a burst of conversions, from the
+transistor decks at tt. The sequencer's own VDDD power is not in these
+figures, because the converter decks run it as RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Mode
+     - Limit
+     - Figure
+     - Source
+   * - Fast, 320 kS/s
+     - 80 uW max
+     - 36.5 uW
+     - power_fast, tt
+   * - Slow, 40 kS/s
+     - 15 uW max (stretch)
+     - 6.10 uW
+     - power_slow, tt
+   * - Off, PD high
+     - 0.5 uA max
+     - 0.128 uA from VDDA and VREF
+     - pd_current, ff_hot, gate-level logic
+
+8. Start-up and power-down
+==========================
+
+PD is the sequencer's asynchronous reset. It must be held high until VDDA and
+VDDD have settled, and lowered before the first CLK edge, because nothing
+else resets the logic at power-up. With PD high the bias is off, CLKC and TRK
+are low, every bottom plate sits at its starting level (the VREF halves of
+capacitors 8 and 7 at VREF, all others at VSS), DONE is low and D[9:0] is
+cleared. The host stops CLK while PD is high.
+
+The bias settles within 2 % of its final current 415.6 ns after PD
+falls or VDDA ramps up, at worst (bias_startup, the worse of both MODE
+states, against the 500 ns limit). A conversion begun 1 us after PD falls
+reads 0 LSB from its settled code at every corner (wake). The reset test
+of model/reset_tb.sv finds no unknown outputs after PD.
+
+9. Model, logic and flow
+========================
+
+The model's spectra below are the tt run's first mismatch sample, a coherent
+4096-sample sine of 2039 periods at -1 dBFS in each mode.
+
+.. image:: model_spectrum.png
+
+The DNL and INL below come from the code density of a fast-mode ramp in the
+same run, with codes 0 and 1023 left out.
+
+.. image:: model_linearity.png
+
+The agreement bench converts the transistor fast staircase and runs the
+model at the same eight levels, corner and block parameters. Its codes are
+plotted below.
+
+.. image:: agreement.png
+
+The comparator's decision time against input and its noise at each corner
+are plotted below, from the model bench's first mismatch sample. The dotted
+line is the 600 uV noise limit.
+
+.. image:: comparator_corners.png
+
+The logic bench (model/logic_tb.sv) checks the sequencer around the model,
+and the stock OpenROAD flow places and routes it on sg13g2_stdcell. Their
+results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 46
+
+   * - Check
+     - Limit
+     - Figure
+   * - Logic bench around the model (logic_bench)
+     - 0 failures
+     - 0 failures in 216 checks, 49 results
+   * - Reset test in Icarus (logic_reset)
+     - 0 unknown outputs
+     - 0 unknown outputs in 30 checks
+   * - Routing and DRC violations of the stock flow (flow_violations)
+     - 0
+     - 0
+   * - Worst setup or hold slack, slow corner, 5 % derate (flow_slack_slow)
+     - 0 ns min
+     - 0.388 ns (hold)
+   * - Worst setup or hold slack, fast corner, 5 % derate (flow_slack_fast)
+     - 0 ns min
+     - 0.131 ns (hold)
+
+10. Layout of the drawn blocks
+==============================
+
+The comparator and the bias are drawn in Magic by scripts/layout_comparator.tcl
+and scripts/layout_bias.tcl (doc/layout.rst). The preamplifier input pair is a
+common-centroid quad with dummies at both ends, the StrongARM and latch pairs
+are mirrored about one axis, the preamplifier loads are interleaved, and the
+bias mirror and its K = 8 device share one row with dummies. In the same run
+both pass the kit's KLayout DRC deck with no violation and match their
+schematics in netgen (signoff/bias.toml and signoff/comparator.toml, SIGNOFF
+PASS). The bias generator measures 76.1 by 46.4 um and the comparator 49.0 by
+160.6 um.
+
+.. image:: layout_comparator.png
+
+.. image:: layout_bias.png
+
+The routed sequencer (140 by 140 um, 211 cells and fill) is shown
+below.
+
+.. image:: layout_sar_logic.png
+
+The sampling switches and the DAC arrays are not drawn.
+
+11. What is not met
+===================
+
+One row of the plan's budgets is not met, and no row of the specification.
+The sampling switch's bootstrap devices see abs(Vgs), abs(Vgd) or abs(Vds) up
+to 1.085 of VDDA at ss_cold (1.041 at tt, 1.039 at ff_hot) during the track
+and hold edges, against the plan's limit of VDDA. Three recorded attempts
+(doc/failures.rst) did not bring it below, so the row stands on
+signoff/pending as unmet. The main switch itself stays within VDDA, and every
+well and bulk junction within twice VDDA.
+
+The items below are also open and listed on signoff/pending:
+
+- The switch's Ron spread is 54.5 ohm at ss_bcs_cold, a passives corner run
+  by ``make crossings``, against the plan's 50 ohm. A wider switch would miss
+  the droop budget at ff_hot.
+- The comparator's sign-dependent input charge is -2.36 fC at ff_hot,
+  twice the plan's budget of 0.1 LSB times Ct (about 1.2 fC). The model
+  carries the whole charge table and still meets both SNDR rows and the
+  agreement row.
+- wake and power_fast run the sequencer as RTL, because ngspice stopped with
+  "timestep too small" on the gate-level logic. pd_current runs the gate
+  level.
+
+The sampling switches and the DAC arrays are not drawn, so every figure holds
+them as schematics. The sequencer's VDDD power is not measured, and its
+routed netlist is not simulated in ngspice. The flow's own LVS (``make lvs``)
+fails as installed and was not run.

@@ -41,8 +41,8 @@ The blocks are listed below.
 
 ## 2. Results
 
-Every figure below comes from the whole `.ci/run` of commit 3fb195d on a
-clean clone (18 minutes on 8 cores), from its `signoff run signoff/radel.toml`. The comparator and the bias are simulated
+Every figure below comes from the whole `.ci/run` of commit 6c89529 on a
+clean clone (24 minutes on 8 cores), from its `signoff run signoff/radel.toml`. The comparator and the bias are simulated
 from their extracted layouts (capacitance only) in every row that holds them,
 and the other blocks from their schematics. The worst value over the corners
 that a row names is given, with the corner where it fell. The corners are tt
@@ -65,8 +65,15 @@ mismatch samples where a row asks for them.
 | bias_startup       | 500 ns max   | 415.6 ns     | ss_cold       | extracted |
 | power_slow (stretch) | 15 uW max  | 6.10 uW      | tt            | schematic, comparator and bias extracted |
 | offset (reported)  | none         | 1.30 LSB sigma | tt, 5 samples | schematic, comparator and bias extracted |
-| model_sndr_fast, model_sndr_slow, model_dnl, agreement | see the specification | not measured | | model not built |
-| logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast | see the specification | not measured | | not built |
+| model_sndr_fast    | 56 dB min    | 60.36 dB     | ff_hot, 4 samples a corner | model on block runs, comparator and bias extracted |
+| model_sndr_slow    | 56 dB min    | 59.29 dB     | ff_hot, 4 samples a corner | model on block runs, comparator and bias extracted |
+| model_dnl (stretch) | 0.5 LSB max | 0.268 LSB    | ff_hot, 4 samples a corner | model on block runs, comparator and bias extracted |
+| agreement          | 1 LSB rms max | 0.5 LSB rms | tt and ff_hot | model against schematic, comparator and bias extracted |
+| logic_bench        | 0 max        | 0            | RTL around the model | Icarus |
+| logic_reset        | 0 max        | 0            | RTL          | Icarus |
+| flow_violations    | 0 max        | 0            | stock OpenROAD flow | routed sar_logic, 211 cells |
+| flow_slack_slow    | 0 ns min     | 0.388 ns     | slow Liberty, 5 % derate | routed sar_logic |
+| flow_slack_fast    | 0 ns min     | 0.131 ns     | fast Liberty, 5 % derate | routed sar_logic |
 
 The project's own rows in signoff/radel.toml hold the range crossing at ff_hot
 with VDDA and VDDD at 1.08 V, the preamplifier gain, the top-plate headroom,
@@ -89,7 +96,7 @@ figures from the same run are given below.
 | switch_droop              | 0.25 LSB max | 0.244 LSB    | ff_hot            |
 | switch_device_voltage     | 1 max (of VDDA) | 1.085     | ss_cold, not met  |
 | switch_junction_voltage   | 1 max (of 2 VDDA) | 0.986   | ss_cold           |
-| dac_unit                  | 10 to 14 fF  | 11.04 to 13.38 fF | ff_hot, ss_cold |
+| dac_unit                  | 10 to 14 fF  | 11.04 to 13.39 fF | ff_hot, ss_cold |
 | dac_ct                    | 8 pF max     | 6.85 pF      | ss_cold           |
 | dac_gain_error            | 3 % max      | 1.74 %       | ff_hot            |
 | dac_tau                   | 3 ns max     | 1.60 ns      | ss_cold           |
@@ -99,7 +106,13 @@ figures from the same run are given below.
 The comparator noise splits into 119.8 uV from the preamplifier and 31.8 uV
 from the latch at ff_hot (109.0 and 30.0 uV at tt). signoff/comparator.toml and
 signoff/bias.toml pass DRC, LVS and their rows on the extracted netlists in
-the same run (doc/layout.rst). The long decks run the RTL in Icarus through d_cosim, and
+the same run (doc/layout.rst). The model bench simulates the blocks at each
+corner and mismatch sample before it runs the real-number model, and the
+agreement bench compares the model with the transistor fast staircase
+(doc/model.rst). All four planted faults are caught in the same run: the
+bias start-up injector and the DAC's capacitor 6 in circuits, a floating
+dummy gate in the bias layout, and the valid flag left out of the sequencer's
+reset. The datasheet is doc/datasheet.rst. The long decks run the RTL in Icarus through d_cosim, and
 pd_current runs the gate-level logic. Open items, including the plan budgets
 that the circuit misses, are listed in signoff/pending. Design failures and
 their fixes are in doc/failures.rst, the design-review table in
