@@ -502,7 +502,7 @@ One row of the plan's budgets is not met, and no row of the specification.
 The sampling switch's bootstrap devices see abs(Vgs), abs(Vgd) or abs(Vds) up
 to 1.085 of VDDA at ss_cold (1.041 at tt, 1.039 at ff_hot) during the track
 and hold edges, against the plan's limit of VDDA. Three recorded attempts
-(doc/failures.rst) did not bring it below, so the row stands on
+(doc/failures.rst, doc/attempts/) did not bring it below, so the row stands on
 signoff/pending as unmet. The main switch itself stays within VDDA, and every
 well and bulk junction within twice VDDA.
 
