@@ -188,4 +188,5 @@ record had taken 23 minutes and was still running.
 The whole ``.ci/run`` of commit 6c89529, with the DAC fault at tt and the
 three configurations side by side, took 23.6 minutes on 8 cores: the spec
 check of signoff/radel.toml 1114 s, its faults 281 s, and signoff/bias.toml
-and signoff/comparator.toml beside it.
+and signoff/comparator.toml beside it. The run of commit ef13e21, which gives
+the same figures, took 21.8 minutes (spec check 997 s, faults 298 s).
