@@ -58,12 +58,8 @@ proc agreement::transistor_codes {settings} {
     model_parameters::wrap [staircase_deck $settings $folder] $local staircase {}
     model_parameters::simulate $local staircase
 
-    set schedule [conversions::read_schedule [file join $folder schedule.txt]]
-    set rows [conversions::read_samples [file join $folder samples.dat] 11]
-    set strobes [conversions::strobes $rows [dict get $schedule vddd]]
+    lassign [conversions::run_codes $folder] schedule codes bad
     set count [dict get $schedule conversions]
-    lassign [conversions::by_window $strobes [dict get $schedule first] \
-        [dict get $schedule period] $count] codes bad
     set levels [dict get $schedule levels]
     if {$bad > 0 || [llength $levels] != $count} {
         error "agreement: $bad conversions without exactly one DONE"
@@ -106,7 +102,7 @@ proc agreement::main {} {
     set settings [model_parameters::environment]
     lassign [transistor_codes $settings] levels codes
 
-    set params [model_parameters::run $settings]
+    model_parameters::run $settings
     set folder [file join [dict get $settings dir] model]
     file mkdir $folder
     set image [model::compile $folder]

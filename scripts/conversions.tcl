@@ -159,6 +159,18 @@ proc conversions::by_window {strobes first period count} {
     return [list $codes $bad]
 }
 
+# Codes of a converter bench's run folder (schedule.txt and samples.dat).
+# Returns the schedule, the code of each conversion window and the count of
+# windows without exactly one DONE.
+proc conversions::run_codes {folder} {
+    set schedule [read_schedule [file join $folder schedule.txt]]
+    set rows [read_samples [file join $folder samples.dat] 11]
+    set edges [strobes $rows [dict get $schedule vddd]]
+    lassign [by_window $edges [dict get $schedule first] [dict get $schedule period] \
+        [dict get $schedule conversions]] codes bad
+    return [list $schedule $codes $bad]
+}
+
 # ------------------------------------------------------------------------------
 # Staircase
 # ------------------------------------------------------------------------------

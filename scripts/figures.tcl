@@ -9,12 +9,8 @@ proc print_figure {name value} {
 }
 
 proc main {measure folder} {
-    set schedule [conversions::read_schedule [file join $folder schedule.txt]]
-    set rows [conversions::read_samples [file join $folder samples.dat] 11]
-    set strobes [conversions::strobes $rows [dict get $schedule vddd]]
+    lassign [conversions::run_codes $folder] schedule codes bad
     set count [dict get $schedule conversions]
-    lassign [conversions::by_window $strobes [dict get $schedule first] \
-        [dict get $schedule period] $count] codes bad
 
     switch -- $measure {
         staircase {

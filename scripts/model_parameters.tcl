@@ -457,25 +457,6 @@ proc model_parameters::write_params {path params} {
     close $channel
 }
 
-proc model_parameters::read_params {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set params [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
-            error "params: $path line $number is not 'name value'"
-        }
-        dict set params [lindex $fields 0] [expr {double([lindex $fields 1])}]
-    }
-    return $params
-}
-
 # Every name of the interface, in file order.
 proc model_parameters::names {} {
     set names {temp_c vref_v}

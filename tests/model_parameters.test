@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_parameters.tcl]
+source [file join $root scripts model.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -193,9 +194,10 @@ test charge-5 {an unmeasured marker fails} -body {
 test params-1 {written and read back} -body {
     set path [file join [temporaryDirectory] model.params]
     model_parameters::write_params $path [dict create temp_c -20 cap_p_0_f 1.2208e-14 offset_fast_v -1.953125e-4]
-    set back [model_parameters::read_params $path]
+    set back [model::read_params $path]
     file delete $path
-    list [dict get $back temp_c] [dict get $back cap_p_0_f] [dict get $back offset_fast_v]
+    list [expr {double([dict get $back temp_c])}] [expr {double([dict get $back cap_p_0_f])}] \
+        [expr {double([dict get $back offset_fast_v])}]
 } -result {-20.0 1.2208e-14 -0.0001953125}
 
 test params-2 {a garbled line fails} -body {
@@ -203,7 +205,7 @@ test params-2 {a garbled line fails} -body {
     set channel [open $path w]
     puts $channel "# header\ntemp_c 27\nvref_v nine tenths"
     close $channel
-    set status [catch {model_parameters::read_params $path} message]
+    set status [catch {model::read_params $path} message]
     file delete $path
     list $status $message
 } -match glob -result {1 *line 3*}
