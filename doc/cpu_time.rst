@@ -189,4 +189,6 @@ The whole ``.ci/run`` of commit 6c89529, with the DAC fault at tt and the
 three configurations side by side, took 23.6 minutes on 8 cores: the spec
 check of signoff/radel.toml 1114 s, its faults 281 s, and signoff/bias.toml
 and signoff/comparator.toml beside it. The run of commit ef13e21, which gives
-the same figures, took 21.8 minutes (spec check 997 s, faults 298 s).
+the same figures, took 21.8 minutes (spec check 997 s, faults 298 s), and
+that of commit 6f64f82, again with the same figures, 26.0 minutes (spec check
+1204 s, faults 343 s).

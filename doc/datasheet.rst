@@ -181,7 +181,7 @@ the last result of a burst needs one more cycle 0 and 1 before PD rises.
 =============================
 
 Every figure in this section comes from the whole ``.ci/run`` of commit
-ef13e21 on a clean clone (21.8 minutes on 8 cores), from its
+6f64f82 on a clean clone (26.0 minutes on 8 cores), from its
 ``signoff run signoff/radel.toml``. The comparator and the bias are simulated
 from their extracted layouts (capacitance only), and the sampling switches and
 the DAC from their schematics. The sequencer runs as RTL in Icarus through

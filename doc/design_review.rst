@@ -8,7 +8,7 @@ RADEL design review
 The plan was reviewed before design work started. Each finding below names the
 failing case, the fix that the circuit carries and the bench that covers it.
 Results are from the schematic, with the comparator and the bias extracted
-once drawn. Row figures come from the ``.ci/run`` of commit ef13e21 on a clean
+once drawn. Row figures come from the ``.ci/run`` of commit 6f64f82 on a clean
 clone, which the README quotes, and the others name their own run.
 
 .. list-table::
@@ -144,7 +144,7 @@ clone, which the README quotes, and the others name their own run.
 The first circuit was reviewed once it had landed, from its netlists, benches
 and one whole CI run. Each finding below names its failing case, the fix, the
 run that covers it and its result. Row figures come from the ``.ci/run`` of
-commit ef13e21 on a clean clone, which the README quotes. Other figures name
+commit 6f64f82 on a clean clone, which the README quotes. Other figures name
 their own run, and all come from the schematic unless marked extracted.
 
 .. list-table::

@@ -41,8 +41,8 @@ The blocks are listed below.
 
 ## 2. Results
 
-Every figure below comes from the whole `.ci/run` of commit ef13e21 on a
-clean clone (22 minutes on 8 cores), from its `signoff run signoff/radel.toml`. The comparator and the bias are simulated
+Every figure below comes from the whole `.ci/run` of commit 6f64f82 on a
+clean clone (26 minutes on 8 cores), from its `signoff run signoff/radel.toml`. The comparator and the bias are simulated
 from their extracted layouts (capacitance only) in every row that holds them,
 and the other blocks from their schematics. The worst value over the corners
 that a row names is given, with the corner where it fell. The corners are tt
