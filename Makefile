@@ -37,9 +37,9 @@ build/sar_logic.vvp: rtl/sar_logic.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-build/sar_logic.spice: rtl/sar_logic.sv scripts/synth.tcl
+build/sar_logic.spice: rtl/sar_logic.sv flow/synth.tcl
 	@mkdir -p build
-	TMPDIR=/tmp yosys -q -c scripts/synth.tcl
+	TMPDIR=/tmp yosys -q -c flow/synth.tcl
 
 # ------------------------------------------------------------------------------
 # Drawn blocks: Magic scripts to GDS, and the plots in doc/
@@ -49,7 +49,7 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # Magic reports a script error and carries on, so the old GDS goes first and
 # a missing one fails the rule.
-build/layout/%.gds: scripts/layout_%.tcl scripts/layout_common.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
@@ -68,12 +68,12 @@ curves: scripts/plots.py
 	/usr/bin/python3 scripts/plots.py $(SIGNOFF_RUN) doc
 
 # The routed sequencer is drawn smaller, because its fill cells make a large PNG
-doc/layout_sar_logic.png: scripts/layout_png.py
-	test -s $(FLOW_GDS) || tclsh scripts/flow.tcl
-	$(PYTHON_EXE) scripts/layout_png.py $(FLOW_GDS) $@ 700
+doc/layout_sar_logic.png: layout/png.py
+	test -s $(FLOW_GDS) || tclsh flow/flow.tcl
+	$(PYTHON_EXE) layout/png.py $(FLOW_GDS) $@ 700
 
-doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py $< $@
+doc/layout_%.png: build/layout/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
 
 # ------------------------------------------------------------------------------
 # Tests and runs
@@ -99,10 +99,10 @@ agreement: all
 	$(RUN) agreement --corner $(CORNER)
 
 logic_bench: all
-	tclsh scripts/logic.tcl
+	tclsh model/logic.tcl
 
 flow: all
-	tclsh scripts/flow.tcl
+	tclsh flow/flow.tcl
 
 signoff: all
 	signoff run signoff/radel.toml

@@ -56,10 +56,10 @@ The sources of the blocks are listed below.
      - cells/cdac.sch
      - One side's 512-unit array, capacitors 8 and 7 split, VREF drivers
    * - comparator
-     - cells/comparator.sch, scripts/layout_comparator.tcl
+     - cells/comparator.sch, layout/comparator.tcl
      - Preamplifier, StrongARM latch and SR latch, drawn
    * - bias
-     - cells/bias.sch, scripts/layout_bias.tcl
+     - cells/bias.sch, layout/bias.tcl
      - Beta multiplier with rppd, start-up leg, PD and MODE, drawn
    * - sar_logic
      - rtl/sar_logic.sv, flow/
@@ -474,8 +474,8 @@ results are listed below.
 10. Layout of the drawn blocks
 ==============================
 
-The comparator and the bias are drawn in Magic by scripts/layout_comparator.tcl
-and scripts/layout_bias.tcl (doc/layout.rst). The preamplifier input pair is a
+The comparator and the bias are drawn in Magic by layout/comparator.tcl
+and layout/bias.tcl (doc/layout.rst). The preamplifier input pair is a
 common-centroid quad with dummies at both ends, the StrongARM and latch pairs
 are mirrored about one axis, the preamplifier loads are interleaved, and the
 bias mirror and its K = 8 device share one row with dummies. In the same run

@@ -381,7 +381,7 @@ that showed them.
      - HOLD_SLACK_MARGIN of 0.05 ns, no hold buffers, 211 cells
    * - The flow's own picture of the routed block was 389 kB
      - Its fill cells, drawn at full size
-     - scripts/layout_png.py draws 6_final.gds at 700 pixels
+     - layout/png.py draws 6_final.gds at 700 pixels
    * - The planted DAC fault's run at tt, mismatch sample 4, stopped in the
        droop deck with "timestep too small" at the TRK edge, so the fault
        check saw an error in place of a missed row

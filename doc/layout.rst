@@ -6,8 +6,8 @@ RADEL layouts
 ==========
 
 The bias generator and the comparator are drawn in Magic by one Tcl script
-each (scripts/layout_bias.tcl, scripts/layout_comparator.tcl), which share the
-placement and wiring procedures of scripts/layout_common.tcl. Every device is
+each (layout/bias.tcl, layout/comparator.tcl), which share the
+placement and wiring procedures of layout/common.tcl. Every device is
 placed by the kit's own Magic generator with its origin at a given point, and
 its pin positions are read back from the generated cell's labels. Devices
 stand in rows between tap rails. Gates leave a row upwards and sources and
@@ -21,7 +21,7 @@ pSD shape of an rppd cell onto 111/0 in the written GDS, as the kit's PCell
 draws it, because both the kit's DRC deck and the extraction need it.
 
 The plots doc/layout_bias.png and doc/layout_comparator.png are made from the
-GDS by scripts/layout_png.py (``make plots``, with the Python that carries the
+GDS by layout/png.py (``make plots``, with the Python that carries the
 klayout module).
 
 2. Bias generator

@@ -76,7 +76,7 @@ inputs are centred on a 0.6 V common mode. Its plusargs are listed below.
 3. Figures
 ==========
 
-``tclsh scripts/model.tcl PARAMS_FILE OUT_FOLDER`` compiles the model into
+``tclsh model/model.tcl PARAMS_FILE OUT_FOLDER`` compiles the model into
 OUT_FOLDER once and runs four records. SNDR comes from a three-parameter
 least-squares sine fit of 4096 samples holding 2039 periods, in each mode. DNL
 and INL come from the code density of a fast-mode ramp of 33792 conversions
@@ -107,12 +107,12 @@ both modes, 0.071 LSB of DNL and 0.074 LSB of INL.
 4. Block parameters
 ===================
 
-The model bench (``tclsh scripts/model_bench.tcl``, a command bench of
+The model bench (``tclsh model/model_bench.tcl``, a command bench of
 signoff/radel.toml) first runs the decks of benches/model/ through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so every parameter comes from the run's
 own corner and mismatch sample, with the comparator and the bias extracted
 and the arrays and switches from their schematics.
-scripts/model_parameters.tcl writes model.params into the run folder and
+model/model_parameters.tcl writes model.params into the run folder and
 prints the figures of the blocks. The decks are listed below.
 
 .. list-table::
@@ -163,7 +163,7 @@ charge of the design review's finding R1.
 5. Agreement
 ============
 
-``tclsh scripts/agreement.tcl`` runs the transistor fast staircase
+``tclsh model/agreement.tcl`` runs the transistor fast staircase
 (benches/staircase_fast.sp with the RTL in Icarus through d_cosim) through
 the same header and cells, then the block decks, then the model on the same
 eight levels. It prints rms_lsb, the rms code difference, and largest_lsb,
@@ -173,7 +173,7 @@ folder.
 6. Logic bench and reset test
 =============================
 
-``tclsh scripts/logic.tcl`` runs two Icarus testbenches and prints failures
+``tclsh model/logic.tcl`` runs two Icarus testbenches and prints failures
 and unknown_outputs. model/logic_tb.sv converts 49 results around the model,
 with design values of the blocks in model/nominal.params, because it checks
 the sequencer and no analog corner. It checks that every delivered code is
@@ -194,7 +194,7 @@ the previous burst's code, and the logic bench fails.
 7. Flow
 =======
 
-``tclsh scripts/flow.tcl`` takes sar_logic through the kit's stock
+``tclsh flow/flow.tcl`` takes sar_logic through the kit's stock
 OpenROAD flow (flow/config.mk, flow/constraint.sdc) in build/flow, or in the
 sign-off run folder, with CORNERS = slow fast, the platform's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and a derate of 0.95 early

@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts flow.tcl]
+source [file join $root flow flow.tcl]
 set cases [file join $root tests cases flow]
 
 proc case {name} {

@@ -6,7 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts logic.tcl]
+source [file join $root model logic.tcl]
 set work [file join $root build tests logic]
 
 # Copy of the RTL with a planted fault from tests/faults

@@ -6,7 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts model.tcl]
+source [file join $root model model.tcl]
 
 namespace eval ::model_test {
     variable root   $::root

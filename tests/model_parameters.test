@@ -6,8 +6,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts model_parameters.tcl]
-source [file join $root scripts model.tcl]
+source [file join $root model model_parameters.tcl]
+source [file join $root model model.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}

@@ -1,8 +1,8 @@
 # ==============================================================================
-# layout_png.py  Small PNG plot of a drawn block's GDS
+# png.py  Small PNG plot of a drawn block's GDS
 # ==============================================================================
 # Run with the Python that carries the klayout module:
-#   $PYTHON_EXE scripts/layout_png.py build/layout/bias.gds doc/layout_bias.png [PIXELS]
+#   $PYTHON_EXE layout/png.py build/layout/bias.gds doc/layout_bias.png [PIXELS]
 
 import os
 import sys

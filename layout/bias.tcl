@@ -1,8 +1,8 @@
 # ==============================================================================
-# layout_bias.tcl  Bias generator layout in Magic
+# bias.tcl  Bias generator layout in Magic
 # ==============================================================================
 
-source [file join [file dirname [info script]] layout_common.tcl]
+source [file join [file dirname [info script]] common.tcl]
 
 # ------------------------------------------------------------------------------
 # Floorplan

@@ -1,7 +1,7 @@
 # ==============================================================================
 # flow.tcl  sar_logic through the stock OpenROAD flow
 # ==============================================================================
-# Run from the project root as: tclsh scripts/flow.tcl ?work_folder?
+# Run from the project root as: tclsh flow/flow.tcl ?work_folder?
 
 package require json
 
@@ -201,7 +201,7 @@ proc flow::figures {work} {
 
 proc flow::work_folder {argv} {
     if {[llength $argv] > 1} {
-        error "usage: tclsh scripts/flow.tcl ?work_folder?"
+        error "usage: tclsh flow/flow.tcl ?work_folder?"
     }
     if {[llength $argv] == 1} {
         set work [lindex $argv 0]

@@ -1,8 +1,8 @@
 # ==============================================================================
-# layout_comparator.tcl  Comparator layout in Magic
+# comparator.tcl  Comparator layout in Magic
 # ==============================================================================
 
-source [file join [file dirname [info script]] layout_common.tcl]
+source [file join [file dirname [info script]] common.tcl]
 
 # ------------------------------------------------------------------------------
 # Preamplifier sizes

@@ -1,7 +1,7 @@
 # ==============================================================================
 # synth.tcl  sar_logic to sg13g2_stdcell SPICE netlist
 # ==============================================================================
-# Run from the project root as: yosys -q -c scripts/synth.tcl
+# Run from the project root as: yosys -q -c flow/synth.tcl
 
 package require json
 

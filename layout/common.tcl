@@ -1,5 +1,5 @@
 # ==============================================================================
-# layout_common.tcl  Placement and wiring procedures for Magic layouts
+# common.tcl  Placement and wiring procedures for Magic layouts
 # ==============================================================================
 
 namespace eval layout {
@@ -29,7 +29,7 @@ namespace eval layout {
 # Set-up and output
 # ------------------------------------------------------------------------------
 
-# The GDS goes to build/layout beside scripts/.
+# The GDS goes to build/layout beside layout/.
 proc layout::begin {name} {
     variable cell $name
     variable folder

@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 source [file join [file dirname [file normalize [info script]]] model_parameters.tcl]
-source [file join [file dirname [file normalize [info script]]] conversions.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts conversions.tcl]
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 namespace eval agreement {

@@ -33,8 +33,8 @@ The blocks are listed below.
 |---------------|-------------------------------|-----------------------------------------------------|
 | sample_switch | cells/sample_switch.sch       | Bootstrapped NMOS switch, cascoded gate pull-down, cross-coupled dummy |
 | cdac          | cells/cdac.sch                | One side's 512-unit array, split MSBs, VREF drivers, dummy unit |
-| comparator    | cells/comparator.sch, scripts/layout_comparator.tcl | Preamplifier, StrongARM latch, NAND SR latch, drawn |
-| bias          | cells/bias.sch, scripts/layout_bias.tcl | Beta multiplier with rppd, start-up leg, PD, MODE, drawn |
+| comparator    | cells/comparator.sch, layout/comparator.tcl | Preamplifier, StrongARM latch, NAND SR latch, drawn |
+| bias          | cells/bias.sch, layout/bias.tcl | Beta multiplier with rppd, start-up leg, PD, MODE, drawn |
 | sar_logic     | rtl/sar_logic.sv              | Sequencer, synthesised to sg13g2_stdcell            |
 | radel_adc     | netlist/radel_adc.spice       | Assembly with gate-level logic                      |
 | radel_adc_rtl | netlist/radel_adc_rtl.spice   | Assembly with the RTL in Icarus through d_cosim     |
@@ -173,6 +173,6 @@ is not met or not built yet, which CI prints.
 
 The layouts are written to build/layout/ by `make layout`, which `make all`
 runs, and `make plots` redraws doc/layout_bias.png, doc/layout_comparator.png
-and doc/layout_sar_logic.png from them with scripts/layout_png.py, and the
+and doc/layout_sar_logic.png from them with layout/png.py, and the
 datasheet's curves from the last `signoff run` with scripts/plots.py. `make crossings` runs the block benches at
 the range crossings that the locked corners leave out (doc/crossings.rst).
