@@ -22,11 +22,11 @@ C {devices/iopin.sym} -400 -560 0 0 {name=p12 lab=VDDD}
 C {devices/iopin.sym} -400 -520 0 0 {name=p13 lab=VSS}
 T {UP is placed bit by bit because a bus pin is written
 to the subcircuit line as one comma-joined name} -300 -960 0 0 0.2 0.2 {}
-T {Every bit is one cap_cmim with the area and the perimeter of 2^k unit squares
-(unit 2.8 um side), because a plain square of the same area loses most of the
-fringe capacitance and would put the MSB several LSB off its binary weight.} -400 -520 0 0 0.25 0.25 {}
+T {Capacitor k is 2^k units of 2.8 um by 2.8 um (about 12 fF, inside the 10 to 14 fF
+unit budget), one instance each, so every unit draws its own mismatch as in the
+drawn array. The layout, layout/cdac.tcl, has no wire loads left to estimate here.} -400 -520 0 0 0.25 0.25 {}
 T {Bit 8, VSS half, 128 units} 0 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -450 0 0 {name=C8 model=cap_cmim w=715.3973u l=1.4027u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -450 0 0 {name=C8[127:0] model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -480 0 0 {name=l14 lab=TOP}
 C {devices/lab_pin.sym} 0 -420 0 0 {name=l15 lab=BOT8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP8 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -49,11 +49,8 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l28 lab=UP[8]}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l29 lab=UPB8}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l31 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 -450 0 0 {name=CB8 model=cparasitic C=79.1f spiceprefix=X}
-C {devices/lab_pin.sym} 300 -480 0 0 {name=l32 lab=BOT8}
-C {devices/lab_pin.sym} 300 -420 0 0 {name=l33 lab=VSS}
 T {Bit 7, VSS half, 64 units} 700 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -450 0 0 {name=C7 model=cap_cmim w=356.9945u l=1.4055u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -450 0 0 {name=C7[63:0] model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -480 0 0 {name=l34 lab=TOP}
 C {devices/lab_pin.sym} 700 -420 0 0 {name=l35 lab=BOT7}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MP7 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -76,11 +73,8 @@ C {devices/lab_pin.sym} 680 300 0 0 {name=l48 lab=UP[7]}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l49 lab=UPB7}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 720 300 0 1 {name=l51 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 -450 0 0 {name=CB7 model=cparasitic C=40f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -480 0 0 {name=l52 lab=BOT7}
-C {devices/lab_pin.sym} 1000 -420 0 0 {name=l53 lab=VSS}
 T {Bit 6, 64 units} 1400 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -450 0 0 {name=C6 model=cap_cmim w=356.9945u l=1.4055u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -450 0 0 {name=C6[63:0] model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -480 0 0 {name=l54 lab=TOP}
 C {devices/lab_pin.sym} 1400 -420 0 0 {name=l55 lab=BOT6}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MP6 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -103,11 +97,8 @@ C {devices/lab_pin.sym} 1380 300 0 0 {name=l68 lab=UP[6]}
 C {devices/lab_pin.sym} 1420 270 0 1 {name=l69 lab=UPB6}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 1420 300 0 1 {name=l71 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 -450 0 0 {name=CB6 model=cparasitic C=40f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -480 0 0 {name=l72 lab=BOT6}
-C {devices/lab_pin.sym} 1700 -420 0 0 {name=l73 lab=VSS}
 T {Bit 5, 32 units} 2100 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -450 0 0 {name=C5 model=cap_cmim w=177.7889u l=1.4111u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -450 0 0 {name=C5[31:0] model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -480 0 0 {name=l74 lab=TOP}
 C {devices/lab_pin.sym} 2100 -420 0 0 {name=l75 lab=BOT5}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=MP5 l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -130,11 +121,8 @@ C {devices/lab_pin.sym} 2080 300 0 0 {name=l88 lab=UP[5]}
 C {devices/lab_pin.sym} 2120 270 0 1 {name=l89 lab=UPB5}
 C {devices/lab_pin.sym} 2120 330 0 1 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 2120 300 0 1 {name=l91 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 -450 0 0 {name=CB5 model=cparasitic C=20.5f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 -480 0 0 {name=l92 lab=BOT5}
-C {devices/lab_pin.sym} 2400 -420 0 0 {name=l93 lab=VSS}
 T {Bit 4, 16 units} 2800 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 -450 0 0 {name=C4 model=cap_cmim w=88.1774u l=1.4226u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 -450 0 0 {name=C4[15:0] model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -480 0 0 {name=l94 lab=TOP}
 C {devices/lab_pin.sym} 2800 -420 0 0 {name=l95 lab=BOT4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=MP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -157,11 +145,8 @@ C {devices/lab_pin.sym} 2780 300 0 0 {name=l108 lab=UP[4]}
 C {devices/lab_pin.sym} 2820 270 0 1 {name=l109 lab=UPB4}
 C {devices/lab_pin.sym} 2820 330 0 1 {name=l110 lab=VSS}
 C {devices/lab_pin.sym} 2820 300 0 1 {name=l111 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3100 -450 0 0 {name=CB4 model=cparasitic C=10.8f spiceprefix=X}
-C {devices/lab_pin.sym} 3100 -480 0 0 {name=l112 lab=BOT4}
-C {devices/lab_pin.sym} 3100 -420 0 0 {name=l113 lab=VSS}
 T {Bit 3, 8 units} 3500 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 3500 -450 0 0 {name=C3 model=cap_cmim w=43.3533u l=1.4467u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3500 -450 0 0 {name=C3[7:0] model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3500 -480 0 0 {name=l114 lab=TOP}
 C {devices/lab_pin.sym} 3500 -420 0 0 {name=l115 lab=BOT3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -200 0 0 {name=MP3 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -184,11 +169,8 @@ C {devices/lab_pin.sym} 3480 300 0 0 {name=l128 lab=UP[3]}
 C {devices/lab_pin.sym} 3520 270 0 1 {name=l129 lab=UPB3}
 C {devices/lab_pin.sym} 3520 330 0 1 {name=l130 lab=VSS}
 C {devices/lab_pin.sym} 3520 300 0 1 {name=l131 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3800 -450 0 0 {name=CB3 model=cparasitic C=5.88f spiceprefix=X}
-C {devices/lab_pin.sym} 3800 -480 0 0 {name=l132 lab=BOT3}
-C {devices/lab_pin.sym} 3800 -420 0 0 {name=l133 lab=VSS}
 T {Bit 2, 4 units} 4200 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 -450 0 0 {name=C2 model=cap_cmim w=20.8995u l=1.5005u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 -450 0 0 {name=C2[3:0] model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4200 -480 0 0 {name=l134 lab=TOP}
 C {devices/lab_pin.sym} 4200 -420 0 0 {name=l135 lab=BOT2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -200 0 0 {name=MP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -211,11 +193,8 @@ C {devices/lab_pin.sym} 4180 300 0 0 {name=l148 lab=UP[2]}
 C {devices/lab_pin.sym} 4220 270 0 1 {name=l149 lab=UPB2}
 C {devices/lab_pin.sym} 4220 330 0 1 {name=l150 lab=VSS}
 C {devices/lab_pin.sym} 4220 300 0 1 {name=l151 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4500 -450 0 0 {name=CB2 model=cparasitic C=3.44f spiceprefix=X}
-C {devices/lab_pin.sym} 4500 -480 0 0 {name=l152 lab=BOT2}
-C {devices/lab_pin.sym} 4500 -420 0 0 {name=l153 lab=VSS}
 T {Bit 1, 2 units} 4900 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 4900 -450 0 0 {name=C1 model=cap_cmim w=9.5598u l=1.6402u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4900 -450 0 0 {name=C1[1:0] model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4900 -480 0 0 {name=l154 lab=TOP}
 C {devices/lab_pin.sym} 4900 -420 0 0 {name=l155 lab=BOT1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -200 0 0 {name=MP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -238,10 +217,7 @@ C {devices/lab_pin.sym} 4880 300 0 0 {name=l168 lab=UP[1]}
 C {devices/lab_pin.sym} 4920 270 0 1 {name=l169 lab=UPB1}
 C {devices/lab_pin.sym} 4920 330 0 1 {name=l170 lab=VSS}
 C {devices/lab_pin.sym} 4920 300 0 1 {name=l171 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5200 -450 0 0 {name=CB1 model=cparasitic C=2.22f spiceprefix=X}
-C {devices/lab_pin.sym} 5200 -480 0 0 {name=l172 lab=BOT1}
-C {devices/lab_pin.sym} 5200 -420 0 0 {name=l173 lab=VSS}
-T {Bit 0, 1 units} 5600 -560 0 0 0.3 0.3 {}
+T {Bit 0, 1 unit} 5600 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 5600 -450 0 0 {name=C0 model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5600 -480 0 0 {name=l174 lab=TOP}
 C {devices/lab_pin.sym} 5600 -420 0 0 {name=l175 lab=BOT0}
@@ -265,26 +241,16 @@ C {devices/lab_pin.sym} 5580 300 0 0 {name=l188 lab=UP[0]}
 C {devices/lab_pin.sym} 5620 270 0 1 {name=l189 lab=UPB0}
 C {devices/lab_pin.sym} 5620 330 0 1 {name=l190 lab=VSS}
 C {devices/lab_pin.sym} 5620 300 0 1 {name=l191 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5900 -450 0 0 {name=CB0 model=cparasitic C=1.61f spiceprefix=X}
-C {devices/lab_pin.sym} 5900 -480 0 0 {name=l192 lab=BOT0}
-C {devices/lab_pin.sym} 5900 -420 0 0 {name=l193 lab=VSS}
 T {Drivers on VREF, binary-scaled from the MSB for a top-plate tau under 1 ns at ss_cold,
 minimum width below bit 3. With UP low the PMOS gate sits at VDDD, above VREF,
 which keeps the power-down VREF leakage in the picoampere range.} 0 -320 0 0 0.2 0.2 {}
 T {Inversion on VDDD} 0 400 0 0 0.2 0.2 {}
-T {Dummy unit} 6300 -560 0 0 0.3 0.3 {}
+T {Dummy unit, bottom plate on VSS} 6300 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 6300 -450 0 0 {name=CD model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 6300 -480 0 0 {name=l194 lab=TOP}
 C {devices/lab_pin.sym} 6300 -420 0 0 {name=l195 lab=VSS}
-T {Wire loads} 6300 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 6300 -100 0 0 {name=CTOP model=cparasitic C=60f spiceprefix=X}
-C {devices/lab_pin.sym} 6300 -130 0 0 {name=l196 lab=TOP}
-C {devices/lab_pin.sym} 6300 -70 0 0 {name=l197 lab=VSS}
-T {Top-plate trunk over the array} 6400 -130 0 0 0.2 0.2 {}
-T {Bottom-plate loads are 1 fF of wire
-plus 5 % of the bit capacitance} 6300 0 0 0 0.2 0.2 {}
 T {Bit 8, VREF half, 128 units} 7000 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 7000 -450 0 0 {name=C8D model=cap_cmim w=715.3973u l=1.4027u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7000 -450 0 0 {name=C8D[127:0] model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 7000 -480 0 0 {name=l1001 lab=TOP}
 C {devices/lab_pin.sym} 7000 -420 0 0 {name=l1002 lab=BOT8D}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7000 -200 0 0 {name=MP8D l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -317,11 +283,8 @@ C {devices/lab_pin.sym} 6980 600 0 0 {name=l1023 lab=DNB8}
 C {devices/lab_pin.sym} 7020 570 0 1 {name=l1024 lab=DNBB8}
 C {devices/lab_pin.sym} 7020 630 0 1 {name=l1025 lab=VSS}
 C {devices/lab_pin.sym} 7020 600 0 1 {name=l1026 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7300 -450 0 0 {name=CB8D model=cparasitic C=79.1f spiceprefix=X}
-C {devices/lab_pin.sym} 7300 -480 0 0 {name=l1027 lab=BOT8D}
-C {devices/lab_pin.sym} 7300 -420 0 0 {name=l1028 lab=VSS}
 T {Bit 7, VREF half, 64 units} 7700 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 7700 -450 0 0 {name=C7D model=cap_cmim w=356.9945u l=1.4055u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7700 -450 0 0 {name=C7D[63:0] model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 7700 -480 0 0 {name=l1029 lab=TOP}
 C {devices/lab_pin.sym} 7700 -420 0 0 {name=l1030 lab=BOT7D}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7700 -200 0 0 {name=MP7D l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -354,9 +317,6 @@ C {devices/lab_pin.sym} 7680 600 0 0 {name=l1051 lab=DNB7}
 C {devices/lab_pin.sym} 7720 570 0 1 {name=l1052 lab=DNBB7}
 C {devices/lab_pin.sym} 7720 630 0 1 {name=l1053 lab=VSS}
 C {devices/lab_pin.sym} 7720 600 0 1 {name=l1054 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8000 -450 0 0 {name=CB7D model=cparasitic C=40f spiceprefix=X}
-C {devices/lab_pin.sym} 8000 -480 0 0 {name=l1055 lab=BOT7D}
-C {devices/lab_pin.sym} 8000 -420 0 0 {name=l1056 lab=VSS}
 T {The VREF halves start at VREF and fall on DN, while the VSS halves rise on UP,
 so the comparator common mode stays near the sampled one through bits 8 and 7.
 Two inverters on VDDD keep DN's sense and spare the logic the driver's gate load.} 7000 -700 0 0 0.2 0.2 {}
