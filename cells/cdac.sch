@@ -24,7 +24,7 @@ T {UP is placed bit by bit because a bus pin is written
 to the subcircuit line as one comma-joined name} -300 -960 0 0 0.2 0.2 {}
 T {Capacitor k is 2^k units of 2.8 um by 2.8 um (about 12 fF, inside the 10 to 14 fF
 unit budget), one instance each, so every unit draws its own mismatch as in the
-drawn array. The layout, layout/cdac.tcl, has no wire loads left to estimate here.} -400 -520 0 0 0.25 0.25 {}
+drawn array. Wire loads come from the extracted layout, so none are estimated here.} -400 -520 0 0 0.25 0.25 {}
 T {Bit 8, VSS half, 128 units} 0 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -450 0 0 {name=C8[127:0] model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -480 0 0 {name=l14 lab=TOP}
