@@ -119,6 +119,10 @@ foreach case 0 1 2 3 4 5 6 70 71 80 81
   let cap_n = abs(imag(i(vtopn))) / (2 * pi * 1e6)
   echo "cap p $case $&cap_p"
   echo "cap n $case $&cap_n"
+  if $case = 0
+    set unit_p = "$&cap_p"
+    set unit_n = "$&cap_n"
+  end
 end
 
 * whole top plate, every bottom plate at its starting level
@@ -137,11 +141,11 @@ ac lin 1 1e6 1e6
 let total_n = abs(imag(i(vtopn))) / (2 * pi * 1e6)
 echo "total n $&total_n"
 
-* The dummy's bottom plate is the array's own VSS, which it shares with the
-* array's top-plate wiring, so it is read from its device.
-let dummy_p = @c.xdacp.xcd.c1[capacitance]
-let dummy_n = @c.xdacn.xcd.c1[capacitance]
-echo "cap p dummy $&dummy_p"
-echo "cap n dummy $&dummy_n"
+* The dummy's bottom plate is the array's own VSS, so it can't be driven
+* alone, and an extracted netlist renumbers its device. It is drawn as a
+* copy of capacitor 0 and is given that value, which leaves its own
+* mismatch in Cp; the model uses only the sum of the two.
+echo "cap p dummy $unit_p"
+echo "cap n dummy $unit_n"
 .endc
 .end
