@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := sample_switch cdac comparator bias
-LAYOUTS  := bias comparator
+LAYOUTS  := bias comparator sample_switch
 CORNER   ?= tt
 PYTHON_EXE ?= python3
 

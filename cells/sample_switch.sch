@@ -204,26 +204,6 @@ C {devices/lab_pin.sym} 2700 -580 0 0 {name=l124 lab=CBB}
 C {devices/lab_pin.sym} 2700 -520 0 0 {name=l125 lab=VSS}
 T {Takes the gate charge at hold, so CBB stays near VIN
 until MC resets it} 2800 -580 0 0 0.2 0.2 {}
-T {Wire loads} 2700 -350 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 -200 0 0 {name=CW0 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 2700 -230 0 0 {name=l126 lab=G}
-C {devices/lab_pin.sym} 2700 -170 0 0 {name=l127 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2850 -200 0 0 {name=CW1 model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 2850 -230 0 0 {name=l128 lab=CBT}
-C {devices/lab_pin.sym} 2850 -170 0 0 {name=l129 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3000 -200 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 3000 -230 0 0 {name=l130 lab=CBB}
-C {devices/lab_pin.sym} 3000 -170 0 0 {name=l131 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3150 -200 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3150 -230 0 0 {name=l132 lab=X}
-C {devices/lab_pin.sym} 3150 -170 0 0 {name=l133 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3300 -200 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 3300 -230 0 0 {name=l134 lab=VOUT}
-C {devices/lab_pin.sym} 3300 -170 0 0 {name=l135 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3450 -200 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 3450 -230 0 0 {name=l136 lab=VIN}
-C {devices/lab_pin.sym} 3450 -170 0 0 {name=l137 lab=VSS}
-T {CBB includes the bottom-plate parasitic of CB} 2700 -120 0 0 0.2 0.2 {}
 T {Cross-coupled dummy} 1600 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -750 0 0 {name=MSX l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -750 0 0 {name=l1001 lab=VSS}

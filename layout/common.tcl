@@ -453,3 +453,54 @@ proc layout::add_extblock {gds} {
     puts -nonewline $channel $out
     close $channel
 }
+
+# ------------------------------------------------------------------------------
+# Multi-finger devices, track extensions and via stairs
+# ------------------------------------------------------------------------------
+
+# The kit's generator labels the diffusion left of each finger only, so the
+# last diffusion of an nf-finger device is placed here one finger pitch
+# beyond the one before it. Its name continues the D0, S1, D2 ... series.
+proc layout::finger_end {name nf} {
+    variable pins
+    set kinds {D S}
+    set before [lindex $kinds [expr {($nf - 1) % 2}]][expr {$nf - 1}]
+    set first  [lindex $kinds [expr {($nf - 2) % 2}]][expr {$nf - 2}]
+    lassign $pins($name,$before) x1 y
+    lassign $pins($name,$first) x0
+    set pins($name,[lindex $kinds [expr {$nf % 2}]]$nf) [list [snap [expr {2 * $x1 - $x0}]] $y]
+}
+
+# Carries a net's track in a channel on to x, for a wire that leaves the rows
+proc layout::reach {channel net x} {
+    variable spans
+    lappend spans($channel,$net) $x
+}
+
+# Stair of vias from metal level upper down to level lower, starting under
+# upper at x y and stepping step um in x at each level (level 6 is
+# TopMetal1). Returns the x of the last via.
+proc layout::descend {x y upper lower step} {
+    set sign [expr {$step < 0 ? -1 : 1}]
+    for {set level $upper} {$level > $lower} {incr level -1} {
+        if {$level == 6} {
+            paint_box via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+            paint_box metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+        } else {
+            via via[expr {$level - 1}] $x $y
+        }
+        if {$level - 1 > $lower} {
+            set next [expr {$x + $step}]
+            segment metal[expr {$level - 1}] [expr {$x - 0.15 * $sign}] $y [expr {$next + 0.15 * $sign}] $y 0.3
+            set x $next
+        }
+    }
+    return $x
+}
+
+# Port label on a given box, for a net with no column or strap
+proc layout::port_box {net layer x1 y1 x2 y2} {
+    variable labels
+    set labels($net) [list $layer $x1 $y1 $x2 $y2]
+    lappend labels(order) $net
+}
