@@ -205,22 +205,24 @@ layout::reach SDN TRKBD [bottom_tab $y_bottom]
 # tap rail. The plate stands as low as its top tab allows, to clear CK.
 set y_top $rail(B_BOT)
 set y_bottom [dict get $track(SDC) CBB]
-set cap_x [plate_centre 22]
-set cb_y  [expr {$y_top - 11.0 + 0.82 + 0.5}]
-if {$cb_y + 11.6 + 1.0 > $ck_y - 4.1 || $y_bottom < $cb_y - 11.0} {
+set cb_size 22
+set cb_half [expr {$cb_size / 2.0}]
+set cap_x [plate_centre $cb_size]
+set cb_y  [expr {$y_top - $cb_half + 0.82 + 0.5}]
+if {$cb_y + $cb_half + 1.6 > $ck_y - 4.1 || $y_bottom < $cb_y - $cb_half} {
     error "sample_switch: CB does not fit between CK and its CBB track"
 }
-layout::device CB cap_cmim $cap_x $cb_y 0 {w 22 l 22}
+layout::device CB cap_cmim $cap_x $cb_y 0 [list w $cb_size l $cb_size]
 top_tab $cap_x $y_top 1
 layout::reach SDC CBB [bottom_tab $y_bottom]
 
 # CBS, from CBB to VSS, below CB. Its top plate lands through a TopVia1 on a
 # Metal5 tongue of CB's bottom plate.
 set cbs_x [plate_centre 8]
-set cbs_y [expr {$cb_y - 11.6 - 1.0 - 4.6}]
+set cbs_y [expr {$cb_y - $cb_half - 0.6 - 1.0 - 4.6}]
 layout::device CBS cap_cmim $cbs_x $cbs_y 0 {w 8 l 8}
 set tongue_x [expr {$cbs_x - 4.6 - 1.4}]
-layout::paint_box metal5 [expr {$tongue_x - 0.8}] [expr {$cbs_y - 0.6}] [expr {$tongue_x + 0.8}] [expr {$cb_y - 11.0}]
+layout::paint_box metal5 [expr {$tongue_x - 0.8}] [expr {$cbs_y - 0.6}] [expr {$tongue_x + 0.8}] [expr {$cb_y - $cb_half}]
 layout::paint_box via5 [expr {$tongue_x - 0.31}] [expr {$cbs_y - 0.31}] [expr {$tongue_x + 0.31}] [expr {$cbs_y + 0.31}]
 layout::paint_box metal6 [expr {$tongue_x - 0.82}] [expr {$cbs_y - 0.82}] [expr {$cbs_x - 1.0}] [expr {$cbs_y + 0.82}]
 bottom_to_vss $cbs_y
