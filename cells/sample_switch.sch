@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -580 0 1 {name=l11 lab=VIN}
 C {devices/lab_pin.sym} 20 -520 0 1 {name=l12 lab=CBB}
 C {devices/lab_pin.sym} 20 -550 0 1 {name=l13 lab=VSS}
 T {Lifts the bootstrap capacitor bottom to VIN} 100 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -350 0 0 {name=CB model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -350 0 0 {name=CB model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -380 0 0 {name=l14 lab=CBT}
 C {devices/lab_pin.sym} 0 -320 0 0 {name=l15 lab=CBB}
 T {Bootstrap capacitor, about ten times the gate load,

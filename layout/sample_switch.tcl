@@ -205,7 +205,7 @@ layout::reach SDN TRKBD [bottom_tab $y_bottom]
 # tap rail. The plate stands as low as its top tab allows, to clear CK.
 set y_top $rail(B_BOT)
 set y_bottom [dict get $track(SDC) CBB]
-set cb_size 22
+set cb_size 25
 set cb_half [expr {$cb_size / 2.0}]
 set cap_x [plate_centre $cb_size]
 set cb_y  [expr {$y_top - $cb_half + 0.82 + 0.5}]
