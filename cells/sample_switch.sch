@@ -29,8 +29,9 @@ T {Lifts the bootstrap capacitor bottom to VIN} 100 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -350 0 0 {name=CB model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -380 0 0 {name=l14 lab=CBT}
 C {devices/lab_pin.sym} 0 -320 0 0 {name=l15 lab=CBB}
-T {Bootstrap capacitor, about ten times the gate load,
-so the boost stays near 0.9 VDDA} 100 -380 0 0 0.2 0.2 {}
+T {Bootstrap capacitor. 25 um keeps the Ron spread of the drawn
+switch under 50 ohm with slow transistors, low passives and cold,
+where 22 um gave 56.9 ohm} 100 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPCHG l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l16 lab=G}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l17 lab=VDDA}
