@@ -497,10 +497,3 @@ proc layout::descend {x y upper lower step} {
     }
     return $x
 }
-
-# Port label on a given box, for a net with no column or strap
-proc layout::port_box {net layer x1 y1 x2 y2} {
-    variable labels
-    set labels($net) [list $layer $x1 $y1 $x2 $y2]
-    lappend labels(order) $net
-}
