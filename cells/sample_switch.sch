@@ -26,11 +26,12 @@ C {devices/lab_pin.sym} 20 -580 0 1 {name=l11 lab=VIN}
 C {devices/lab_pin.sym} 20 -520 0 1 {name=l12 lab=CBB}
 C {devices/lab_pin.sym} 20 -550 0 1 {name=l13 lab=VSS}
 T {Lifts the bootstrap capacitor bottom to VIN} 100 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -350 0 0 {name=CB model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -350 0 0 {name=CB model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -380 0 0 {name=l14 lab=CBT}
 C {devices/lab_pin.sym} 0 -320 0 0 {name=l15 lab=CBB}
-T {Bootstrap capacitor, about ten times the gate load,
-so the boost stays near 0.9 VDDA} 100 -380 0 0 0.2 0.2 {}
+T {Bootstrap capacitor. 25 um keeps the Ron spread of the drawn
+switch under 50 ohm with slow transistors, low passives and cold,
+where 22 um gave 56.9 ohm} 100 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPCHG l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l16 lab=G}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l17 lab=VDDA}
@@ -204,26 +205,6 @@ C {devices/lab_pin.sym} 2700 -580 0 0 {name=l124 lab=CBB}
 C {devices/lab_pin.sym} 2700 -520 0 0 {name=l125 lab=VSS}
 T {Takes the gate charge at hold, so CBB stays near VIN
 until MC resets it} 2800 -580 0 0 0.2 0.2 {}
-T {Wire loads} 2700 -350 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 -200 0 0 {name=CW0 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 2700 -230 0 0 {name=l126 lab=G}
-C {devices/lab_pin.sym} 2700 -170 0 0 {name=l127 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2850 -200 0 0 {name=CW1 model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 2850 -230 0 0 {name=l128 lab=CBT}
-C {devices/lab_pin.sym} 2850 -170 0 0 {name=l129 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3000 -200 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 3000 -230 0 0 {name=l130 lab=CBB}
-C {devices/lab_pin.sym} 3000 -170 0 0 {name=l131 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3150 -200 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 3150 -230 0 0 {name=l132 lab=X}
-C {devices/lab_pin.sym} 3150 -170 0 0 {name=l133 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3300 -200 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 3300 -230 0 0 {name=l134 lab=VOUT}
-C {devices/lab_pin.sym} 3300 -170 0 0 {name=l135 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3450 -200 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 3450 -230 0 0 {name=l136 lab=VIN}
-C {devices/lab_pin.sym} 3450 -170 0 0 {name=l137 lab=VSS}
-T {CBB includes the bottom-plate parasitic of CB} 2700 -120 0 0 0.2 0.2 {}
 T {Cross-coupled dummy} 1600 -900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -750 0 0 {name=MSX l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -750 0 0 {name=l1001 lab=VSS}
