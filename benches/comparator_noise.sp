@@ -17,9 +17,12 @@
 * noise. The window is measured once, at 0.6 V input common mode, and the
 * larger total of the two common-mode ends (0.6 and 0.72 V) is printed.
 *
-* The preamplifier gain is printed in both modes at both ends. A gain under 5
-* stops the run, because the latch shares would otherwise be referred through
-* a gain that the decisions do not have.
+* The preamplifier gain is printed in both modes at both ends, and every
+* figure is printed whatever the gain, so the preamp_gain rows judge it. Below
+* a gain of 5 the noise figures no longer describe the design point: the latch
+* share is referred through that small gain and grows as the gain falls, and
+* the preamplifier share is taken at an operating point where the pair has left
+* saturation, so noise_uv then only says how far the comparator has degraded.
 
 * ------------------------------------------------------------------------------
 * Operating point
@@ -100,7 +103,6 @@ echo "latch_window_ns = $&window_ns"
 
 * gain in both modes, noise in slow mode, at each end of the common-mode range
 set band = "$&band"
-set failures = 0
 set worst_preamp = 0
 set worst_latch = 0
 set worst_total = 0
@@ -127,10 +129,6 @@ foreach slow 0 1
     let gain = mag(v(xdut.amp_p) - v(xdut.amp_n))
     set gain = "$&gain"
     echo "gain_{$mode}_{$end} = $gain"
-    if $gain < 5
-      echo "comparator_noise: FAILED, preamplifier gain $gain below 5 at $common V, $mode mode"
-      set failures = 1
-    end
     if $slow = 1
       noise v(xdut.amp_p, xdut.amp_n) vinp dec 40 10 $band
       let preamp = onoise_total/$gain
@@ -149,10 +147,6 @@ foreach slow 0 1
   end
 end
 
-if $failures > 0
-  echo "comparator_noise: failed checks"
-  quit 1
-end
 let preamp_uv = $worst_preamp*1e6
 let latch_uv = $worst_latch*1e6
 let total_uv = $worst_total*1e6
