@@ -18,7 +18,7 @@ C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=VSS}
 T {comparator.sch  preamplifier, StrongARM latch and SR latch} -400 -660 0 0 0.3 0.3 {}
 T {MODE high divides the tail by eight and multiplies the loads by eight.} -400 -600 0 0 0.3 0.3 {}
 T {The load drop is 65 n Vt ln8 RL/RB, 0.31 V at 27 C, so it tracks across rppd corners.} -400 -570 0 0 0.3 0.3 {}
-T {TRK, its delayed copy or PD opens the tail, and the equalizer holds both outputs at VDDA.} -400 -540 0 0 0.3 0.3 {}
+T {TRK, its delayed copy or PD opens the tail, the equalizer holds both outputs at VDDA and M53 holds COMMON there.} -400 -540 0 0 0.3 0.3 {}
 T {The tail turns on 6 to 11 ns after TRK falls, once the sampling switch is open.} -400 -510 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=9u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=AMP_N}
@@ -402,3 +402,9 @@ C {devices/lab_pin.sym} 1420 3200 0 0 {name=l316 lab=TRK_SLOW}
 C {devices/lab_pin.sym} 1460 3230 0 1 {name=l317 lab=VSS}
 C {devices/lab_pin.sym} 1460 3200 0 1 {name=l318 lab=VSS}
 T {inverter, minimum size} 1500 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3200 0 0 {name=M53 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 3230 0 1 {name=l319 lab=COMMON}
+C {devices/lab_pin.sym} 1780 3200 0 0 {name=l320 lab=ENABLE}
+C {devices/lab_pin.sym} 1820 3170 0 1 {name=l321 lab=VDDA}
+C {devices/lab_pin.sym} 1820 3200 0 1 {name=l322 lab=VDDA}
+T {parks COMMON at VDDA while the tail is off, minimum size} 1860 3180 0 0 0.2 0.2 {}

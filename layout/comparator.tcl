@@ -150,7 +150,7 @@ for {set i 0} {$i < $strips} {incr i} {
 layout::rail_here PA
 layout::channel_here GPA {MODE ENABLE TRK PD TRK_HOLD TRK_SLOW}
 set y [layout::row_here 2]
-layout::channel_here SDPA {MID_P/MID_N AMP_P/AMP_N ENABLE/ENABLE_FAST ENABLE_MID/FAST_MID1 TRK_HOLD/FAST_MID2 TRK_SLOW}
+layout::channel_here SDPA {MID_P/MID_N/COMMON AMP_P/AMP_N ENABLE/ENABLE_FAST ENABLE_MID/FAST_MID1 TRK_HOLD/FAST_MID2 TRK_SLOW}
 layout::rail_here PB
 layout::row $y GPA PA SDPA PB [list \
     M9  sg13_lv_pmos  0.0  1 [small 0.5] {D AMP_N     G ENABLE S AMP_P} \
@@ -160,6 +160,7 @@ layout::row $y GPA PA SDPA PB [list \
     M11 sg13_lv_pmos -6.9  0 [small 1]   {D ENABLE    G PD     S ENABLE_MID} \
     M51 sg13_lv_pmos -8.5  0 [small 1]   {D TRK_HOLD  G TRK_SLOW S VDDA} \
     M49 sg13_lv_pmos -11.5 0 {w 0.5 l 3 nf 1} {D TRK_SLOW G TRK S VDDA} \
+    M53 sg13_lv_pmos -15.6 0 [small 0.5] {D COMMON    G ENABLE S VDDA} \
     M16 sg13_lv_pmos  5.3  1 [small 1]   {D FAST_MID1 G TRK_HOLD S VDDA} \
     M17 sg13_lv_pmos  6.9  1 [small 1]   {D FAST_MID2 G PD     S FAST_MID1} \
     M18 sg13_lv_pmos  8.5  1 [small 1]   {D ENABLE_FAST G MODE S FAST_MID2} \
