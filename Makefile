@@ -107,8 +107,9 @@ flow: all
 signoff: all
 	signoff run signoff/radel.toml
 
-# Block benches at the range crossings that the locked corners leave out
-CROSSING_BENCHES := comparator_delay comparator_noise bias_startup sample_switch cdac
+# Block benches, and the slow staircase at ss_cold with 1.32 V, at the range
+# crossings that the locked corners leave out
+CROSSING_BENCHES := comparator_delay comparator_noise bias_startup sample_switch cdac tail_delay
 
 # Every run goes ahead after a miss, so the whole sweep is recorded, and the
 # target fails at the end if any run did.
@@ -125,6 +126,9 @@ crossings: all
 	        echo "run: $$bench at $$1 with $$2 V ends at $$(date +%T)"; \
 	    done; \
 	done; \
+	echo "run: staircase_slow at ss_cold with 1.32 V starts at $$(date +%T)"; \
+	signoff sim signoff/radel.toml staircase_slow --corner ss_cold --samples 0 --at vdd=1.32 --at vddd=1.32 || status=1; \
+	echo "run: staircase_slow at ss_cold with 1.32 V ends at $$(date +%T)"; \
 	exit $$status
 
 clean:

@@ -69,6 +69,25 @@ that showed them.
      - In ngspice control code ``let x = a > b`` redirects output to a file
      - The comparison is written with ``gt``
 
+   * - comparator_noise stopped the whole run when a preamplifier gain was
+       under 5, so a low gain showed as a crashed bench and not as a missed
+       preamp_gain row
+     - A ``quit 1`` on the gain check in the deck
+     - Every gain, share and total is printed at any gain, and the
+       preamp_gain rows judge the gain
+   * - Comparator input charge of -2.25 fC at ff_hot against the plan's
+       budget of about 1.2 fC (input_charge_fc, model bench)
+     - With the tail off in tracking, COMMON floated, and leakage from the
+       drains held at VDDA charged it to about 1.0 V, so the input pair's
+       state at sampling followed the input's history
+     - M53 (0.5u/0.13u PMOS, gate on ENABLE) parks COMMON at VDDA whenever
+       the tail is off: 0.074 fC at ff_hot
+   * - The first tail_delay deck measured nothing
+     - ngspice read ``x$case.trk`` as the variable ``case.trk``, and the
+       string test on the mode never held
+     - The loop runs on a number and keeps its results in ``set`` variables,
+       because ``alterparam`` and ``reset`` start a new plot
+
 1.2 Bias
 --------
 
@@ -159,11 +178,13 @@ that showed them.
        (1.065, 1.050, 1.120, Ron spread 78 ohm at ss_cold, dropped); X keeper
        and kick inverter alone (1.042, 1.085, 1.090, Ron spread 73 ohm,
        dropped). Not met. A different kick or a clamp on CBB is needed
-   * - Ron spread 54.5 ohm at ss_bcs_cold against 50 ohm
-     - Slow transistors with low-resistance passives, outside the locked
-       corners
-     - A wider switch would miss the droop at ff_hot. Kept on the pending
-       list
+   * - Ron spread 54.5 ohm at ss_bcs_cold against 50 ohm (56.9 ohm on the
+       first drawing of the switch)
+     - Slow transistors with best-case passives, outside the locked corners:
+       the smaller bootstrap capacitor lowers the boost
+     - A wider switch would miss the droop at ff_hot. CB went from 22 to
+       25 um square: 47.5 ohm there, 42.3 ohm at ss_cold, droop 0.231 LSB
+       at ff_hot
    * - The sample_switch deck stopped with timestep too small at its first
        TRK edge at ss_cold with VDDA at 1.32 V
      - Not found beyond the node named (VREF). gmin at 1e-15 in place of
@@ -181,6 +202,25 @@ that showed them.
    * - The DAC time constant read 298 ns at ss_cold
      - The 63 % crossing was found on the power-up ramp
      - The crossings are searched from 595 ns
+   * - The first drawing of the switch put 16.5 fF on the gate, 14.4 fF on
+       CBT and 21.7 fF on X (estimates 4, 6 and 2 fF): Ron 163.7 ohm, Ron
+       spread 63.6 ohm and vdev_ratio 1.177 at ss_cold
+     - Every Metal3 column at the far left, the capacitors beyond the VSS
+       strap, and 5.8 fF between G and X on adjacent tracks
+     - Columns placed among their pins, G kept apart from X, CB and CK
+       beside the rows, MB, MNOFF and MC folded, one tap rail for CBT: G
+       9.7 fF, X 8.9 fF
+   * - VIN coupled 0.026 fF more than VINX to VOUT (2.630 against 2.604 fF)
+     - The VIN column climbs on to MB and the VINX column stopped lower
+     - The VINX column is carried to the same height: 2.6302 fF each
+   * - The converter decks cost more with the unit array (staircase_fast 17
+       %, sine 18 % at tt)
+     - Each of the 512 units a side is its own cap_cmim subcircuit with a
+       series resistor and an inner node
+     - None, because the units are what give each its own mismatch draw.
+       KLU in place of the default solver made staircase_fast slower (558
+       against about 300 CPU-seconds at tt, one run each on a loaded
+       machine) and was not kept
 
 1.4 Logic
 ---------
@@ -303,6 +343,18 @@ that showed them.
    * - A layout script stopped on a procedure call
      - A procedure named ``join`` in the layout namespace shadowed Tcl's own
      - Renamed ``connect``
+   * - Metal2 minimum area (M2.d) at the array's driver foot, 18 and then 54
+       errors in Magic's DRC
+     - A Metal3 column within 0.4 um of the only pin on a shared-height
+       track left a track piece under 0.144 um2
+     - Devices start 2.0 um into their slice and the columns sit at 0.2,
+       0.9, 2.8 and 4.6 um, so every piece is 0.72 um long or more
+   * - Metal2 minimum area on the switch's short G track and on the
+       comparator's COMMON track, and Via1 without Metal1 overlap where the
+       CB stair met the CBT rail
+     - Track pieces of 0.555 um and a rail that started at the via
+     - The G track carried 0.3 um further, M53 moved to x = -15.6 um and
+       the CBT rail started 0.2 um earlier
 
 
 1.7 Model, logic bench and flow
@@ -404,3 +456,11 @@ that showed them.
        sine record, the longest single run, lost speed even with the extra
        processes at a lower priority
      - The benches run their decks one after another again
+   * - The model bench stopped with "no such variable" once the array ran
+       extracted
+     - The DAC deck read the dummy unit from its device,
+       ``@c.xdacp.xcd.c1[capacitance]``, and the extracted netlist renumbers
+       its devices
+     - The dummy is drawn as a copy of capacitor 0 and takes its measured
+       value. Only the dummy's sum with Cp enters the model, so its own
+       mismatch stays in Cp
