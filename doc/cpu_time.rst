@@ -192,3 +192,99 @@ and signoff/comparator.toml beside it. The run of commit ef13e21, which gives
 the same figures, took 21.8 minutes (spec check 997 s, faults 298 s), and
 that of commit 6f64f82, again with the same figures, 26.0 minutes (spec check
 1204 s, faults 343 s).
+
+5. Drawn array and switch
+=========================
+
+Once the DAC array and the sampling switch were drawn, every bench that holds
+them simulates their extracted netlists, so all four analog blocks run
+extracted. Each array side is then 512 unit cap_cmim instances, each a kit
+subcircuit with its own series resistor and inner node, in place of eleven
+strips. Every bench that holds the array was run at tt with ``/usr/bin/time``
+on ``signoff sim CONFIG BENCH --corner tt --samples 0``, once with the array
+from its schematic (unit instances, no wire loads) and once extracted, the
+three other blocks extracted in both. The pairs ran six at a time on the 8
+cores of this machine, at commit f1df787. The table gives the CPU seconds of
+each command, which for staircase_fast, staircase_slow and crosstalk holds
+the deck at tt and the deck at tt with 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 15
+
+   * - Bench
+     - Array schematic (s)
+     - Array extracted (s)
+     - Change
+   * - sine
+     - 857
+     - 925
+     - +8 %
+   * - staircase_fast
+     - 251
+     - 265
+     - +6 %
+   * - staircase_slow
+     - 333
+     - 363
+     - +9 %
+   * - wake
+     - 58
+     - 64
+     - +10 %
+   * - crosstalk
+     - 452
+     - 491
+     - +9 %
+   * - power_fast
+     - 44
+     - 48
+     - +8 %
+   * - power_slow
+     - 45
+     - 52
+     - +16 %
+   * - sample_switch
+     - 80
+     - 74
+     - -8 %
+   * - cdac
+     - 16
+     - 20
+     - +25 %
+   * - tail_delay
+     - 28
+     - 31
+     - +10 %
+   * - model
+     - 105
+     - 107
+     - +2 %
+   * - agreement
+     - 199
+     - 210
+     - +6 %
+
+The staircase_fast pair was run three at a time at commit 71be294, before the
+comparator gained M53, and the same command on the eleven-strip array gave
+226 s at commit 35016b0, so the unit instances cost about 11 % there and
+their extraction 6 % more. The sine record took 786 s at tt with the eleven-strip
+array and the schematic switch (commit 97e2ff8, comparator with M53, one
+run), so drawing both blocks costs it about 18 %. The cdac figure includes
+signoff's extraction of the array, about 4 s. The sample_switch bench reads lower extracted, which is
+within the spread of runs that share the machine. pd_current runs at ff_hot
+alone and was not timed here.
+
+6. Whole run
+============
+
+The whole ``.ci/run`` of commit 3c58ef3 on a clean clone, with the four
+analog blocks extracted in every configuration, took 21.2 minutes of wall
+time on 8 cores and 131.4 minutes of user CPU time (1.2 minutes of system
+time), as ``time bash .ci/run`` printed. That is within the 180 CPU-minutes
+that keep a 2-core machine within 120 minutes. The spec check of
+``signoff run signoff/radel.toml`` took 1025 s and its three planted faults
+234 s. signoff/cdac.toml spent 141 s on its row and 127 s on its planted
+fault, signoff/sample_switch.toml 387 s, signoff/comparator.toml 293 s and
+signoff/bias.toml 121 s on theirs, all beside the converter's run at a lower
+priority.

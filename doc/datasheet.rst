@@ -9,8 +9,8 @@ RADEL is a 10-bit fully differential successive-approximation ADC for a
 16-channel neural recorder on IHP SG13G2, built from sg13_lv devices only. It
 converts at 320 kS/s for spike recording (sixteen multiplexed channels of
 20 kS/s) and at 40 kS/s for local field potentials, where the comparator bias
-falls with the rate so the analog power falls from 36.5 uW to
-6.10 uW. A conversion begun 1 us after power-down ends gives its settled
+falls with the rate so the analog power falls from 36.8 uW to
+6.13 uW. A conversion begun 1 us after power-down ends gives its settled
 code, so the converter can sleep between bursts.
 
 A bootstrapped NMOS switch pair samples the input onto the top plates of two
@@ -49,12 +49,13 @@ The sources of the blocks are listed below.
      - Source
      - Function
    * - sample_switch
-     - cells/sample_switch.sch
+     - cells/sample_switch.sch, layout/sample_switch.tcl
      - Bootstrapped NMOS switch with a cascoded gate pull-down and an
-       always-off copy driven from the other side's input
+       always-off copy driven from the other side's input, drawn
    * - cdac
-     - cells/cdac.sch
-     - One side's 512-unit array, capacitors 8 and 7 split, VREF drivers
+     - cells/cdac.sch, layout/cdac.tcl
+     - One side's array of 512 unit capacitors, capacitors 8 and 7 split,
+       VREF drivers, drawn
    * - comparator
      - cells/comparator.sch, layout/comparator.tcl
      - Preamplifier, StrongARM latch and SR latch, drawn
@@ -172,6 +173,40 @@ sequence is given below.
      - D(12 - k) is captured and the lower side raises its next capacitor
      - the comparator gives D(11 - k)
 
+While TRK is high the preamplifier tail is off, its outputs are equalized
+and its common source is held at VDDA. The tail is enabled only after both
+sampling switches have opened, so the steered tail current can't draw charge
+from a top plate that is still connected. The tail_delay bench measures the
+delay from the later switch's gate falling through the main device's
+threshold to the tail switch's gate rising through its own threshold, both
+thresholds taken at the run's corner, with one switch at each end of the
+input range. Its figures from the run of section 6 are given below, with all
+four analog blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Fast mode
+     - Slow mode
+     - Switch open after TRK
+   * - tt
+     - 10.59 ns
+     - 10.62 ns
+     - 0.64 ns
+   * - ss_cold
+     - 15.22 ns
+     - 15.27 ns
+     - 1.00 ns
+   * - ff_hot
+     - 8.61 ns
+     - 8.62 ns
+     - 0.43 ns
+
+The delay must be positive (project row tail_delay), and the 120 ns settling
+chain covers it.
+
 The first conversion starts on the first rising CLK edge after PD falls. A
 result is delivered in cycle 0 of the next conversion, and D[9:0] is stable
 at both edges of DONE. No DONE follows a wake before a whole conversion, and
@@ -181,10 +216,10 @@ the last result of a burst needs one more cycle 0 and 1 before PD rises.
 =============================
 
 Every figure in this section comes from the whole ``.ci/run`` of commit
-6f64f82 on a clean clone (26.0 minutes on 8 cores), from its
-``signoff run signoff/radel.toml``. The comparator and the bias are simulated
-from their extracted layouts (capacitance only), and the sampling switches and
-the DAC from their schematics. The sequencer runs as RTL in Icarus through
+3c58ef3 on a clean clone (21.2 minutes on 8 cores), from its
+``signoff run signoff/radel.toml``. The four analog blocks (sampling switches,
+DAC arrays, comparator and bias) are simulated from their extracted layouts
+(capacitance only). The sequencer runs as RTL in Icarus through
 ngspice's d_cosim in the converter decks and as gate-level cells in
 pd_current. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and
 ff_hot (1.32 V, 85 C). Mismatch rows use fixed-seed samples at each corner
@@ -202,42 +237,42 @@ the corner where it fell. The table below lists the transistor figures.
      - Source
    * - SNDR, 64-sample sine near Nyquist at -1 dBFS, fast mode (conversion_tt)
      - 56 dB min
-     - 59.35 dB
+     - 59.13 dB
      - tt
-     - schematic, comparator and bias extracted
+     - extracted
    * - Staircase error after gain and offset, fast mode (staircase_fast)
      - 3 LSB max
-     - 0.726 LSB
+     - 0.607 LSB
      - tt
-     - schematic, comparator and bias extracted
+     - extracted
    * - Staircase error, slow mode (staircase_slow)
      - 3 LSB max
-     - 0.726 LSB
+     - 0.607 LSB
      - tt
-     - schematic, comparator and bias extracted
+     - extracted
    * - Staircase error under mismatch, fast mode (staircase_mismatch)
      - 3 LSB max
-     - 0.464 LSB
+     - 0.571 LSB
      - tt, 5 samples
-     - schematic, comparator and bias extracted
+     - extracted
    * - Codes that fail to rise, either mode (monotonic_fast, monotonic_slow)
      - 0
      - 0
      - every corner
-     - schematic, comparator and bias extracted
+     - extracted
    * - Staircase error, ff at 85 C with VDDA and VDDD at 1.08 V, either mode
      - 3 LSB max
-     - 0.405 LSB
+     - 0.667 LSB
      - ff_hot, 1.08 V
-     - schematic, comparator and bias extracted
+     - extracted
    * - Untrimmed offset (offset, reported)
      - none
-     - 1.30 LSB sigma
+     - 1.23 LSB sigma
      - tt, 5 samples
-     - schematic, comparator and bias extracted
+     - extracted
    * - Comparator decision time at 1 mV, fast mode (decision_time)
      - 25 ns max
-     - 1.665 ns
+     - 1.675 ns
      - ss_cold
      - extracted
    * - Comparator input-referred noise, slow mode (comparator_noise)
@@ -247,7 +282,7 @@ the corner where it fell. The table below lists the transistor figures.
      - extracted, .noise estimate
    * - Comparator untrimmed offset at 0.6 V (comparator_offset)
      - none
-     - 1.92 mV sigma
+     - 2.01 mV sigma
      - tt, 5 samples
      - extracted
    * - Preamplifier gain over 0.6 to 0.72 V common mode, both modes
@@ -259,37 +294,47 @@ the corner where it fell. The table below lists the transistor figures.
      - 3 LSB max
      - 0 LSB
      - every corner
-     - schematic, comparator and bias extracted
+     - extracted
    * - Multiplexed-channel crosstalk, slow mode, +0.8 and -0.8 of full scale
      - 0.5 LSB max (project)
      - 0 LSB
      - ff_hot, and at 1.08 V
-     - schematic, comparator and bias extracted
+     - extracted
    * - Sampling switch on-resistance over 0.15 to 1.05 V
      - 200 ohm max (plan)
-     - 137.4 ohm
+     - 128.7 ohm
      - ss_cold
-     - schematic
+     - extracted
    * - Hold droop over ten slow cycles
      - 0.25 LSB max (plan)
-     - 0.244 LSB
+     - 0.228 LSB
      - ff_hot
-     - schematic
+     - extracted
    * - Highest top plate below VDDA
      - 0 V min (project)
-     - 0.079 V
+     - 0.077 V
      - ss_cold
-     - schematic, comparator and bias extracted
+     - extracted
    * - DAC unit capacitance
      - 10 to 14 fF (plan)
-     - 11.04 to 13.39 fF
+     - 11.59 to 13.94 fF
      - ff_hot to ss_cold
-     - schematic
+     - extracted
    * - Full-scale shortfall from the top-plate parasitic
      - 3 % max (plan)
-     - 1.74 %
+     - 1.45 %
      - ff_hot
-     - schematic
+     - extracted
+   * - Worst bit weight against its binary share (dac_weight_error)
+     - 0.25 LSB max (project)
+     - 0.042 LSB
+     - ff_hot
+     - extracted, signoff/cdac.toml
+   * - Preamplifier tail enable after the switches open (tail_delay)
+     - 0 ns min (project)
+     - 8.61 ns
+     - ff_hot
+     - extracted
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the comparator noise is an estimate from .noise: the
@@ -297,8 +342,8 @@ preamplifier's share plus the latch pair's share at its bias at the start of
 evaluation, referred through the preamplifier gain (119.8 uV from the preamplifier and 31.8 uV from the latch at ff_hot).
 
 The model figures below come from the same run. The model bench first
-simulates the blocks at the run's corner and mismatch sample (the comparator
-and the bias extracted), then runs the real-number model in Icarus on those
+simulates the blocks at the run's corner and mismatch sample (all four
+extracted), then runs the real-number model in Icarus on those
 parameters (doc/model.rst).
 
 .. list-table::
@@ -312,24 +357,24 @@ parameters (doc/model.rst).
      - Source
    * - SNDR, 4096-sample sine near Nyquist at -1 dBFS, fast mode (model_sndr_fast)
      - 56 dB min
-     - 60.36 dB
-     - ff_hot, sample 2
-     - model on extracted comparator and bias
+     - 60.04 dB
+     - tt, sample 1
+     - model on extracted blocks
    * - SNDR, slow mode (model_sndr_slow)
      - 56 dB min
-     - 59.29 dB
-     - ff_hot, sample 3
-     - model on extracted comparator and bias
+     - 59.37 dB
+     - ff_hot, sample 1
+     - model on extracted blocks
    * - Worst DNL, fast-mode ramp (model_dnl, stretch)
      - 0.5 LSB max
-     - 0.268 LSB
-     - ff_hot, sample 4
+     - 0.299 LSB
+     - ff_hot, sample 1
      - model
    * - Model against transistors, fast staircase (agreement)
      - 1 LSB rms max
-     - 0.5 LSB rms
-     - tt and ff_hot
-     - model and schematic, comparator and bias extracted
+     - 0.71 LSB rms
+     - ss_cold
+     - model against extracted
 
 The block figures that the model takes are listed below for each corner, from
 the model bench's first mismatch sample.
@@ -343,37 +388,37 @@ the model bench's first mismatch sample.
      - ss_cold
      - ff_hot
    * - Comparator offset, fast mode
-     - -2.01 mV
-     - -3.57 mV
-     - -0.76 mV
+     - 1.82 mV
+     - 0.99 mV
+     - 2.43 mV
    * - Comparator noise, fast / slow mode
-     - 130.6 / 110.3 uV
-     - 118.8 / 103.6 uV
-     - 142.8 / 121.3 uV
+     - 129.6 / 110.6 uV
+     - 118.6 / 104.1 uV
+     - 142.6 / 121.5 uV
    * - Decision time at 1 mV, fast mode
-     - 0.780 ns
-     - 1.605 ns
-     - 0.466 ns
+     - 0.765 ns
+     - 1.528 ns
+     - 0.465 ns
    * - Cp over Ct, worse side
-     - 0.0336
-     - 0.0306
-     - 0.0368
+     - 0.0298
+     - 0.0265
+     - 0.0334
    * - Largest hold droop
-     - 0.0015 LSB/us
-     - 0.0002 LSB/us
-     - 0.043 LSB/us
+     - 0.0040 LSB/us
+     - 0.0049 LSB/us
+     - 0.034 LSB/us
    * - Sign-dependent input charge (R1)
-     - -0.044 fC
-     - -0.022 fC
-     - -2.36 fC
+     - 0.093 fC
+     - 0.079 fC
+     - 0.074 fC
    * - Model SNDR, fast / slow mode
-     - 60.54 / 60.62 dB
-     - 60.69 / 60.75 dB
-     - 60.39 / 59.60 dB
+     - 60.04 / 60.19 dB
+     - 60.17 / 60.24 dB
+     - 60.09 / 59.37 dB
    * - Model DNL / INL
-     - 0.195 / 0.185 LSB
-     - 0.194 / 0.156 LSB
-     - 0.196 / 0.279 LSB
+     - 0.208 / 0.294 LSB
+     - 0.178 / 0.275 LSB
+     - 0.299 / 0.300 LSB
 
 7. Power in each mode
 =====================
@@ -392,15 +437,15 @@ figures, because the converter decks run it as RTL.
      - Source
    * - Fast, 320 kS/s
      - 80 uW max
-     - 36.5 uW
+     - 36.8 uW
      - power_fast, tt
    * - Slow, 40 kS/s
      - 15 uW max (stretch)
-     - 6.10 uW
+     - 6.13 uW
      - power_slow, tt
    * - Off, PD high
      - 0.5 uA max
-     - 0.128 uA from VDDA and VREF
+     - 0.131 uA from VDDA and VREF
      - pd_current, ff_hot, gate-level logic
 
 8. Start-up and power-down
@@ -413,7 +458,7 @@ are low, every bottom plate sits at its starting level (the VREF halves of
 capacitors 8 and 7 at VREF, all others at VSS), DONE is low and D[9:0] is
 cleared. The host stops CLK while PD is high.
 
-The bias settles within 2 % of its final current 415.6 ns after PD
+The bias settles within 2 % of its final current 419.6 ns after PD
 falls or VDDA ramps up, at worst (bias_startup, the worse of both MODE
 states, against the 500 ns limit). A conversion begun 1 us after PD falls
 reads 0 LSB from its settled code at every corner (wake). The reset test
@@ -474,52 +519,72 @@ results are listed below.
 10. Layout of the drawn blocks
 ==============================
 
-The comparator and the bias are drawn in Magic by layout/comparator.tcl
-and layout/bias.tcl (doc/layout.rst). The preamplifier input pair is a
-common-centroid quad with dummies at both ends, the StrongARM and latch pairs
-are mirrored about one axis, the preamplifier loads are interleaved, and the
-bias mirror and its K = 8 device share one row with dummies. In the same run
-both pass the kit's KLayout DRC deck with no violation and match their
-schematics in netgen (signoff/bias.toml and signoff/comparator.toml, SIGNOFF
-PASS). The bias generator measures 76.1 by 46.4 um and the comparator 49.0 by
-160.6 um.
+The four analog blocks are drawn in Magic by layout/comparator.tcl,
+layout/bias.tcl, layout/cdac.tcl and layout/sample_switch.tcl
+(doc/layout.rst). The preamplifier input pair is a common-centroid quad with
+dummies at both ends, the StrongARM and latch pairs are mirrored about one
+axis, the preamplifier loads are interleaved, and the bias mirror and its
+K = 8 device share one row with dummies. Each DAC array holds 512 unit
+capacitors in 16 rows and 32 columns inside a ring of dummies, with each
+capacitor's columns symmetric about the centre line and the split halves of
+capacitors 8 and 7 alternating column by column. In the sampling switch the
+main device and its cross-coupled dummy share one VOUT diffusion on their
+mirror axis, with VIN and VINX routed as mirror images. In the same run every
+block passes the kit's KLayout DRC deck with no violation, matches its
+schematic in netgen and meets its row on the extracted netlist
+(signoff/bias.toml, signoff/comparator.toml, signoff/cdac.toml and
+signoff/sample_switch.toml, each SIGNOFF PASS). The sizes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Block
+     - Size
+     - Extracted wiring
+   * - Bias generator
+     - 76.1 by 46.4 um
+     - 221 fF
+   * - Comparator
+     - 49.0 by 160.6 um
+     - 462 fF
+   * - DAC array, one side
+     - 159.7 by 121.8 um
+     - 859 fF
+   * - Sampling switch, one side
+     - 47.4 by 74.1 um
+     - 104 fF
 
 .. image:: layout_comparator.png
 
 .. image:: layout_bias.png
+
+.. image:: layout_cdac.png
+
+.. image:: layout_sample_switch.png
 
 The routed sequencer (140 by 140 um, 211 cells and fill) is shown
 below.
 
 .. image:: layout_sar_logic.png
 
-The sampling switches and the DAC arrays are not drawn.
-
 11. What is not met
 ===================
 
 One row of the plan's budgets is not met, and no row of the specification.
 The sampling switch's bootstrap devices see abs(Vgs), abs(Vgd) or abs(Vds) up
-to 1.085 of VDDA at ss_cold (1.041 at tt, 1.039 at ff_hot) during the track
-and hold edges, against the plan's limit of VDDA. Three recorded attempts
-(doc/failures.rst, doc/attempts/) did not bring it below, so the row stands on
-signoff/pending as unmet. The main switch itself stays within VDDA, and every
-well and bulk junction within twice VDDA.
+to 1.073 of VDDA at ss_cold (1.043 at tt, 1.043 at ff_hot) during the track
+and hold edges, on the extracted switch, against the plan's limit of VDDA.
+Three recorded attempts (doc/failures.rst, doc/attempts/) did not bring it
+below, so the row stands on signoff/pending as unmet. The main switch itself
+stays within VDDA, and every well and bulk junction within twice VDDA.
 
-The items below are also open and listed on signoff/pending:
+wake and power_fast run the sequencer as RTL, because ngspice stopped with
+"timestep too small" on the gate-level logic. pd_current runs the gate
+level. This is also listed on signoff/pending.
 
-- The switch's Ron spread is 54.5 ohm at ss_bcs_cold, a passives corner run
-  by ``make crossings``, against the plan's 50 ohm. A wider switch would miss
-  the droop budget at ff_hot.
-- The comparator's sign-dependent input charge is -2.36 fC at ff_hot,
-  twice the plan's budget of 0.1 LSB times Ct (about 1.2 fC). The model
-  carries the whole charge table and still meets both SNDR rows and the
-  agreement row.
-- wake and power_fast run the sequencer as RTL, because ngspice stopped with
-  "timestep too small" on the gate-level logic. pd_current runs the gate
-  level.
-
-The sampling switches and the DAC arrays are not drawn, so every figure holds
-them as schematics. The sequencer's VDDD power is not measured, and its
-routed netlist is not simulated in ngspice. The flow's own LVS (``make lvs``)
-fails as installed and was not run.
+The sequencer's VDDD power is not measured, and its routed netlist is not
+simulated in ngspice. The flow's own LVS (``make lvs``) fails as installed
+and was not run. The inter-cell wiring of the assembly (top plates to the
+comparator, VINX across the two switches) is not drawn, so it is not in any
+extracted figure.

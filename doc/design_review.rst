@@ -7,9 +7,10 @@ RADEL design review
 
 The plan was reviewed before design work started. Each finding below names the
 failing case, the fix that the circuit carries and the bench that covers it.
-Results are from the schematic, with the comparator and the bias extracted
-once drawn. Row figures come from the ``.ci/run`` of commit 6f64f82 on a clean
-clone, which the README quotes, and the others name their own run.
+Results come from the four analog blocks extracted (capacitance only),
+unless a figure says otherwise. Row figures come from the ``.ci/run`` of
+commit 3c58ef3 on a clean clone, which the README quotes, and the others name
+their own run.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +32,13 @@ clone, which the README quotes, and the others name their own run.
        at sampling and at the last decision.
      - sine (conversion_tt); input_charge_fc of the model bench's charge
        sweep at every corner and sample; agreement at every corner
-     - sine at tt: 59.35 dB against 56 dB, with the comparator and bias
-       extracted. The sign-dependent charge is -0.02 to -0.05 fC at tt and
-       ss_cold, within the plan's budget of 0.1 LSB times Ct (about
-       1.2 fC), but -2.36 fC at ff_hot, twice the budget (pending list).
-       The model takes the whole charge table, and agreement is 0.5 LSB rms
-       at tt and ff_hot and 0 at ss_cold.
+     - sine at tt: 59.13 dB against 56 dB. The sign-dependent charge is
+       0.074 to 0.096 fC over every corner and sample, within the plan's
+       budget of 0.1 LSB times Ct (about 1.2 fC), since M53 holds the
+       preamplifier's common source at VDDA while the tail is off (it was
+       -2.36 fC at ff_hot before, doc/failures.rst). The model takes the
+       whole charge table, and agreement is 0.35 LSB rms at tt and ff_hot
+       and 0.71 at ss_cold.
    * - R2
      - The first cycle 0 after a wake raised DONE with the reset code, the
        last conversion of a burst was never delivered and D changed on the
@@ -63,7 +65,9 @@ clone, which the README quotes, and the others name their own run.
        sets its step. wake and power_fast were meant to keep the gate-level
        logic too, but stop there with timestep too small (doc/failures.rst).
      - doc/cpu_time.rst, CI wall time
-     - The sine record takes 521 CPU-seconds at tt (doc/cpu_time.rst).
+     - The sine record takes 925 CPU-seconds at tt with the four blocks
+       extracted, and the whole CI run 21.2 minutes on 8 cores
+       (doc/cpu_time.rst).
    * - R4
      - If the switch closes before the bottom plates fall, a top plate that
        sampled 0.15 V is pulled to -0.1 to -0.3 V.
@@ -72,8 +76,8 @@ clone, which the README quotes, and the others name their own run.
        rises only after the lines clear.
      - top_min_v printed by sine, staircase_fast, staircase_slow and wake
      - Held in part. The top plates stay above VSS, but they dip below their
-       sampled value for a few ns at cycle 0: 0.195 V in the sine record at
-       tt (lowest input 0.199 V) and 0.104 to 0.111 V in the staircases
+       sampled value for a few ns at cycle 0: 0.181 V in the sine record at
+       tt (lowest input 0.199 V) and 0.095 to 0.116 V in the fast staircase
        (lowest input 0.206 V). The codes are unaffected, and the switch
        terminals stay within VDDA (doc/failures.rst).
    * - R5
@@ -83,9 +87,9 @@ clone, which the README quotes, and the others name their own run.
      - One chain budget of 0.1 LSB at 120 ns at ss_cold (DAC time constant
        3 ns, preamplifier 10 ns).
      - cdac and comparator_delay benches, staircase_fast at ss_cold
-     - cdac bench at ss_cold: tau 1.60 ns and 0.0003 LSB left 120 ns after
-       the bit edge (``signoff sim signoff/radel.toml cdac --corner
-       ss_cold``). staircase_fast is 0 LSB at ss_cold in the whole run.
+     - cdac bench at ss_cold on the extracted array: tau 1.79 ns and
+       0.0014 LSB left 120 ns after the bit edge. staircase_fast is
+       0.40 LSB at ss_cold in the whole run.
    * - R6
      - .noise at a DC point sees the StrongARM in reset or latched and adds
        nothing, so 0.14 to 0.2 mV of latch noise was left out.
@@ -97,7 +101,7 @@ clone, which the README quotes, and the others name their own run.
        whose sum the model takes
      - At tt, 109.0 uV preamplifier and 30.0 uV latch, 113.0 uV in all, on
        the extracted comparator, and 124.0 uV at ff_hot. The model bench
-       gives 103.6 to 124.8 uV in slow mode and 118.8 to 146.3 uV in fast
+       gives 101.7 to 122.8 uV in slow mode and 118.6 to 145.1 uV in fast
        mode over every corner and sample.
    * - R7
      - Start-up was shown in fast mode alone, although every slow burst
@@ -107,7 +111,7 @@ clone, which the README quotes, and the others name their own run.
        states, against the settled current of the ramp case.
      - bias_startup at every corner, and the planted fault
        startup_injector_shorted
-     - 350 ns at tt, 416 ns at ss_cold, 307 ns at ff_hot on the extracted
+     - 354 ns at tt, 420 ns at ss_cold, 309 ns at ff_hot on the extracted
        bias and comparator. The planted fault, now drawn in the layout too,
        reads 2999.5 ns at tt and fails the row.
    * - R8
@@ -119,13 +123,13 @@ clone, which the README quotes, and the others name their own run.
        bench), and switch_vg_max_v and switch_vds_max_v printed by the
        converter decks
      - The main switch holds: the sine record gives a worst gate voltage of
-       1.130 V and a worst drain-source voltage of 0.846 V at tt (VDDA
-       1.2 V), and 1.196 V and 0.844 V at ff_hot (VDDA 1.32 V, run
-       ``signoff sim signoff/radel.toml sine --corner ff_hot``). The bootstrap
-       devices do not: switch_device_voltage is 1.041 of VDDA at tt, 1.085
-       at ss_cold and 1.039 at ff_hot, above VDDA during the track and hold
-       edges, after three recorded attempts (doc/failures.rst, pending
-       list). The junctions stay within twice VDDA (0.986 at ss_cold).
+       1.150 V and a worst drain-source voltage of 0.836 V at tt (VDDA
+       1.2 V). The sine record runs at tt alone in CI. The bootstrap devices
+       do not: switch_device_voltage is 1.043 of VDDA at tt, 1.073 at
+       ss_cold and 1.043 at ff_hot on the extracted switch, above VDDA
+       during the track and hold edges, after three recorded attempts
+       (doc/failures.rst, pending list). The junctions stay within twice
+       VDDA (0.985 at ss_cold).
    * - S1
      - Nothing resets the logic when the supplies rise with PD low, so the
        counter, valid flag and UP registers start in arbitrary states and a
@@ -144,8 +148,8 @@ clone, which the README quotes, and the others name their own run.
 The first circuit was reviewed once it had landed, from its netlists, benches
 and one whole CI run. Each finding below names its failing case, the fix, the
 run that covers it and its result. Row figures come from the ``.ci/run`` of
-commit 6f64f82 on a clean clone, which the README quotes. Other figures name
-their own run, and all come from the schematic unless marked extracted.
+commit 3c58ef3 on a clean clone, which the README quotes, with the four
+analog blocks extracted. Other figures name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -168,8 +172,8 @@ their own run, and all come from the schematic unless marked extracted.
      - staircase_fast_low_supply, staircase_slow_low_supply and the
        preamp_gain rows; comparator_delay and comparator_noise at 0.6 and
        0.72 V
-     - staircase_slow_low_supply 0.405 LSB and staircase_fast_low_supply
-       0.405 LSB with no order errors. Preamplifier gain 5.76 or more at the
+     - staircase_slow_low_supply 0.667 LSB and staircase_fast_low_supply
+       0.583 LSB with no order errors. Preamplifier gain 5.76 or more at the
        three corners and 5.09 at ff_hot with 1.08 V (fast mode, 0.72 V).
    * - S3
      - The off main switch leaked 1.15 LSB over a slow-mode hold at ff_hot
@@ -178,14 +182,14 @@ their own run, and all come from the schematic unless marked extracted.
      - An always-off copy of the main switch from the other side's input to
        each top plate (port VINX).
      - crosstalk_ff_hot, crosstalk_ff_hot_low_supply, switch_droop
-     - crosstalk_lsb 0 at ff_hot and at ff_hot with 1.08 V, droop 0.244 LSB at
+     - crosstalk_lsb 0 at ff_hot and at ff_hot with 1.08 V, droop 0.228 LSB at
        ff_hot.
    * - S4
      - The sample_switch and cdac benches had no rows, so CI never ran them.
      - moderate
      - Project rows on every switch and DAC budget.
      - switch_* and dac_* rows at every corner
-     - Every budget row met except switch_device_voltage (1.085 of VDDA at
+     - Every budget row met except switch_device_voltage (1.073 of VDDA at
        ss_cold), which stands on the pending list with three recorded
        attempts.
    * - S5
@@ -205,15 +209,17 @@ their own run, and all come from the schematic unless marked extracted.
      - note
      - None. The power row holds with margin.
      - power_fast
-     - power_fast 36.5 uW at tt.
+     - power_fast 36.8 uW at tt.
    * - S7
      - Each DAC bit is one cap_cmim strip, which no array could be drawn
        from.
      - note
-     - None while the DAC is a schematic. Unit capacitors are to be repeated
-       as instances when it is drawn.
-     - none
-     - Open, the DAC is not drawn.
+     - Each capacitor is 2^k unit instances of 2.8 by 2.8 um, each its own
+       mismatch draw, and the array is drawn (third review, T5 and T6).
+     - dac_* rows, dac_weight_error of signoff/cdac.toml
+     - Drawn, 512 units a side in 16 rows by 32 columns. The dac rows hold
+       on the extracted array (unit 11.59 to 13.94 fF, gain error 1.45 % at
+       most), and dac_weight_error reads 0.042 LSB at most.
    * - S8
      - The preamplifier tail turned on one gate delay after TRK fell, before
        the switch had opened, so the steered tail drew charge from a
@@ -221,21 +227,23 @@ their own run, and all come from the schematic unless marked extracted.
      - moderate
      - The tail enable follows TRK_HOLD, a copy of TRK whose falling edge is
        delayed by a 0.5u/3u PMOS into a 54 fF cap_cmim.
-     - sine (conversion_tt); a hand deck with the switch and comparator;
-       the model bench's charge sweep at every corner
-     - The tail turns on 6.7 ns (ff_hot) to 11.4 ns (ss_cold) after TRK
-       falls, 6.4 to 10.6 ns after the switch is off. conversion_tt 59.35 dB
-       at tt with the comparator and bias extracted. input_charge_fc is at
-       most 2.36 fC in magnitude (ff_hot), and the model's SNDR, which
-       carries the charge, is 59.29 dB or more in both modes.
+     - tail_delay (benches/tail_delay.sp, a project row at every corner,
+       both MODE states); sine (conversion_tt); the model bench's charge
+       sweep at every corner
+     - The tail is enabled 8.61 ns (ff_hot) to 15.22 ns (ss_cold) after the
+       later switch's gate falls through its threshold, against a limit of
+       0 ns. conversion_tt 59.13 dB at tt. input_charge_fc is 0.074 to
+       0.096 fC, and the model's SNDR, which carries the charge, is
+       59.37 dB or more in both modes.
    * - S9
      - With the top plates 0.9 V apart before the decisions on capacitors 8
        and 7, the dummy cancels little, about 0.35 LSB against 0.25.
      - moderate
      - The main switch and its dummy narrowed together from 14 to 11 um.
      - crosstalk rows, switch_droop, switch_ron_spread
-     - Droop 0.244 LSB at ff_hot, Ron spread 48.6 ohm at ss_cold
-       (sample_switch bench). The crosstalk codes never move, and the
+     - Droop 0.228 LSB at ff_hot, Ron spread 42.3 ohm at ss_cold
+       (sample_switch bench, extracted switch with the bootstrap capacitor
+       at 25 um). The crosstalk codes never move, and the
        sub-LSB residue of the crosstalk bench is 0.014 LSB at ff_hot, because
        the droop is the same whichever channel follows.
    * - S10
@@ -245,8 +253,8 @@ their own run, and all come from the schematic unless marked extracted.
      - The decks print top_max_v and top_headroom_v (VDDA less the highest
        top-plate voltage).
      - top_plate_headroom_fast and top_plate_headroom_slow at every corner
-     - top_plate_headroom 0.079 V at ss_cold (highest top plate 1.00 V with
-       VDDA at 1.08 V, the sampled input itself), 0.20 V at tt and 0.32 V at
+     - top_plate_headroom 0.077 V at ss_cold (highest top plate 1.00 V with
+       VDDA at 1.08 V, the sampled input itself), 0.19 V at tt and 0.31 V at
        ff_hot, in both modes.
    * - S11
      - The plan still said every bottom plate is at VSS at cycle 0 and in
@@ -254,14 +262,14 @@ their own run, and all come from the schematic unless marked extracted.
      - minor
      - The VREF halves sit at VREF in PD and return there at cycle 0.
      - pd_current at ff_hot, dac_leak
-     - pd_current 0.128 uA at ff_hot, dac_leak 0.0045 uA at ff_hot.
+     - pd_current 0.131 uA at ff_hot, dac_leak 0.0044 uA at ff_hot.
 
 3. Model parameters
 ===================
 
 Every parameter of the model comes from a deck of benches/model/ run by the
-model bench at each corner and mismatch sample, with the comparator and the
-bias extracted (doc/model.rst). The figures below come from the same CI run,
+model bench at each corner and mismatch sample, with the four analog blocks
+extracted (doc/model.rst). The figures below come from the same CI run,
 over the twelve runs of the model rows. The budget column is the plan's.
 
 .. list-table::
@@ -275,37 +283,98 @@ over the twelve runs of the model rows. The budget column is the plan's.
    * - Bit capacitors, split halves, dummy, Cp
      - dac.sp
      - Cp under 3 % of gain
-     - Cp over Ct 0.031 to 0.037
+     - Cp over Ct 0.026 to 0.034
    * - Hold droop against level
      - droop.sp
      - 0.25 LSB over ten slow cycles
-     - at most 0.043 LSB/us (ff_hot), about 0.9 LSB over ten slow cycles
+     - at most 0.036 LSB/us (ff_hot), about 0.75 LSB over ten slow cycles
        for one plate held alone, with no DAC stepping
    * - Comparator offset
      - threshold.sp
      - sigma 2 mV expected
-     - -3.57 to 1.55 mV in fast mode
+     - -0.13 to 3.62 mV in fast mode
    * - Decision time against input
      - decision.sp
      - 10 ns at 1 mV
-     - 0.47 to 1.60 ns at 1 mV, 2.4 ns at 31.6 uV at ss_cold
+     - 0.46 to 1.60 ns at 1 mV
    * - Input-referred noise
      - noise.sp
      - 0.35 mV
-     - 103.6 to 146.3 uV, .noise estimate
+     - 101.7 to 145.1 uV, .noise estimate
    * - Input charge against input
      - charge.sp, input_cap.sp
      - 0.1 LSB times Ct
-     - sign-dependent part -0.02 to -2.36 fC, over the budget of about
-       1.2 fC at ff_hot; input capacitance at INP with INN held 137.6 fF at
-       ff_hot (hand run)
+     - sign-dependent part 0.074 to 0.096 fC, within the budget of about
+       1.2 fC; input capacitance at INP with INN held 137.6 fF at ff_hot
+       (hand run, before M53)
    * - Model SNDR error budget
      - model bench
      - 57.3 dB
-     - 59.29 to 60.75 dB over both modes, every corner and sample
+     - 59.37 to 60.65 dB over both modes, every corner and sample
 
 The droop table holds one plate with the other side's input on its dummy and
 no DAC steps, so it is larger than the plan's budget row, which steps the
-arrays and cancels in the difference (switch_droop 0.244 LSB at ff_hot). The
+arrays and cancels in the difference (switch_droop 0.228 LSB at ff_hot). The
 model applies it for the whole hold, which overstates the slow-mode loss at
 ff_hot, and still meets model_sndr_slow.
+
+4. Third review
+===============
+
+The plan for drawing the DAC array and the sampling switch was reviewed
+against the specification and the built circuit before they were drawn. The
+findings on those two blocks are listed below, with figures from the
+``.ci/run`` of commit 3c58ef3 on a clean clone, on the extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - T4
+     - The hold droop was 0.244 LSB against 0.25 on the schematic. An
+       unmatched coupling of 0.036 fF from VIN and from VINX to the top
+       plate uses the rest (0.165 LSB per fF with a reversed full-scale next
+       channel), and less than a micron of unmatched Metal1 gives that.
+     - serious
+     - The main device and its dummy are one eight-finger device about one
+       shared VOUT diffusion, with VIN and VINX leaving as mirror images and
+       their Metal3 columns carried to the same height.
+     - switch_droop, crosstalk_ff_hot and crosstalk_ff_hot_low_supply on
+       the extracted switch; switch_track of signoff/sample_switch.toml
+     - VIN and VINX each couple 2.6302 fF to VOUT. switch_droop 0.228 LSB
+       at ff_hot, crosstalk 0 LSB at ff_hot and at ff_hot with 1.08 V,
+       switch_track 0.005 LSB at most. The main device and the dummy were
+       not narrowed. The bootstrap capacitor went from 22 to 25 um square
+       for the Ron spread at ss_bcs_cold (doc/crossings.rst).
+   * - T5
+     - If capacitors 4 to 0 shared the centre columns with their straps
+       passing units of other capacitors under TOP, each crossing under a
+       TopMetal1 TOP strip would add about 0.23 fF to that bit alone, and a
+       capacitor-0 strap under 13 rows would pass the 0.25 LSB weight row.
+     - serious
+     - Capacitors 4 to 0 and the dummy sit in the two centre columns next to
+       the foot, with capacitor 0 in row 0, their straps run down lanes in a
+       gap between the centre columns, and TOP's TopMetal1 lies over the MIM
+       plates only.
+     - dac_weight_error on the extracted array, signoff/cdac.toml
+     - 0.040, 0.036 and 0.042 LSB at tt, ss_cold and ff_hot against 0.25.
+       The largest errors are capacitor 7 (+0.042) and capacitor 8 (-0.027).
+       Capacitors 4 to 0 stay within 0.015 LSB.
+   * - T6
+     - The kit's LVS merges parallel cap_cmim units and compares their summed
+       size within 1 %, so a unit wired to the wrong capacitor can match.
+     - note
+     - The weight-error row on the extracted array is the check, and a
+       planted layout fault puts one unit of capacitor 8 on capacitor 7's
+       strap.
+     - cdac_unit_on_bit7_strap, a [[fault]] of signoff/cdac.toml on
+       dac_weight_error
+     - The faulted array reads 1.035 to 1.041 LSB and misses the row at
+       every corner. This particular slip also fails LVS, because capacitor
+       7's VSS half grows by 1.6 %, past the 1 % of the kit's setup.

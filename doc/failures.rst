@@ -213,8 +213,9 @@ that showed them.
    * - VIN coupled 0.026 fF more than VINX to VOUT (2.630 against 2.604 fF)
      - The VIN column climbs on to MB and the VINX column stopped lower
      - The VINX column is carried to the same height: 2.6302 fF each
-   * - The converter decks cost more with the unit array (staircase_fast 17
-       %, sine 18 % at tt)
+   * - The converter decks cost more once the array and the switch were
+       drawn: staircase_fast 17 % and sine 18 % more CPU time at tt
+       (doc/cpu_time.rst)
      - Each of the 512 units a side is its own cap_cmim subcircuit with a
        series resistor and an inner node
      - None, because the units are what give each its own mismatch draw.

@@ -110,8 +110,7 @@ both modes, 0.071 LSB of DNL and 0.074 LSB of INL.
 The model bench (``tclsh model/model_bench.tcl``, a command bench of
 signoff/radel.toml) first runs the decks of benches/model/ through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so every parameter comes from the run's
-own corner and mismatch sample, with the comparator and the bias extracted
-and the arrays and switches from their schematics.
+own corner and mismatch sample, with the four analog blocks extracted.
 model/model_parameters.tcl writes model.params into the run folder and
 prints the figures of the blocks. The decks are listed below.
 
@@ -124,7 +123,10 @@ prints the figures of the blocks. The decks are listed below.
      - Parameters
    * - dac.sp
      - Both arrays, both switches off, the comparator deciding. AC at 1 MHz
-       on one bottom plate at a time, then on each top plate.
+       on one bottom plate at a time, then on each top plate. The dummy
+       unit's bottom plate is the array's VSS, so it takes capacitor 0's
+       value (one unit of the same drawing), and its own mismatch stays in
+       Cp, which enters the model only in its sum with the dummy.
      - cap_SIDE_K_f, the split halves, cap_SIDE_dummy_f, parasitic_SIDE_f
    * - droop.sp
      - Switch, array and a 30 fF load at 0.15, 0.6 and 1.05 V, the other
@@ -209,12 +211,14 @@ missing report or an unparsed line.
 8. Planted circuit fault
 ========================
 
-tests/faults/cdac_bit6_half_size.patch draws capacitor 6 of the DAC array with
-the width and length of capacitor 5, a copy slip between neighbouring bits, so
-bit 6 weighs 32 units in place of 64. The DAC deck measures the smaller
+tests/faults/cdac_bit6_half_size.patch leaves 32 of capacitor 6's 64 units
+with their bottom plates on VSS, in the schematic and in the layout alike, a
+copy slip from the dummy units, so bit 6 weighs 32 units in place of 64 and
+the faulted copy still matches LVS. The DAC deck measures the smaller
 capacitor in both arrays, and the model's SNDR falls far below the 56 dB of
 model_sndr_fast. The fault entry of signoff/radel.toml runs the model bench at
 tt with two mismatch samples on a clean copy and on the faulted one, and looks
 for the missed row. By hand (``signoff sim signoff/radel.toml model --corner
-tt --samples 2`` on a patched copy) the faulted model gives 20.2 dB in both
-modes and 34.3 LSB of DNL.
+tt --samples 0`` on a patched copy of the drawn array, schematic run) the
+faulted model gives 20.2 dB in fast mode. The fault is caught in the
+``.ci/run`` of commit 3c58ef3.

@@ -31,8 +31,8 @@ The blocks are listed below.
 
 | Block         | Source                        | Function                                            |
 |---------------|-------------------------------|-----------------------------------------------------|
-| sample_switch | cells/sample_switch.sch       | Bootstrapped NMOS switch, cascoded gate pull-down, cross-coupled dummy |
-| cdac          | cells/cdac.sch                | One side's 512-unit array, split MSBs, VREF drivers, dummy unit |
+| sample_switch | cells/sample_switch.sch, layout/sample_switch.tcl | Bootstrapped NMOS switch, cascoded gate pull-down, cross-coupled dummy, drawn |
+| cdac          | cells/cdac.sch, layout/cdac.tcl | One side's array of 512 unit capacitors, split MSBs, VREF drivers, dummy unit, drawn |
 | comparator    | cells/comparator.sch, layout/comparator.tcl | Preamplifier, StrongARM latch, NAND SR latch, drawn |
 | bias          | cells/bias.sch, layout/bias.tcl | Beta multiplier with rppd, start-up leg, PD, MODE, drawn |
 | sar_logic     | rtl/sar_logic.sv              | Sequencer, synthesised to sg13g2_stdcell            |
@@ -41,34 +41,35 @@ The blocks are listed below.
 
 ## 2. Results
 
-Every figure below comes from the whole `.ci/run` of commit 6f64f82 on a
-clean clone (26 minutes on 8 cores), from its `signoff run signoff/radel.toml`. The comparator and the bias are simulated
-from their extracted layouts (capacitance only) in every row that holds them,
-and the other blocks from their schematics. The worst value over the corners
-that a row names is given, with the corner where it fell. The corners are tt
-(1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C), with five
-mismatch samples where a row asks for them.
+Every figure below comes from the whole `.ci/run` of commit 3c58ef3 on a
+clean clone (21.2 minutes on 8 cores), from its `signoff run signoff/radel.toml`.
+The four analog blocks (sampling switches, DAC arrays, comparator and bias)
+are simulated from their extracted layouts (capacitance only) in every row
+that holds them. The worst value over the corners that a row names is given,
+with the corner where it fell. The corners are tt (1.2 V, 27 C), ss_cold
+(1.08 V, -20 C) and ff_hot (1.32 V, 85 C), with five mismatch samples where a
+row asks for them.
 
 | Row                | Limit        | Worst figure | Where         | Source    |
 |--------------------|--------------|--------------|---------------|-----------|
-| conversion_tt      | 56 dB min    | 59.35 dB     | tt            | schematic, comparator and bias extracted |
-| staircase_fast     | 3 LSB max    | 0.726 LSB    | tt            | schematic, comparator and bias extracted |
-| staircase_slow     | 3 LSB max    | 0.726 LSB    | tt            | schematic, comparator and bias extracted |
-| staircase_mismatch | 3 LSB max    | 0.464 LSB    | tt, 5 samples | schematic, comparator and bias extracted |
-| monotonic_fast     | 0 max        | 0            | every corner  | schematic, comparator and bias extracted |
-| monotonic_slow     | 0 max        | 0            | every corner  | schematic, comparator and bias extracted |
-| decision_time      | 25 ns max    | 1.665 ns     | ss_cold       | extracted |
+| conversion_tt      | 56 dB min    | 59.13 dB     | tt            | extracted |
+| staircase_fast     | 3 LSB max    | 0.607 LSB    | tt            | extracted |
+| staircase_slow     | 3 LSB max    | 0.607 LSB    | tt            | extracted |
+| staircase_mismatch | 3 LSB max    | 0.571 LSB    | tt, 5 samples | extracted |
+| monotonic_fast     | 0 max        | 0            | every corner  | extracted |
+| monotonic_slow     | 0 max        | 0            | every corner  | extracted |
+| decision_time      | 25 ns max    | 1.675 ns     | ss_cold       | extracted |
 | comparator_noise   | 600 uV max   | 124.0 uV     | ff_hot        | extracted, .noise estimate |
-| wake               | 3 LSB max    | 0 LSB        | every corner  | schematic, comparator and bias extracted |
-| power_fast         | 80 uW max    | 36.50 uW     | tt            | schematic, comparator and bias extracted |
-| pd_current         | 0.5 uA max   | 0.128 uA     | ff_hot        | schematic, comparator and bias extracted |
-| bias_startup       | 500 ns max   | 415.6 ns     | ss_cold       | extracted |
-| power_slow (stretch) | 15 uW max  | 6.10 uW      | tt            | schematic, comparator and bias extracted |
-| offset (reported)  | none         | 1.30 LSB sigma | tt, 5 samples | schematic, comparator and bias extracted |
-| model_sndr_fast    | 56 dB min    | 60.36 dB     | ff_hot, 4 samples a corner | model on block runs, comparator and bias extracted |
-| model_sndr_slow    | 56 dB min    | 59.29 dB     | ff_hot, 4 samples a corner | model on block runs, comparator and bias extracted |
-| model_dnl (stretch) | 0.5 LSB max | 0.268 LSB    | ff_hot, 4 samples a corner | model on block runs, comparator and bias extracted |
-| agreement          | 1 LSB rms max | 0.5 LSB rms | tt and ff_hot | model against schematic, comparator and bias extracted |
+| wake               | 3 LSB max    | 0 LSB        | every corner  | extracted |
+| power_fast         | 80 uW max    | 36.76 uW     | tt            | extracted |
+| pd_current         | 0.5 uA max   | 0.131 uA     | ff_hot        | extracted |
+| bias_startup       | 500 ns max   | 419.6 ns     | ss_cold       | extracted |
+| power_slow (stretch) | 15 uW max  | 6.13 uW      | tt            | extracted |
+| offset (reported)  | none         | 1.23 LSB sigma | tt, 5 samples | extracted |
+| model_sndr_fast    | 56 dB min    | 60.04 dB     | tt, 4 samples a corner | model on extracted block runs |
+| model_sndr_slow    | 56 dB min    | 59.37 dB     | ff_hot, 4 samples a corner | model on extracted block runs |
+| model_dnl (stretch) | 0.5 LSB max | 0.299 LSB    | ff_hot, 4 samples a corner | model on extracted block runs |
+| agreement          | 1 LSB rms max | 0.71 LSB rms | ss_cold      | model against extracted |
 | logic_bench        | 0 max        | 0            | RTL around the model | Icarus |
 | logic_reset        | 0 max        | 0            | RTL          | Icarus |
 | flow_violations    | 0 max        | 0            | stock OpenROAD flow | routed sar_logic, 211 cells |
@@ -77,47 +78,52 @@ mismatch samples where a row asks for them.
 
 The project's own rows in signoff/radel.toml hold the range crossing at ff_hot
 with VDDA and VDDD at 1.08 V, the preamplifier gain, the top-plate headroom,
-the multiplexed-channel crosstalk and the plan's switch and DAC budgets. Their
-figures from the same run are given below.
+the multiplexed-channel crosstalk, the tail-enable delay and the plan's switch
+and DAC budgets. Their figures from the same run are given below.
 
 | Row                       | Limit        | Worst figure | Where             |
 |---------------------------|--------------|--------------|-------------------|
-| staircase_fast_low_supply | 3 LSB max    | 0.405 LSB    | ff_hot, 1.08 V    |
-| staircase_slow_low_supply | 3 LSB max    | 0.405 LSB    | ff_hot, 1.08 V    |
+| staircase_fast_low_supply | 3 LSB max    | 0.583 LSB    | ff_hot, 1.08 V    |
+| staircase_slow_low_supply | 3 LSB max    | 0.667 LSB    | ff_hot, 1.08 V    |
 | monotonic (both, low supply) | 0 max     | 0            | ff_hot, 1.08 V    |
 | preamp_gain (four rows)   | 5 min        | 5.76         | ff_hot, fast, 0.72 V |
 | preamp_gain, low supply   | 5 min        | 5.09         | ff_hot, 1.08 V, fast, 0.72 V |
-| top_plate_headroom        | 0 V min      | 0.079 V      | ss_cold           |
+| top_plate_headroom        | 0 V min      | 0.076 V      | ss_cold           |
+| tail_delay                | 0 ns min     | 8.61 ns      | ff_hot            |
 | crosstalk_ff_hot          | 0.5 LSB max  | 0 LSB        | ff_hot            |
 | crosstalk_ff_hot_low_supply | 0.5 LSB max | 0 LSB       | ff_hot, 1.08 V    |
-| switch_ron                | 200 ohm max  | 137.4 ohm    | ss_cold           |
-| switch_ron_spread         | 50 ohm max   | 48.6 ohm     | ss_cold           |
-| switch_track              | 0.25 LSB max | 0.006 LSB    | ff_hot            |
-| switch_droop              | 0.25 LSB max | 0.244 LSB    | ff_hot            |
-| switch_device_voltage     | 1 max (of VDDA) | 1.085     | ss_cold, not met  |
-| switch_junction_voltage   | 1 max (of 2 VDDA) | 0.986   | ss_cold           |
-| dac_unit                  | 10 to 14 fF  | 11.04 to 13.39 fF | ff_hot, ss_cold |
-| dac_ct                    | 8 pF max     | 6.85 pF      | ss_cold           |
-| dac_gain_error            | 3 % max      | 1.74 %       | ff_hot            |
-| dac_tau                   | 3 ns max     | 1.60 ns      | ss_cold           |
-| dac_leak                  | 0.3 uA max   | 0.0045 uA    | ff_hot            |
-| comparator_offset (reported) | none      | 1.92 mV sigma | tt, 5 samples    |
+| switch_ron                | 200 ohm max  | 128.7 ohm    | ss_cold           |
+| switch_ron_spread         | 50 ohm max   | 42.3 ohm     | ss_cold           |
+| switch_track              | 0.25 LSB max | 0.005 LSB    | ff_hot            |
+| switch_droop              | 0.25 LSB max | 0.228 LSB    | ff_hot            |
+| switch_device_voltage     | 1 max (of VDDA) | 1.073     | ss_cold, not met  |
+| switch_junction_voltage   | 1 max (of 2 VDDA) | 0.985   | ss_cold           |
+| dac_unit                  | 10 to 14 fF  | 11.59 to 13.94 fF | ff_hot, ss_cold |
+| dac_ct                    | 8 pF max     | 7.10 pF      | ss_cold           |
+| dac_gain_error            | 3 % max      | 1.45 %       | ff_hot            |
+| dac_tau                   | 3 ns max     | 1.79 ns      | ss_cold           |
+| dac_leak                  | 0.3 uA max   | 0.0044 uA    | ff_hot            |
+| comparator_offset (reported) | none      | 2.01 mV sigma | tt, 5 samples    |
 
 The comparator noise splits into 119.8 uV from the preamplifier and 31.8 uV
-from the latch at ff_hot (109.0 and 30.0 uV at tt). signoff/comparator.toml and
-signoff/bias.toml pass DRC, LVS and their rows on the extracted netlists in
-the same run (doc/layout.rst). The model bench simulates the blocks at each
-corner and mismatch sample before it runs the real-number model, and the
-agreement bench compares the model with the transistor fast staircase
-(doc/model.rst). All four planted faults are caught in the same run: the
-bias start-up injector and the DAC's capacitor 6 in circuits, a floating
-dummy gate in the bias layout, and the valid flag left out of the sequencer's
-reset. The datasheet is doc/datasheet.rst. The long decks run the RTL in Icarus through d_cosim, and
-pd_current runs the gate-level logic. Open items, including the plan budgets
-that the circuit misses, are listed in signoff/pending. Design failures and
-their fixes are in doc/failures.rst, the design-review table in
-doc/design_review.rst, range crossings in doc/crossings.rst and CPU times in
-doc/cpu_time.rst.
+from the latch at ff_hot (109.0 and 30.0 uV at tt). Each drawn block has a
+configuration of its own, which passes DRC, LVS and its row on the extracted
+netlist in the same run, with SIGNOFF PASS: signoff/bias.toml (bias_startup),
+signoff/comparator.toml (decision_time), signoff/cdac.toml (dac_weight_error,
+0.042 LSB at most against 0.25) and signoff/sample_switch.toml (switch_track,
+0.005 LSB at most against 0.25). The layouts are described in doc/layout.rst.
+The model bench simulates the blocks at each corner and mismatch sample
+before it runs the real-number model, and the agreement bench compares the
+model with the transistor fast staircase (doc/model.rst). All five planted
+faults are caught in the same run: the bias start-up injector and half of
+the DAC's capacitor 6 in circuits, a floating dummy gate in the bias layout,
+a unit of the DAC's capacitor 8 on capacitor 7's strap in the array layout,
+and the valid flag left out of the sequencer's reset. The datasheet is
+doc/datasheet.rst. The long decks run the RTL in Icarus through d_cosim, and
+pd_current runs the gate-level logic. Open items are listed in
+signoff/pending. Design failures and their fixes are in doc/failures.rst, the
+design-review table in doc/design_review.rst, range crossings in
+doc/crossings.rst and CPU times in doc/cpu_time.rst.
 
 ## 3. Use
 
@@ -152,11 +158,16 @@ These commands do all the set-up and run the work:
 ```
 make test          # builds every view, runs the Tcl and Icarus tests
 make model         # block decks and the model at typical, about 2 minutes
-make conversion    # the transistor sine record at typical, about 14 minutes
+make conversion    # the transistor sine record at typical, about 16 minutes
 make agreement     # transistor fast staircase against the model, about 4 minutes
 make logic_bench   # logic bench around the model and the reset test
 make flow          # sar_logic through the stock OpenROAD flow, about 1 minute
 ```
+
+The leaf schematics are in cells/, the assemblies in netlist/, the benches in
+benches/, the layout scripts in layout/, the real-number model and its Tcl in
+model/, the flow's scripts in flow/, and scripts/ holds the measurement and
+plot scripts that the benches share.
 
 `make model` is the quick look at a conversion: it simulates the blocks at
 the corner given as `CORNER` (tt by default), then converts a 4096-sample sine
@@ -165,14 +176,16 @@ targets print a line as each run starts and ends, since signoff prints
 nothing while ngspice runs.
 
 `make signoff` runs `signoff run signoff/radel.toml` on every bench at every
-corner, as CI does, and CI also runs signoff/comparator.toml and
-signoff/bias.toml, which check the drawn blocks (DRC, LVS and their rows on the
-extracted netlists). Only a last line of SIGNOFF PASS is signed off. SIGNOFF
+corner, as CI does, and CI also runs signoff/comparator.toml,
+signoff/bias.toml, signoff/cdac.toml and signoff/sample_switch.toml, which
+check the drawn blocks (DRC, LVS and their rows on the extracted netlists). Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item stands on signoff/pending, the list of what
 is not met or not built yet, which CI prints.
 
 The layouts are written to build/layout/ by `make layout`, which `make all`
-runs, and `make plots` redraws doc/layout_bias.png, doc/layout_comparator.png
-and doc/layout_sar_logic.png from them with layout/png.py, and the
-datasheet's curves from the last `signoff run` with scripts/plots.py. `make crossings` runs the block benches at
-the range crossings that the locked corners leave out (doc/crossings.rst).
+runs, and `make plots` redraws doc/layout_bias.png, doc/layout_comparator.png,
+doc/layout_cdac.png, doc/layout_sample_switch.png and doc/layout_sar_logic.png
+from them with layout/png.py, and the datasheet's curves from the last
+`signoff run` with scripts/plots.py. `make crossings` runs the block benches
+and the slow staircase at the range crossings that the locked corners leave
+out (doc/crossings.rst).
