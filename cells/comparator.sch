@@ -19,7 +19,7 @@ T {comparator.sch  preamplifier, StrongARM latch and SR latch} -400 -660 0 0 0.3
 T {MODE high divides the tail by eight and multiplies the loads by eight.} -400 -600 0 0 0.3 0.3 {}
 T {The load drop is 65 n Vt ln8 RL/RB, 0.31 V at 27 C, so it tracks across rppd corners.} -400 -570 0 0 0.3 0.3 {}
 T {TRK, its delayed copy or PD opens the tail, the equalizer holds both outputs at VDDA and M53 holds COMMON there.} -400 -540 0 0 0.3 0.3 {}
-T {The tail turns on 9 to 16 ns after TRK falls, at least 8.7 ns after the sampling switches open.} -400 -510 0 0 0.3 0.3 {}
+T {The tail turns on 9 to 16 ns after TRK falls, at least 8.6 ns after the sampling switches open.} -400 -510 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=9u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=AMP_N}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
