@@ -154,7 +154,7 @@ proc land {net x width} {
     layout::via via3 $x [expr {$y + 0.5}]
     layout::segment metal3 $x [expr {$y + 0.65}] $x [expr {$y - 0.15}] 0.3
     layout::via via2 $x $y
-    lappend layout::spans(BOT,$net) $x
+    layout::reach BOT $net $x
 }
 
 # Outer columns: one Metal5 bar over the column's sixteen plates

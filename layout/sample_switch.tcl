@@ -65,7 +65,6 @@ layout::row $y GP P_TOP SDP P_BOT [list \
     MU   sg13_lv_pmos 40.9 0 [small 0.3]     {D N1    G KEEP  S VDDA} \
     MXNP sg13_lv_pmos 42.5 0 [small 0.3]     {D XN    G TRK   S VDDA} \
 ]
-set nwell_clock [list $rail(P_TOP) $rail(P_BOT)]
 layout::skip 2.0
 
 # ------------------------------------------------------------------------------
@@ -105,7 +104,6 @@ layout::row $y GB B_TOP SDB B_BOT [list \
 fingers MPON sg13_lv_pmos 32.4 $y {w 2 l 0.13 nf 2} \
     {G0 X G1 X D0 CBT S1 G D2 CBT} GB SDB B_BOT
 layout::reach SDB G 31.7
-set nwell_boost [list $rail(B_TOP) $rail(B_BOT)]
 layout::skip 2.0
 
 # ------------------------------------------------------------------------------
