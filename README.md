@@ -48,7 +48,9 @@ are simulated from their extracted layouts (capacitance only) in every row
 that holds them. The worst value over the corners that a row names is given,
 with the corner where it fell. The corners are tt (1.2 V, 27 C), ss_cold
 (1.08 V, -20 C) and ff_hot (1.32 V, 85 C), with five mismatch samples where a
-row asks for them.
+row asks for them. The whole `.ci/run` of commit 35cd9ab on a clean clone,
+which changes only documents and layout-script code that writes the same GDS,
+gave every figure below unchanged (21.3 minutes).
 
 | Row                | Limit        | Worst figure | Where         | Source    |
 |--------------------|--------------|--------------|---------------|-----------|
