@@ -4,12 +4,9 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Models and cells
+* Cells
 * ------------------------------------------------------------------------------
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $ROOT/build/cells/sample_switch.spice
 .include $ROOT/build/cells/cdac.spice
 

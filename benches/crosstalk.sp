@@ -14,6 +14,7 @@
 .include $ROOT/netlist/radel_adc_rtl.spice
 .include $ROOT/netlist/sar_logic_cosim.spice
 .include $ROOT/benches/include/harness.spice
+.include $ROOT/benches/include/loads.spice
 
 xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 radel_adc_rtl
 

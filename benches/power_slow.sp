@@ -17,6 +17,7 @@
 .include $ROOT/netlist/radel_adc_rtl.spice
 .include $ROOT/netlist/sar_logic_cosim.spice
 .include $ROOT/benches/include/harness.spice
+.include $ROOT/benches/include/loads.spice
 
 vinp input_p 0 pwl(0 0 {t_ramp} {0.6 + level / 2})
 rinp input_p VINP 1k

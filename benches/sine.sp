@@ -21,6 +21,10 @@
 .include $ROOT/netlist/sar_logic_cosim.spice
 .include $ROOT/benches/include/harness.spice
 
+* No buffers load the outputs here. The RTL's bridges drive them as ideal
+* sources, so the record gave the same sndr_db without them, in a tenth less
+* time.
+
 * The common mode ramps up with the supplies, and the sine starts at zero
 vcommon common 0 pwl(0 0 {t_ramp} 0.6)
 vinp input_p common sin(0 {amplitude / 2} {f_input})

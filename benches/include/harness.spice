@@ -1,5 +1,5 @@
 * ==============================================================================
-* harness.spice  Supplies, controls and output loads of converter benches
+* harness.spice  Supplies and controls of converter benches
 * ==============================================================================
 
 * Expects t_clock, t_wake, t_start and mode from the deck. The supplies ramp
@@ -28,22 +28,6 @@ vmode  mode_in  0  pwl(0 0 {t_ramp} {mode * vddd})
 rmode  mode_in  MODE  50
 vclock clock_in 0  pulse(0 {vddd} {t_start} 1n 1n {t_clock / 2 - 1n} {t_clock})
 rclock clock_in CLK   50
-
-* ------------------------------------------------------------------------------
-* One buffer on every output
-* ------------------------------------------------------------------------------
-
-xload9    load9    D9    VDDD 0 sg13g2_buf_1
-xload8    load8    D8    VDDD 0 sg13g2_buf_1
-xload7    load7    D7    VDDD 0 sg13g2_buf_1
-xload6    load6    D6    VDDD 0 sg13g2_buf_1
-xload5    load5    D5    VDDD 0 sg13g2_buf_1
-xload4    load4    D4    VDDD 0 sg13g2_buf_1
-xload3    load3    D3    VDDD 0 sg13g2_buf_1
-xload2    load2    D2    VDDD 0 sg13g2_buf_1
-xload1    load1    D1    VDDD 0 sg13g2_buf_1
-xload0    load0    D0    VDDD 0 sg13g2_buf_1
-xloaddone loaddone DONE  VDDD 0 sg13g2_buf_1
 
 .csparam vddd_level = {vddd}
 .csparam t_first    = {t_start}

@@ -5,6 +5,13 @@
 * Expects t_period, record_conversions, record_cycles and record_levels
 * (with level1 to level8 where it is 1) from the deck as .csparam.
 
+* Only the nodes below are kept. Saving every node of the extracted arrays
+* held about 2 GB by the end of a sine record.
+.save v(VDDA) v(VINP) v(VINN) v(DONE)
++ v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
++ v(xadc.xcore.topp) v(xadc.xcore.topn)
++ v(xadc.xcore.xswitchp.g) v(xadc.xcore.xswitchn.g)
+
 .control
 run
 * The top plates float in power-down, so the first tracking phase is left out
