@@ -234,11 +234,13 @@ proc flow::run {root work} {
     # Yosys's abc hangs on a long TMPDIR.
     set ::env(TMPDIR) /tmp
     set log [file join $work flow.log]
+
+    # One core, because signoff counts the flow as one job of its -j.
     set start [clock milliseconds]
     set failed [catch {
         exec -ignorestderr make -C $work -f [file join $flow_home Makefile] \
             DESIGN_CONFIG=[file join $root flow config.mk] \
-            WORK_HOME=$work FLOW_VARIANT=base NUM_CORES=2 >& $log
+            WORK_HOME=$work FLOW_VARIANT=base NUM_CORES=1 >& $log
     } message]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     if {$failed} {
