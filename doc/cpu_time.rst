@@ -2,289 +2,276 @@
 RADEL bench CPU time
 =====================
 
-1. Measured times
-=================
+1. Jobs and time-outs
+=====================
 
-Each bench was run alone with ``signoff sim signoff/radel.toml BENCH --corner
-CORNER --samples 0`` on one thread of this machine, timed with
-``/usr/bin/time``. The table gives the CPU seconds of that run. A full
-``signoff run`` runs every bench at each of its corners, five mismatch samples
-of staircase_fast, and the planted fault's bench at every corner, spread over
-the machine's cores.
+``.ci/run`` runs ``signoff run`` on signoff/radel.toml and on the four
+drawn-block configurations, and the jobs of all runs at one time never exceed
+the machine's cores, as ``nproc`` reads them. Each job is one ngspice process
+on one thread, one Icarus model record or one OpenROAD flow on one core. The
+rule is given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 15 15 15
+   :widths: 30 70
+
+   * - Quantity
+     - Rule
+   * - Jobs in all
+     - Half of the cores and one more from four cores on, every core below
+       four (5 on 8 cores, 3 on 4, 2 on 2)
+   * - signoff/radel.toml
+     - Starts first, with the jobs less a fifth of them (4 on 8 cores)
+   * - Drawn blocks
+     - bias, cdac, comparator and sample_switch one after another on that
+       fifth, beside the converter's run. Where the fifth is under one job,
+       they run after it on every job.
+
+The sine record, the longest deck, is the first bench in signoff/radel.toml
+and signoff starts it first.
+
+Half of the cores and one more are used because the eight processors of the
+machine that made these tables share four cores in pairs. A fixed hashing
+load (``sha256sum`` of 1.5 GB of zeros) took 1.68 s alone, 1.69 s four at a
+time and 2.64 s eight at a time. The decks behave alike: staircase_fast at
+tt took 145 CPU-seconds alone and 204 with every processor busy, and the
+sine record 961 and 1414. With every processor busy the sign-off runs alone
+cost 180 CPU-minutes, the whole budget that keeps a 2-core machine within
+120 minutes. Two clean-clone CI runs with six jobs then took 161 and 182
+CPU-minutes, because the same decks ran up to 23 % slower in the second
+(section 4), so the jobs were cut to five.
+
+Each bench of signoff/radel.toml sets its time-out (``minutes``) to three
+times the longest CPU time of one of its runs in section 2, rounded up to
+five minutes, so a machine twice as slow per thread still meets every
+time-out with a third of it to spare. The benches of the drawn-block
+configurations keep signoff's default of 30 minutes, over twelve times their
+longest run.
+
+2. Deck times
+=============
+
+Three whole runs on this machine give the times below. The first is one
+``signoff run -j 5 signoff/radel.toml`` of commit 83f94e1, with the four
+drawn-block configurations run one after another with ``-j 2`` beside it and
+a sine record on the last processor, so every processor was busy. The other
+two are the clean-clone ``.ci/run`` of commits cc7b5ba and 99b7d65 (section
+4), with six jobs. In each the CPU time of each process was read from /proc
+every two seconds and summed by run folder. The table gives the longest run
+of each bench in CPU-seconds and the time-out taken from the longest of the
+three. A time differs by up to 35 % between the runs, because it depends on
+which decks share a core with it and on the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 16 16 14
 
    * - Bench
-     - Logic
-     - tt (s)
-     - ss_cold (s)
-     - ff_hot (s)
+     - Every processor busy (s)
+     - CI, cc7b5ba (s)
+     - CI, 99b7d65 (s)
+     - Time-out (min)
    * - sine
-     - RTL, d_cosim
-     - 521
-     - not run
-     - not run
-   * - staircase_fast
-     - RTL, d_cosim
-     - 61
-     - 81
-     - 71
+     - 1414 (tt, with buffers)
+     - 982
+     - 1209
+     - 75
+   * - agreement
+     - about 280
+     - about 380
+     - about 370
+     - 20
+   * - crosstalk
+     - 252
+     - 344
+     - 315
+     - 20
    * - staircase_slow
-     - RTL, d_cosim
-     - 84
-     - 100
-     - 100
-   * - wake
-     - RTL, d_cosim
-     - 42
-     - 45
-     - 37
-   * - power_fast
-     - RTL, d_cosim
-     - 32
-     - not run
-     - not run
-   * - power_slow
-     - RTL, d_cosim
-     - 21
-     - not run
-     - not run
-   * - pd_current
-     - gate level
-     - not run
-     - not run
-     - 36
-   * - comparator_delay
-     - none
+     - 323
+     - 270
+     - 276
+     - 20
+   * - staircase_fast
+     - 228
+     - 187
+     - 191
      - 15
-     - not timed
-     - not timed
-   * - comparator_noise
-     - none
-     - 5
-     - not timed
-     - not timed
-   * - bias_startup
-     - none
-     - 9
-     - not timed
-     - not timed
-   * - sample_switch
-     - none
-     - 25
-     - not timed
-     - not timed
-   * - cdac
-     - none
+   * - model
+     - about 145
+     - about 135
+     - about 170
      - 10
-     - not timed
-     - not timed
+   * - sample_switch
+     - 139
+     - 111
+     - 134
+     - 10
+   * - comparator_delay
+     - 117
+     - 71
+     - 82
+     - 10
+   * - wake
+     - 95
+     - 75
+     - 108
+     - 10
+   * - comparator_offset
+     - 76
+     - 89
+     - 103
+     - 10
+   * - power_fast
+     - 67
+     - 58
+     - 75
+     - 5
+   * - power_slow
+     - 53
+     - 75
+     - 68
+     - 5
+   * - tail_delay
+     - 31
+     - 51
+     - 41
+     - 5
+   * - pd_current
+     - 50
+     - 40
+     - 53
+     - 5
+   * - cdac
+     - 48
+     - 34
+     - 33
+     - 5
+   * - bias_startup
+     - 28
+     - 29
+     - 31
+     - 5
+   * - comparator_noise
+     - 14
+     - 10
+     - 12
+     - 5
+   * - flow
+     - 58 wall, one core
+     - 44
+     - 44
+     - 5
+   * - logic
+     - under 5
+     - under 5
+     - under 5
+     - 5
 
-The staircase_fast figure at tt is the mean of three runs (nominal and two
-mismatch samples, 183 s in all). Rows that the specification holds at one
-corner are not run at the others, and "not timed" marks corners that were run
-but not timed.
+The model and agreement benches run Icarus from the project's root, so
+their Icarus time (320, 331 and 379 CPU-seconds over the fifteen model
+records of a run) was shared out evenly. In the first run the converter's whole run
+took 9695 CPU-seconds and 36.7 minutes of wall time on five jobs, 1905 s of
+it for the specification rows and 294 s for the three planted faults. The
+drawn blocks took 87 (bias), 252 (cdac), 324 (comparator) and 429
+(sample_switch) CPU-seconds.
 
-2. Solver settings
+3. Sine record
+==============
+
+The sine record converts 64 samples in fast mode and costs 961
+CPU-seconds at tt alone (``signoff sim signoff/radel.toml sine --corner
+tt``). A profile of the running deck shows three quarters of the time in
+the PSP transistor model's evaluation and its powers and logarithms, and
+little in the matrix solution. The ways tried to cut it are listed below,
+each run at tt with at most three other runs beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 14 36
+
+   * - Change
+     - sndr_db
+     - CPU (s)
+     - Result
+   * - None (commit 4f89765)
+     - 59.126
+     - 961
+     - Memory grew to about 2 GB, because every node was kept
+   * - Keep only the nodes that the record reads
+     - 59.126
+     - 966
+     - Taken: 70 MB in place of 2 GB, the same figures
+   * - Step limit of a bit period over 8 (32.6 ns)
+     - 57.566
+     - 971
+     - Dropped: another figure and no gain
+   * - Step limit of a bit period over 4 (65.1 ns)
+     - 54.014
+     - 941
+     - Dropped: another figure
+   * - KLU in place of the default solver
+     - not finished
+     - over 975
+     - Dropped: slower
+   * - No buffers on the outputs, which the RTL's ideal bridges drive
+     - 59.126
+     - 871
+     - Taken: 10 % less than the 965 s of the record before it, run beside
+       it, with the same sndr_db
+
+The step limit stays at the 20 ns of every converter deck. It bounds the
+step between the clock edges, while the edges themselves set most of the
+101,678 time points, so a longer limit saved little and changed the figure.
+The sine record now keeps only the nodes that it reads and has no output
+buffers, and costs 871 CPU-seconds alone at tt with the same sndr_db of
+59.126. The other converter decks keep their buffers, because their figures
+were already established with them. The gate-level pd_current deck needs
+them, since there the outputs are driven by real cells.
+
+4. Whole run
+============
+
+The whole runs of ``.ci/run`` on a clean clone with an empty HOME are listed
+below, with the times that ``time bash .ci/run`` printed. The first two ran
+six jobs (the converter's run on five, the drawn blocks on the sixth), and
+the third the five jobs of section 1. The third also missed the budget of
+180 CPU-minutes, which stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 14 46
+
+   * - Commit
+     - Jobs
+     - Wall (min)
+     - User CPU (min)
+     - Converter's run
+   * - cc7b5ba
+     - 6
+     - 35.2
+     - 161.1
+     - rows 1762 s, faults 337 s, sine record 982 CPU-seconds
+   * - 99b7d65
+     - 6
+     - 38.3
+     - 182.2
+     - rows 1984 s, faults 290 s, sine record 1209 CPU-seconds
+   * - 0dcd41b
+     - 5
+     - 45.4
+     - 183.6
+     - all verdicts as in the first two
+
+The second run changed only time-outs and documents, and gave the same
+figures as the first, so its 13 % more CPU time comes from the machine. In the
+first run the drawn blocks' rows took 68 s (bias), 88 s and 62 s for the
+planted fault (cdac), 196 s (comparator) and 301 s (sample_switch).
+
+5. Solver settings
 ==================
 
 The converter decks use Gear integration at ngspice's default relative
 tolerance and a 20 ns output step, which also caps the internal step. At tt
 the staircase_fast deck gave the same eight codes with reltol 1e-4 (151 s) as
 with the default (81 s), and a 20 ns step cut that to 71 s, again with the same
-codes. The slow-mode decks give the step limit explicitly.
-
-3. Extracted blocks
-===================
-
-Once the comparator and the bias were drawn, every bench that holds them
-simulates their extracted netlists (capacitance only). The block benches were
-timed again at tt as in section 1, with both blocks extracted and the retuned
-comparator, using ``/usr/bin/time`` on ``signoff sim signoff/radel.toml
-BENCH --corner tt``. The times include signoff's own extraction, which takes a
-few seconds.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 25 25
-
-   * - Bench
-     - Schematic (s)
-     - Extracted (s)
-   * - comparator_delay
-     - 15
-     - 98
-   * - bias_startup
-     - 9
-     - 34
-
-The schematic times are those of section 1, taken on the first circuit's
-comparator. The extracted netlists carry about 460 fF of wiring in the
-comparator and 220 fF in the bias, split over many more nodes, and ngspice
-takes smaller steps at the latch edges.
-
-The whole ``.ci/run`` of commit 3fb195d on a clean clone, with both blocks
-extracted in every configuration, took 18.3 minutes of wall time on 8 cores.
-The spec check of ``signoff run signoff/radel.toml`` took 894 s of that, and
-the runs of signoff/bias.toml and signoff/comparator.toml under 3 minutes
-together. One
-crosstalk deck takes 130 to 170 CPU-seconds, and signoff runs it once for each
-of its two rows. The sample_switch deck takes 50 to 67 CPU-seconds.
-
-4. Model, logic and flow
-========================
-
-The command benches were timed with ``/usr/bin/time`` on ``signoff sim
-signoff/radel.toml BENCH --corner CORNER --samples 0``, one at a time or two
-side by side, with the comparator and the bias extracted. The table gives the
-CPU seconds of the whole command.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 18 15 15 15
-
-   * - Bench
-     - Content
-     - tt (s)
-     - ss_cold (s)
-     - ff_hot (s)
-   * - model
-     - block decks, model in Icarus
-     - 125
-     - not timed
-     - 136
-   * - agreement
-     - staircase_fast, block decks, model
-     - not timed
-     - 225
-     - 242
-   * - logic
-     - two Icarus testbenches
-     - under 1
-     - not run
-     - not run
-   * - flow
-     - stock OpenROAD flow, 2 cores
-     - 61 (54 s wall)
-     - not run
-     - not run
-
-Of the model bench, the block decks take about 100 s (the two decision decks
-50 s, the two threshold searches 34 s) and the four model records about 25 s
-(0.6 ms of CPU a conversion in Icarus, of which the 33792-conversion ramp
-takes most). The model rows run at three corners with four mismatch samples.
-The planted DAC fault runs the model bench at tt alone, once on a clean copy
-and once on the faulted one.
-
-The whole ``.ci/run`` of commit c8ea36b took 34 minutes: the sine record
-(16.5 minutes) bounds the spec check of signoff/radel.toml, and the planted
-faults start after it. The DAC fault then ran the model rows' twelve runs on
-two cores in 14 minutes. A later run with the model and agreement benches
-split over two processes each was stopped after 27 minutes, when its sine
-record had taken 23 minutes and was still running.
-
-The whole ``.ci/run`` of commit 6c89529, with the DAC fault at tt and the
-three configurations side by side, took 23.6 minutes on 8 cores: the spec
-check of signoff/radel.toml 1114 s, its faults 281 s, and signoff/bias.toml
-and signoff/comparator.toml beside it. The run of commit ef13e21, which gives
-the same figures, took 21.8 minutes (spec check 997 s, faults 298 s), and
-that of commit 6f64f82, again with the same figures, 26.0 minutes (spec check
-1204 s, faults 343 s).
-
-5. Drawn array and switch
-=========================
-
-Once the DAC array and the sampling switch were drawn, every bench that holds
-them simulates their extracted netlists, so all four analog blocks run
-extracted. Each array side is then 512 unit cap_cmim instances, each a kit
-subcircuit with its own series resistor and inner node, in place of eleven
-strips. Every bench that holds the array was run at tt with ``/usr/bin/time``
-on ``signoff sim CONFIG BENCH --corner tt --samples 0``, once with the array
-from its schematic (unit instances, no wire loads) and once extracted, the
-three other blocks extracted in both. The pairs ran six at a time on the 8
-cores of this machine, at commit f1df787. The table gives the CPU seconds of
-each command, which for staircase_fast, staircase_slow and crosstalk holds
-the deck at tt and the deck at tt with 1.08 V.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 20 15
-
-   * - Bench
-     - Array schematic (s)
-     - Array extracted (s)
-     - Change
-   * - sine
-     - 857
-     - 925
-     - +8 %
-   * - staircase_fast
-     - 251
-     - 265
-     - +6 %
-   * - staircase_slow
-     - 333
-     - 363
-     - +9 %
-   * - wake
-     - 58
-     - 64
-     - +10 %
-   * - crosstalk
-     - 452
-     - 491
-     - +9 %
-   * - power_fast
-     - 44
-     - 48
-     - +8 %
-   * - power_slow
-     - 45
-     - 52
-     - +16 %
-   * - sample_switch
-     - 80
-     - 74
-     - -8 %
-   * - cdac
-     - 16
-     - 20
-     - +25 %
-   * - tail_delay
-     - 28
-     - 31
-     - +10 %
-   * - model
-     - 105
-     - 107
-     - +2 %
-   * - agreement
-     - 199
-     - 210
-     - +6 %
-
-The staircase_fast pair was run three at a time at commit 71be294, before the
-comparator gained M53, and the same command on the eleven-strip array gave
-226 s at commit 35016b0, so the unit instances cost about 11 % there and
-their extraction 6 % more. The sine record took 786 s at tt with the eleven-strip
-array and the schematic switch (commit 97e2ff8, comparator with M53, one
-run), so drawing both blocks costs it about 18 %. The cdac figure includes
-signoff's extraction of the array, about 4 s. The sample_switch bench reads lower extracted, which is
-within the spread of runs that share the machine. pd_current runs at ff_hot
-alone and was not timed here.
-
-6. Whole run
-============
-
-The whole ``.ci/run`` of commit 3c58ef3 on a clean clone, with the four
-analog blocks extracted in every configuration, took 21.2 minutes of wall
-time on 8 cores and 131.4 minutes of user CPU time (1.2 minutes of system
-time), as ``time bash .ci/run`` printed. That is within the 180 CPU-minutes
-that keep a 2-core machine within 120 minutes. The spec check of
-``signoff run signoff/radel.toml`` took 1025 s and its three planted faults
-234 s. signoff/cdac.toml spent 141 s on its row and 127 s on its planted
-fault, signoff/sample_switch.toml 387 s, signoff/comparator.toml 293 s and
-signoff/bias.toml 121 s on theirs, all beside the converter's run at a lower
-priority.
+codes. These times were taken on the first circuit, with schematic blocks.

@@ -122,7 +122,7 @@ and come from the ``.ci/run`` of the same commit.
      - 0.667
      - 0.429
      - 0.464
-   * - crosstalk (LSB)
+   * - crosstalk, whole codes (LSB)
      - not run
      - 0
      - 0

@@ -216,8 +216,10 @@ the last result of a burst needs one more cycle 0 and 1 before PD rises.
 =============================
 
 Every figure in this section comes from the whole ``.ci/run`` of commit
-3c58ef3 on a clean clone (21.2 minutes on 8 cores), from its
-``signoff run signoff/radel.toml``. The four analog blocks (sampling switches,
+cc7b5ba on a clean clone (35.2 minutes on 8 cores), from its
+``signoff run signoff/radel.toml``. It gave the figures of the earlier run
+of commit 3c58ef3 again, but for the crosstalk row, which now gives the
+residue figure. The four analog blocks (sampling switches,
 DAC arrays, comparator and bias) are simulated from their extracted layouts
 (capacitance only). The sequencer runs as RTL in Icarus through
 ngspice's d_cosim in the converter decks and as gate-level cells in
@@ -295,9 +297,10 @@ the corner where it fell. The table below lists the transistor figures.
      - 0 LSB
      - every corner
      - extracted
-   * - Multiplexed-channel crosstalk, slow mode, +0.8 and -0.8 of full scale
+   * - Multiplexed-channel crosstalk, slow mode, +0.8 and -0.8 of full scale,
+       resolved below one LSB from the top-plate residue
      - 0.5 LSB max (project)
-     - 0 LSB
+     - 0.030 LSB (0.016 LSB at 1.08 V, 0 whole codes)
      - ff_hot, and at 1.08 V
      - extracted
    * - Sampling switch on-resistance over 0.15 to 1.05 V

@@ -9,8 +9,9 @@ The plan was reviewed before design work started. Each finding below names the
 failing case, the fix that the circuit carries and the bench that covers it.
 Results come from the four analog blocks extracted (capacitance only),
 unless a figure says otherwise. Row figures come from the ``.ci/run`` of
-commit 3c58ef3 on a clean clone, which the README quotes, and the others name
-their own run.
+commit cc7b5ba on a clean clone, which the README quotes and which gave
+every row figure of the earlier run of commit 3c58ef3 again, and the others
+name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -65,9 +66,10 @@ their own run.
        sets its step. wake and power_fast were meant to keep the gate-level
        logic too, but stop there with timestep too small (doc/failures.rst).
      - doc/cpu_time.rst, CI wall time
-     - The sine record takes 925 CPU-seconds at tt with the four blocks
-       extracted, and the whole CI run 21.2 minutes on 8 cores
-       (doc/cpu_time.rst).
+     - The sine record takes 871 CPU-seconds at tt alone with the four
+       blocks extracted (982 in CI with six jobs), and the whole CI run 35.2
+       minutes and 161 CPU-minutes on 8 cores. Every bench has a time-out of
+       three times its longest measured run (doc/cpu_time.rst).
    * - R4
      - If the switch closes before the bottom plates fall, a top plate that
        sampled 0.15 V is pulled to -0.1 to -0.3 V.
@@ -123,7 +125,7 @@ their own run.
        bench), and switch_vg_max_v and switch_vds_max_v printed by the
        converter decks
      - The main switch holds: the sine record gives a worst gate voltage of
-       1.150 V and a worst drain-source voltage of 0.836 V at tt (VDDA
+       1.150 V and a worst drain-source voltage of 0.835 V at tt (VDDA
        1.2 V). The sine record runs at tt alone in CI. The bootstrap devices
        do not: switch_device_voltage is 1.043 of VDDA at tt, 1.073 at
        ss_cold and 1.043 at ff_hot on the extracted switch, above VDDA
@@ -182,8 +184,9 @@ analog blocks extracted. Other figures name their own run.
      - An always-off copy of the main switch from the other side's input to
        each top plate (port VINX).
      - crosstalk_ff_hot, crosstalk_ff_hot_low_supply, switch_droop
-     - crosstalk_lsb 0 at ff_hot and at ff_hot with 1.08 V, droop 0.228 LSB at
-       ff_hot.
+     - crosstalk_fine_lsb, the residue figure that the rows judge, 0.030 LSB
+       at ff_hot and 0.016 LSB at ff_hot with 1.08 V, and the whole-code
+       crosstalk_lsb 0 at both. Droop 0.228 LSB at ff_hot.
    * - S4
      - The sample_switch and cdac benches had no rows, so CI never ran them.
      - moderate
@@ -348,7 +351,8 @@ findings on those two blocks are listed below, with figures from the
      - switch_droop, crosstalk_ff_hot and crosstalk_ff_hot_low_supply on
        the extracted switch; switch_track of signoff/sample_switch.toml
      - VIN and VINX each couple 2.6302 fF to VOUT. switch_droop 0.228 LSB
-       at ff_hot, crosstalk 0 LSB at ff_hot and at ff_hot with 1.08 V,
+       at ff_hot, crosstalk 0.030 LSB at ff_hot and 0.016 LSB at ff_hot with
+       1.08 V from the residues (0 whole codes),
        switch_track 0.005 LSB at most. The main device and the dummy were
        not narrowed. The bootstrap capacitor went from 22 to 25 um square
        for the Ron spread at ss_bcs_cold (doc/crossings.rst).

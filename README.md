@@ -41,16 +41,18 @@ The blocks are listed below.
 
 ## 2. Results
 
-Every figure below comes from the whole `.ci/run` of commit 3c58ef3 on a
-clean clone (21.2 minutes on 8 cores), from its `signoff run signoff/radel.toml`.
+Every figure below comes from the whole `.ci/run` of commit cc7b5ba on a
+clean clone (35.2 minutes on 8 cores with six jobs), from its
+`signoff run signoff/radel.toml`.
 The four analog blocks (sampling switches, DAC arrays, comparator and bias)
 are simulated from their extracted layouts (capacitance only) in every row
 that holds them. The worst value over the corners that a row names is given,
 with the corner where it fell. The corners are tt (1.2 V, 27 C), ss_cold
 (1.08 V, -20 C) and ff_hot (1.32 V, 85 C), with five mismatch samples where a
-row asks for them. The whole `.ci/run` of commit 35cd9ab on a clean clone,
-which changes only documents and layout-script code that writes the same GDS,
-gave every figure below unchanged (21.3 minutes).
+row asks for them. Every figure equals that of the earlier runs of commits
+3c58ef3 and 35cd9ab, but for the crosstalk rows, which now judge the residue
+figure. The sine record, whose outputs no longer carry buffers, gave the
+same 59.13 dB.
 
 | Row                | Limit        | Worst figure | Where         | Source    |
 |--------------------|--------------|--------------|---------------|-----------|
@@ -92,8 +94,8 @@ and DAC budgets. Their figures from the same run are given below.
 | preamp_gain, low supply   | 5 min        | 5.09         | ff_hot, 1.08 V, fast, 0.72 V |
 | top_plate_headroom        | 0 V min      | 0.076 V      | ss_cold           |
 | tail_delay                | 0 ns min     | 8.61 ns      | ff_hot            |
-| crosstalk_ff_hot          | 0.5 LSB max  | 0 LSB        | ff_hot            |
-| crosstalk_ff_hot_low_supply | 0.5 LSB max | 0 LSB       | ff_hot, 1.08 V    |
+| crosstalk_ff_hot          | 0.5 LSB max  | 0.030 LSB    | ff_hot            |
+| crosstalk_ff_hot_low_supply | 0.5 LSB max | 0.016 LSB   | ff_hot, 1.08 V    |
 | switch_ron                | 200 ohm max  | 128.7 ohm    | ss_cold           |
 | switch_ron_spread         | 50 ohm max   | 42.3 ohm     | ss_cold           |
 | switch_track              | 0.25 LSB max | 0.005 LSB    | ff_hot            |
@@ -106,6 +108,11 @@ and DAC budgets. Their figures from the same run are given below.
 | dac_tau                   | 3 ns max     | 1.79 ns      | ss_cold           |
 | dac_leak                  | 0.3 uA max   | 0.0044 uA    | ff_hot            |
 | comparator_offset (reported) | none      | 2.01 mV sigma | tt, 5 samples    |
+
+The crosstalk rows judge each channel's code resolved below one LSB from the
+top-plate residue after the last capacitor (crosstalk_fine_lsb), which shows
+a droop growing towards the limit. The whole-code difference, printed beside
+it as crosstalk_lsb, is 0 at both crossings.
 
 The comparator noise splits into 119.8 uV from the preamplifier and 31.8 uV
 from the latch at ff_hot (109.0 and 30.0 uV at tt). Each drawn block has a
@@ -160,7 +167,7 @@ These commands do all the set-up and run the work:
 ```
 make test          # builds every view, runs the Tcl and Icarus tests
 make model         # block decks and the model at typical, about 2 minutes
-make conversion    # the transistor sine record at typical, about 16 minutes
+make conversion    # the transistor sine record at typical, about 15 minutes
 make agreement     # transistor fast staircase against the model, about 4 minutes
 make logic_bench   # logic bench around the model and the reset test
 make flow          # sar_logic through the stock OpenROAD flow, about 1 minute
@@ -180,9 +187,14 @@ nothing while ngspice runs.
 `make signoff` runs `signoff run signoff/radel.toml` on every bench at every
 corner, as CI does, and CI also runs signoff/comparator.toml,
 signoff/bias.toml, signoff/cdac.toml and signoff/sample_switch.toml, which
-check the drawn blocks (DRC, LVS and their rows on the extracted netlists). Only a last line of SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failing item stands on signoff/pending, the list of what
-is not met or not built yet, which CI prints.
+check the drawn blocks (DRC, LVS and their rows on the extracted netlists).
+CI starts the converter's run first and gives the runs jobs (`signoff run -j`)
+that add up to half of the machine's cores and one more, or to every core
+below four. Each bench of signoff/radel.toml has a time-out of three times its
+longest measured run (doc/cpu_time.rst). Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item stands on
+signoff/pending, the list of what is not met or not built yet, which CI
+prints.
 
 The layouts are written to build/layout/ by `make layout`, which `make all`
 runs, and `make plots` redraws doc/layout_bias.png, doc/layout_comparator.png,
