@@ -91,7 +91,7 @@ RUN = @run() { echo "run: $$* starts at $$(date +%T)"; \
 conversion: all
 	$(RUN) sine --corner $(CORNER)
 
-# The model at one corner, about a minute: the quick look at a conversion
+# The model at one corner, about 3 minutes: the quick look at a conversion
 model: all
 	$(RUN) model --corner $(CORNER) --samples 0
 

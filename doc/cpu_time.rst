@@ -7,9 +7,9 @@ RADEL bench CPU time
 
 ``.ci/run`` runs ``signoff run`` on signoff/radel.toml and on the four
 drawn-block configurations, and the jobs of all runs at one time never exceed
-the machine's cores, as ``nproc`` reads them. Each job is one ngspice process
-on one thread, one Icarus model record or one OpenROAD flow on one core. The
-rule is given below.
+the machine's cores. Each job is one ngspice process on one thread, one
+Icarus model record or one OpenROAD flow on one core. The rule is given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -18,10 +18,12 @@ rule is given below.
    * - Quantity
      - Rule
    * - Jobs in all
-     - Half of the cores and one more from four cores on, every core below
-       four (5 on 8 cores, 3 on 4, 2 on 2)
+     - The physical cores, as ``lscpu -p=core,socket`` lists them, never more
+       than ``nproc`` and two where ``nproc`` gives two or more (8 on the
+       machine of section 2, 4 on one of eight processors that share four
+       cores in pairs, 2 on 2)
    * - signoff/radel.toml
-     - Starts first, with the jobs less a fifth of them (4 on 8 cores)
+     - Starts first, with the jobs less a fifth of them (7 on 8 cores)
    * - Drawn blocks
      - bias, cdac, comparator and sample_switch one after another on that
        fifth, beside the converter's run. Where the fifth is under one job,
@@ -30,242 +32,271 @@ rule is given below.
 The sine record, the longest deck, is the first bench in signoff/radel.toml
 and signoff starts it first.
 
-Half of the cores and one more are used because the eight processors of the
-machine that made these tables share four cores in pairs. A fixed hashing
-load (``sha256sum`` of 1.5 GB of zeros) took 1.68 s alone, 1.69 s four at a
-time and 2.64 s eight at a time. The decks behave alike: staircase_fast at
-tt took 145 CPU-seconds alone and 204 with every processor busy, and the
-sine record 961 and 1414. With every processor busy the sign-off runs alone
-cost 180 CPU-minutes, the whole budget that keeps a 2-core machine within
-120 minutes. Two clean-clone CI runs with six jobs then took 161 and 182
-CPU-minutes, because the same decks ran up to 23 % slower in the second
-(section 4), so the jobs were cut to five.
+The jobs follow the physical cores and not the processors, because two
+decks on the two processors of one core each run at little more than half
+speed. On an earlier 8-processor machine whose processors share four cores
+in pairs, a fixed hashing load (``sha256sum`` of 1.5 GB of zeros) took 1.68 s
+alone, 1.69 s four at a time and 2.64 s eight at a time, and the sine record
+ran 1.47 times slower with every processor busy than alone. The machine of
+section 2 has eight cores of one processor each: the same load took 1.40 s
+alone, 1.43 s four at a time and 1.40 s eight at a time.
 
-Each bench of signoff/radel.toml sets its time-out (``minutes``) to three
-times the longest CPU time of one of its runs in section 2, rounded up to
-five minutes, so a machine twice as slow per thread still meets every
-time-out with a third of it to spare. The benches of the drawn-block
-configurations keep signoff's default of 30 minutes, over twelve times their
-longest run.
+Each bench of signoff/radel.toml has a time-out (``minutes``) of at least
+three times the longest CPU time of one of its runs in section 2, so a
+machine twice as slow per thread still meets every time-out with a third of
+it to spare. The benches of the drawn-block configurations keep signoff's
+default of 30 minutes, over fifteen times their longest run (118 s, the
+sample_switch bench at ss_cold in signoff/sample_switch.toml).
 
 2. Deck times
 =============
 
-Three whole runs on this machine give the times below. The first is one
-``signoff run -j 5 signoff/radel.toml`` of commit 83f94e1, with the four
-drawn-block configurations run one after another with ``-j 2`` beside it and
-a sine record on the last processor, so every processor was busy. The other
-two are the clean-clone ``.ci/run`` of commits cc7b5ba and 99b7d65 (section
-4), with six jobs. In each the CPU time of each process was read from /proc
-every two seconds and summed by run folder. The table gives the longest run
-of each bench in CPU-seconds and the time-out taken from the longest of the
-three. A time differs by up to 35 % between the runs, because it depends on
-which decks share a core with it and on the machine.
+The table gives the CPU time of each bench of signoff/radel.toml in the
+clean-clone ``.ci/run`` of commit 1b7522f on an 8-core machine (AMD EPYC,
+one processor a core), run with an empty HOME and eight jobs: seven for the
+converter's run, one for the drawn blocks. The CPU time of each process of
+the clone was read from /proc every two seconds and summed by run folder;
+a process that ended between two readings lost up to two seconds. This
+machine runs one deck about 1.45 times slower per thread than the machine
+of the earlier tables: ``signoff sim signoff/radel.toml wake --corner tt -j
+1`` took 93 CPU-seconds against 64.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 22 16 16 14
+   :widths: 22 8 24 14 14 18
 
    * - Bench
-     - Every processor busy (s)
-     - CI, cc7b5ba (s)
-     - CI, 99b7d65 (s)
+     - Runs
+     - Longest run, CPU-s (where)
+     - All runs, CPU-s
      - Time-out (min)
+     - Time-out over longest run
    * - sine
-     - 1414 (tt, with buffers)
-     - 982
-     - 1209
+     - 1
+     - 1178 (tt)
+     - 1178
      - 75
-   * - agreement
-     - about 280
-     - about 380
-     - about 370
-     - 20
+     - 3.8
    * - crosstalk
-     - 252
-     - 344
-     - 315
-     - 20
+     - 2
+     - 380 (ff_hot)
+     - 733
+     - 25
+     - 3.9
+   * - agreement
+     - 3
+     - 313 (ss_cold)
+     - 868
+     - 30
+     - 5.8
    * - staircase_slow
-     - 323
-     - 270
-     - 276
-     - 20
+     - 4
+     - 261 (ss_cold)
+     - 969
+     - 25
+     - 5.7
    * - staircase_fast
-     - 228
-     - 187
-     - 191
-     - 15
+     - 9
+     - 207 (ss_cold)
+     - 1629
+     - 20
+     - 5.8
    * - model
-     - about 145
-     - about 135
-     - about 170
-     - 10
-   * - sample_switch
-     - 139
-     - 111
-     - 134
-     - 10
-   * - comparator_delay
-     - 117
-     - 71
-     - 82
-     - 10
-   * - wake
-     - 95
-     - 75
-     - 108
-     - 10
-   * - comparator_offset
-     - 76
-     - 89
-     - 103
-     - 10
-   * - power_fast
-     - 67
-     - 58
-     - 75
-     - 5
-   * - power_slow
-     - 53
-     - 75
-     - 68
-     - 5
-   * - tail_delay
-     - 31
-     - 51
-     - 41
-     - 5
-   * - pd_current
-     - 50
-     - 40
-     - 53
-     - 5
-   * - cdac
-     - 48
-     - 34
-     - 33
-     - 5
-   * - bias_startup
-     - 28
-     - 29
-     - 31
-     - 5
-   * - comparator_noise
-     - 14
-     - 10
      - 12
+     - 171 (ss_cold, sample 4)
+     - 1811
+     - 15
+     - 5.3
+   * - sample_switch
+     - 3
+     - 132 (ss_cold)
+     - 362
+     - 10
+     - 4.5
+   * - comparator_offset
      - 5
+     - 90 (tt, sample 4)
+     - 441
+     - 10
+     - 6.7
+   * - wake
+     - 3
+     - 88 (ss_cold)
+     - 246
+     - 10
+     - 6.8
+   * - comparator_delay
+     - 3
+     - 75 (ff_hot)
+     - 224
+     - 10
+     - 8.0
+   * - power_fast
+     - 1
+     - 71 (tt)
+     - 71
+     - 10
+     - 8.5
+   * - power_slow
+     - 1
+     - 58 (tt)
+     - 58
+     - 10
+     - 10.3
+   * - pd_current
+     - 1
+     - 52 (ff_hot)
+     - 52
+     - 5
+     - 5.8
+   * - tail_delay
+     - 3
+     - 49 (tt)
+     - 131
+     - 5
+     - 6.1
    * - flow
-     - 58 wall, one core
-     - 44
-     - 44
+     - 1
+     - 39
+     - 39
      - 5
+     - 7.7
+   * - cdac
+     - 3
+     - 32 (ss_cold)
+     - 87
+     - 5
+     - 9.4
+   * - bias_startup
+     - 3
+     - 25 (ss_cold)
+     - 73
+     - 5
+     - 12.0
+   * - comparator_noise
+     - 4
+     - 10 (ff_hot)
+     - 36
+     - 5
+     - 30.0
    * - logic
-     - under 5
+     - 1
      - under 5
      - under 5
      - 5
+     - over 60
 
-The model and agreement benches run Icarus from the project's root, so
-their Icarus time (320, 331 and 379 CPU-seconds over the fifteen model
-records of a run) was shared out evenly. In the first run the converter's whole run
-took 9695 CPU-seconds and 36.7 minutes of wall time on five jobs, 1905 s of
-it for the specification rows and 294 s for the three planted faults. The
-drawn blocks took 87 (bias), 252 (cdac), 324 (comparator) and 429
-(sample_switch) CPU-seconds.
+The agreement bench runs the transistor fast staircase again at each corner
+(561 of its 868 CPU-seconds) beside the model. The drawn-block
+configurations took 96 (bias), 203 (cdac), 235 (comparator) and 356
+(sample_switch) CPU-seconds by the same readings, and the planted faults of
+the converter's run 343 seconds of wall time. The converter's run took
+9111 CPU-seconds in the folders read, of which the specification rows took
+1502 seconds of wall time.
 
 3. Sine record
 ==============
 
-The sine record converts 64 samples in fast mode and costs 961
-CPU-seconds at tt alone (``signoff sim signoff/radel.toml sine --corner
-tt``). A profile of the running deck shows three quarters of the time in
-the PSP transistor model's evaluation and its powers and logarithms, and
-little in the matrix solution. The ways tried to cut it are listed below,
-each run at tt with at most three other runs beside it.
+The sine record converts 64 samples in fast mode. It was run alone at tt
+on the machine of section 2, before and after its cost was cut, with
+``/usr/bin/time -v signoff sim signoff/radel.toml sine --corner tt -j 1``
+and the four blocks extracted in both:
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 14 36
+   :widths: 34 14 14 14 24
+
+   * - Deck
+     - sndr_db
+     - User CPU (s)
+     - Memory (MB)
+     - Change
+   * - Commit 6179017: every node kept, output buffers
+     - 59.126
+     - 1211
+     - 2390
+     - none
+   * - Commit 1b7522f: only the nodes that the record reads, no output
+       buffers
+     - 59.126
+     - 1076
+     - 116
+     - 11 % less time, a twentieth of the memory
+
+The output buffers go because the RTL's ideal bridges drive the outputs in
+this deck. The other converter decks keep their buffers, because their
+figures were established with them, and the gate-level pd_current deck
+needs them, since there the outputs are driven by real cells. Every
+converter deck keeps only the nodes that it reads.
+
+On the earlier 8-processor machine of section 1, three more changes to the
+sine deck were run at tt with at most three other runs beside it, and
+dropped:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
 
    * - Change
      - sndr_db
-     - CPU (s)
      - Result
-   * - None (commit 4f89765)
-     - 59.126
-     - 961
-     - Memory grew to about 2 GB, because every node was kept
-   * - Keep only the nodes that the record reads
-     - 59.126
-     - 966
-     - Taken: 70 MB in place of 2 GB, the same figures
    * - Step limit of a bit period over 8 (32.6 ns)
      - 57.566
-     - 971
-     - Dropped: another figure and no gain
+     - Dropped: another figure, and 971 CPU-seconds against 966 before
    * - Step limit of a bit period over 4 (65.1 ns)
      - 54.014
-     - 941
-     - Dropped: another figure
+     - Dropped: another figure, and 941 CPU-seconds
    * - KLU in place of the default solver
      - not finished
-     - over 975
-     - Dropped: slower
-   * - No buffers on the outputs, which the RTL's ideal bridges drive
-     - 59.126
-     - 871
-     - Taken: 10 % less than the 965 s of the record before it, run beside
-       it, with the same sndr_db
+     - Dropped: over 975 CPU-seconds when it was stopped
 
 The step limit stays at the 20 ns of every converter deck. It bounds the
 step between the clock edges, while the edges themselves set most of the
 101,678 time points, so a longer limit saved little and changed the figure.
-The sine record now keeps only the nodes that it reads and has no output
-buffers, and costs 871 CPU-seconds alone at tt with the same sndr_db of
-59.126. The other converter decks keep their buffers, because their figures
-were already established with them. The gate-level pd_current deck needs
-them, since there the outputs are driven by real cells.
+A profile of the running deck showed three quarters of the time in the PSP
+transistor model's evaluation and its powers and logarithms, and little in
+the matrix solution.
 
 4. Whole run
 ============
 
-The whole runs of ``.ci/run`` on a clean clone with an empty HOME are listed
-below, with the times that ``time bash .ci/run`` printed. The first two ran
-six jobs (the converter's run on five, the drawn blocks on the sixth), and
-the third the five jobs of section 1. The third also missed the budget of
-180 CPU-minutes, which stands on the pending list.
+The clean-clone runs of ``.ci/run`` with an empty HOME are listed below,
+with the times that ``time bash .ci/run`` printed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 14 14 46
+   :widths: 14 30 8 12 14 22
 
    * - Commit
+     - Machine
      - Jobs
      - Wall (min)
      - User CPU (min)
-     - Converter's run
-   * - cc7b5ba
-     - 6
-     - 35.2
-     - 161.1
-     - rows 1762 s, faults 337 s, sine record 982 CPU-seconds
-   * - 99b7d65
-     - 6
-     - 38.3
-     - 182.2
-     - rows 1984 s, faults 290 s, sine record 1209 CPU-seconds
-   * - 0dcd41b
-     - 5
-     - 45.4
-     - 183.6
-     - all verdicts as in the first two
+     - Verdicts
+   * - 6179017
+     - another 8-core machine, about twice as slow per thread as the machine
+       of the earlier tables
+     - up to 40
+     - 49
+     - 318
+     - radel SIGNOFF FAIL (the sine record stopped at its 30-minute
+       time-out); the drawn blocks PASS
+   * - 1b7522f
+     - section 2
+     - 8
+     - 31.1
+     - 182.4 (1.5 system)
+     - radel SIGNOFF OPEN, its one failing row on the pending list; bias,
+       cdac, comparator and sample_switch SIGNOFF PASS
 
-The second run changed only time-outs and documents, and gave the same
-figures as the first, so its 13 % more CPU time comes from the machine. In the
-first run the drawn blocks' rows took 68 s (bias), 88 s and 62 s for the
-planted fault (cdac), 196 s (comparator) and 301 s (sample_switch).
+The run of 1b7522f used 182.4 CPU-minutes against the budget of 180, which
+keeps a 2-core machine within 120 minutes, so the budget stands on the
+pending list (ci_cpu_time). Its jobs ran on eight separate cores, and the
+sine record took 1178 CPU-seconds there against 1076 alone, so sharing the
+machine's memory added about a tenth to a deck. The largest cut that keeps
+every figure is the agreement bench's own transistor staircase, which
+repeats the staircase_fast runs at the same three corners (561 CPU-seconds,
+9.4 minutes); it has not been made.
 
 5. Solver settings
 ==================

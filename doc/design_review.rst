@@ -9,7 +9,7 @@ The plan was reviewed before design work started. Each finding below names the
 failing case, the fix that the circuit carries and the bench that covers it.
 Results come from the four analog blocks extracted (capacitance only),
 unless a figure says otherwise. Row figures come from the ``.ci/run`` of
-commit cc7b5ba on a clean clone, which the README quotes and which gave
+commit 1b7522f on a clean clone, which the README quotes and which gave
 every row figure of the earlier run of commit 3c58ef3 again, and the others
 name their own run.
 
@@ -66,10 +66,12 @@ name their own run.
        sets its step. wake and power_fast were meant to keep the gate-level
        logic too, but stop there with timestep too small (doc/failures.rst).
      - doc/cpu_time.rst, CI wall time
-     - The sine record takes 871 CPU-seconds at tt alone with the four
-       blocks extracted (982 in CI with six jobs), and the whole CI run 35.2
-       minutes and 161 CPU-minutes on 8 cores. Every bench has a time-out of
-       three times its longest measured run (doc/cpu_time.rst).
+     - The sine record takes 1076 CPU-seconds at tt alone
+       (``signoff sim``) and 1178 in the CI run of
+       commit 1b7522f, with the four blocks extracted. That whole run took
+       31.1 minutes and 182.4 CPU-minutes on 8 cores, over the budget of
+       180, which stands on the pending list. Every bench has a time-out of
+       at least three times its run there (doc/cpu_time.rst).
    * - R4
      - If the switch closes before the bottom plates fall, a top plate that
        sampled 0.15 V is pulled to -0.1 to -0.3 V.

@@ -473,6 +473,9 @@ that showed them.
    :header-rows: 1
    :widths: 35 35 30
 
+   * - Failure
+     - Cause
+     - Fix
    * - A clean-clone ``.ci/run`` of commit 6179017 on another 8-core
        machine ended SIGNOFF FAIL: the sine record stopped at its 30-minute
        time-out, so conversion_tt had no value. The run took 49 minutes and
@@ -481,33 +484,33 @@ that showed them.
        133 CPU-seconds against 64), and the five configurations started at
        once with every core each, up to forty decks on eight processors. The
        sine record's 925 CPU-seconds became over 1790.
-     - .ci/run gives the runs jobs that add up to at most the cores, and
-       starts the converter's run first. Every bench of signoff/radel.toml
-       has a time-out of three times its longest run with every processor
-       busy (doc/cpu_time.rst).
-   * - Eight jobs on the eight processors cost about 180 CPU-minutes for the
-       whole sign-off, against 131 in the run of commit 3c58ef3
-     - The eight processors share four cores in pairs, so each deck ran 1.4
-       to 1.6 times slower than alone (sine record 1414 CPU-seconds against
-       961)
-     - Six jobs in all on eight cores. Two CI runs with six jobs then took
-       161 and 182 CPU-minutes, as the machine ran the same decks up to
-       23 % slower in the second, so five jobs are used: half of the cores
-       and one more
-   * - The sine record held about 2 GB by its end
+     - .ci/run gives the runs jobs that add up to at most the physical
+       cores, and starts the converter's run first. Every bench of
+       signoff/radel.toml has a time-out of at least three times its run in
+       the CI run of commit 1b7522f (doc/cpu_time.rst).
+   * - On an 8-processor machine whose processors share four cores in
+       pairs, eight jobs cost about 180 CPU-minutes for the whole sign-off
+       alone
+     - Two decks on one core each ran 1.4 to 1.6 times slower than alone
+       (sine record 1414 CPU-seconds against 961)
+     - The jobs follow the physical cores, not the processors
+       (doc/cpu_time.rst, section 1)
+   * - The sine record held 2390 MB by its end (commit 6179017, alone at tt)
      - ngspice kept every node of the extracted arrays at each of its 101,678
        time points
-     - record.spice saves only the nodes that the record reads (70 MB), with
-       the same figures
+     - record.spice saves only the nodes that the record reads: 116 MB at
+       commit 1b7522f, with the same sndr_db of 59.126
    * - A step limit of an eighth or a quarter of the bit period moved the
        sine record's sndr_db from 59.126 to 57.566 and 54.014 and saved
        under 3 % of its time
      - The clock and latch edges set most of the time points, not the limit
      - The limit stays at 20 ns
-   * - In the first CI run with time-outs, crosstalk took 344 CPU-seconds
-       and agreement about 380, over a third of the 15 minutes that the run
-       with every processor busy had given them (252 and about 280 s)
+   * - On the machine whose processors share cores in pairs, crosstalk took
+       344 CPU-seconds and agreement about 380 in one CI run, over a third
+       of the 15 minutes that an earlier run there had given them (252 and
+       about 280 s)
      - A deck's time depends on which decks share a core with it, by up to
        35 % between two runs
-     - Each time-out is three times the longer of the two runs: 20 minutes
-       for both
+     - The time-outs were set again from the CI run of commit 1b7522f on
+       eight separate cores: 25 minutes for crosstalk (380 s) and 30 for
+       agreement (313 s)

@@ -41,9 +41,9 @@ The blocks are listed below.
 
 ## 2. Results
 
-Every figure below comes from the whole `.ci/run` of commit cc7b5ba on a
-clean clone (35.2 minutes on 8 cores with six jobs), from its
-`signoff run signoff/radel.toml`.
+Every figure below comes from the whole `.ci/run` of commit 1b7522f on a
+clean clone with an empty HOME (31.1 minutes on 8 cores with eight jobs),
+from its `signoff run signoff/radel.toml`.
 The four analog blocks (sampling switches, DAC arrays, comparator and bias)
 are simulated from their extracted layouts (capacitance only) in every row
 that holds them. The worst value over the corners that a row names is given,
@@ -51,8 +51,8 @@ with the corner where it fell. The corners are tt (1.2 V, 27 C), ss_cold
 (1.08 V, -20 C) and ff_hot (1.32 V, 85 C), with five mismatch samples where a
 row asks for them. Every figure equals that of the earlier runs of commits
 3c58ef3 and 35cd9ab, but for the crosstalk rows, which now judge the residue
-figure. The sine record, whose outputs no longer carry buffers, gave the
-same 59.13 dB.
+figure. The sine record, which now keeps only the nodes that it reads and
+whose outputs no longer carry buffers, gave the same 59.13 dB.
 
 | Row                | Limit        | Worst figure | Where         | Source    |
 |--------------------|--------------|--------------|---------------|-----------|
@@ -166,9 +166,9 @@ These commands do all the set-up and run the work:
 
 ```
 make test          # builds every view, runs the Tcl and Icarus tests
-make model         # block decks and the model at typical, about 2 minutes
-make conversion    # the transistor sine record at typical, about 15 minutes
-make agreement     # transistor fast staircase against the model, about 4 minutes
+make model         # block decks and the model at typical, about 3 minutes
+make conversion    # the transistor sine record at typical, about 18 minutes
+make agreement     # transistor fast staircase against the model, about 5 minutes
 make logic_bench   # logic bench around the model and the reset test
 make flow          # sar_logic through the stock OpenROAD flow, about 1 minute
 ```
@@ -189,11 +189,11 @@ corner, as CI does, and CI also runs signoff/comparator.toml,
 signoff/bias.toml, signoff/cdac.toml and signoff/sample_switch.toml, which
 check the drawn blocks (DRC, LVS and their rows on the extracted netlists).
 CI starts the converter's run first and gives the runs jobs (`signoff run -j`)
-that add up to half of the machine's cores and one more, or to every core
-below four. Each bench of signoff/radel.toml has a time-out of three times its
-longest measured run (doc/cpu_time.rst). Only a last line of SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item stands on
-signoff/pending, the list of what is not met or not built yet, which CI
+that add up to the machine's physical cores, never more than `nproc` and two
+where it gives two or more. Each bench of signoff/radel.toml has a time-out of
+at least three times its measured run (doc/cpu_time.rst). Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
+on signoff/pending, the list of what is not met or not built yet, which CI
 prints.
 
 The layouts are written to build/layout/ by `make layout`, which `make all`
