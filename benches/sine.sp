@@ -22,8 +22,8 @@
 .include $ROOT/benches/include/harness.spice
 
 * No buffers load the outputs here. The RTL's bridges drive them as ideal
-* sources, so the record gave the same sndr_db without them, in a tenth less
-* time.
+* sources, and the record gives the same sndr_db without them
+* (doc/cpu_time.rst, section 3).
 
 * The common mode ramps up with the supplies, and the sine starts at zero
 vcommon common 0 pwl(0 0 {t_ramp} 0.6)

@@ -173,6 +173,10 @@ make logic_bench   # logic bench around the model and the reset test
 make flow          # sar_logic through the stock OpenROAD flow, about 1 minute
 ```
 
+The times are those of one run of each target alone at commit 1b7522f on the
+8-core machine of doc/cpu_time.rst (model 151 s, agreement 305 s, flow 74 s;
+the sine record 18.0 minutes through `signoff sim`, section 3 there).
+
 The leaf schematics are in cells/, the assemblies in netlist/, the benches in
 benches/, the layout scripts in layout/, the real-number model and its Tcl in
 model/, the flow's scripts in flow/, and scripts/ holds the measurement and
