@@ -288,9 +288,18 @@ with the times that ``time bash .ci/run`` printed.
      - 182.4 (1.5 system)
      - radel SIGNOFF OPEN, its one failing row on the pending list; bias,
        cdac, comparator and sample_switch SIGNOFF PASS
+   * - 308dfc6
+     - section 2
+     - 8
+     - 27.7
+     - 169.8 (1.3 system)
+     - as for 1b7522f, with every figure the same
 
 The run of 1b7522f used 182.4 CPU-minutes against the budget of 180, which
-keeps a 2-core machine within 120 minutes, so the budget stands on the
+keeps a 2-core machine within 120 minutes. The run of 308dfc6, which changed
+only a deck comment, a line of .ci/run that reads the cores and documents,
+used 169.8 on the same machine, so the same work costs 7 % more or less from
+one run to the next. With one run of two over it, the budget stands on the
 pending list (ci_cpu_time). Its jobs ran on eight separate cores, and the
 sine record took 1178 CPU-seconds there against 1076 alone, so sharing the
 machine's memory added about a tenth to a deck. The largest cut that keeps

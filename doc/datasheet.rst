@@ -216,9 +216,9 @@ the last result of a burst needs one more cycle 0 and 1 before PD rises.
 =============================
 
 Every figure in this section comes from the whole ``.ci/run`` of commit
-1b7522f on a clean clone with an empty HOME (31.1 minutes on 8 cores), from
-its ``signoff run signoff/radel.toml``. It gave the figures of the earlier
-run of commit 3c58ef3 again, but for the crosstalk row, which now gives the
+308dfc6 on a clean clone with an empty HOME (27.7 minutes on 8 cores), from
+its ``signoff run signoff/radel.toml``, and the run of commit 1b7522f gave
+each again. They repeat the figures of the earlier run of commit 3c58ef3, but for the crosstalk row, which now gives the
 residue figure. The four analog blocks (sampling switches,
 DAC arrays, comparator and bias) are simulated from their extracted layouts
 (capacitance only). The sequencer runs as RTL in Icarus through

@@ -9,9 +9,9 @@ The plan was reviewed before design work started. Each finding below names the
 failing case, the fix that the circuit carries and the bench that covers it.
 Results come from the four analog blocks extracted (capacitance only),
 unless a figure says otherwise. Row figures come from the ``.ci/run`` of
-commit 1b7522f on a clean clone, which the README quotes and which gave
-every row figure of the earlier run of commit 3c58ef3 again, and the others
-name their own run.
+commit 308dfc6 on a clean clone, which the README quotes and which gave
+every row figure of the runs of commits 1b7522f and 3c58ef3 again, and the
+others name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,9 @@ name their own run.
        (``signoff sim``) and 1178 in the CI run of
        commit 1b7522f, with the four blocks extracted. That whole run took
        31.1 minutes and 182.4 CPU-minutes on 8 cores, over the budget of
-       180, which stands on the pending list. Every bench has a time-out of
-       at least three times its run there (doc/cpu_time.rst).
+       180, and the run of commit 308dfc6 27.7 minutes and 169.8, so the
+       budget stands on the pending list. Every bench has a time-out of at
+       least three times its run in the first (doc/cpu_time.rst).
    * - R4
      - If the switch closes before the bottom plates fall, a top plate that
        sampled 0.15 V is pulled to -0.1 to -0.3 V.

@@ -41,9 +41,10 @@ The blocks are listed below.
 
 ## 2. Results
 
-Every figure below comes from the whole `.ci/run` of commit 1b7522f on a
-clean clone with an empty HOME (31.1 minutes on 8 cores with eight jobs),
-from its `signoff run signoff/radel.toml`.
+Every figure below comes from the whole `.ci/run` of commit 308dfc6 on a
+clean clone with an empty HOME (27.7 minutes on 8 cores with eight jobs),
+from its `signoff run signoff/radel.toml`. The same run of commit 1b7522f,
+whose benches, netlists and logic are the same, gave every figure again.
 The four analog blocks (sampling switches, DAC arrays, comparator and bias)
 are simulated from their extracted layouts (capacitance only) in every row
 that holds them. The worst value over the corners that a row names is given,
