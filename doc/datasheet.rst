@@ -218,13 +218,13 @@ the last result of a burst needs one more cycle 0 and 1 before PD rises.
 Every figure in this section comes from the whole ``.ci/run`` of commit
 308dfc6 on a clean clone with an empty HOME (27.7 minutes on 8 cores), from
 its ``signoff run signoff/radel.toml``, and the run of commit 1b7522f gave
-each again. They repeat the figures of the earlier run of commit 3c58ef3, but for the crosstalk row, which now gives the
-residue figure. The four analog blocks (sampling switches,
-DAC arrays, comparator and bias) are simulated from their extracted layouts
-(capacitance only). The sequencer runs as RTL in Icarus through
-ngspice's d_cosim in the converter decks and as gate-level cells in
-pd_current. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and
-ff_hot (1.32 V, 85 C). Mismatch rows use fixed-seed samples at each corner
+each again. They repeat the figures of the earlier run of commit 3c58ef3, but
+for the crosstalk row, which now gives the residue figure. The four analog
+blocks (sampling switches, DAC arrays, comparator and bias) are simulated from
+their extracted layouts (capacitance only). The sequencer runs as RTL in
+Icarus through ngspice's d_cosim in the converter decks and as gate-level
+cells in pd_current. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C)
+and ff_hot (1.32 V, 85 C). Mismatch rows use fixed-seed samples at each corner
 that they name. The worst figure over the corners and samples is given, with
 the corner where it fell. The table below lists the transistor figures.
 
