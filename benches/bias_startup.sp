@@ -24,7 +24,7 @@ rinp inp_src inp 1k
 rinn inn_src inn 1k
 vtrk  trk  vss 0
 vclkc clkc vss 0
-xbias ibias mode pd vbias vss bias
+xbias ibias pd vbias vss bias
 xdut inp inn clkc trk ibias mode pd outp outn vcomp vss comparator
 xloadp bufp outp vbias vss sg13g2_buf_1
 xloadn bufn outn vbias vss sg13g2_buf_1

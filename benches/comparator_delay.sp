@@ -23,7 +23,7 @@ rsrcp srcp inp 1k
 rsrcn srcn inn 1k
 xtopp inp vss cap_cmim w=62.6u l=62.6u
 xtopn inn vss cap_cmim w=62.6u l=62.6u
-xbias ibias mode pd vdda vss bias
+xbias ibias pd vdda vss bias
 xdut inp inn clkc trk ibias mode pd outp outn vdda vss comparator
 xloadp bufp outp vddd vss sg13g2_buf_1
 xloadn bufn outn vddd vss sg13g2_buf_1

@@ -36,7 +36,7 @@
 * ------------------------------------------------------------------------------
 vinp inp 0 dc {cm} ac 1
 vinn inn 0 dc {cm}
-xbias ibias mode pd vdda 0 bias
+xbias ibias pd vdda 0 bias
 xdut inp inn clkc trk ibias mode pd outp outn vdda 0 comparator
 xloadp bufp outp vddd 0 sg13g2_buf_1
 xloadn bufn outn vddd 0 sg13g2_buf_1

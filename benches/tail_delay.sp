@@ -45,7 +45,7 @@ xdacp topp 0 0 0 0 0 0 0 0 0 0 0 vref vddd 0 cdac
 xdacn topn 0 0 0 0 0 0 0 0 0 0 0 vref vddd 0 cdac
 
 xcomp topp topn clkc trk ibias mode pd outp outn vdda 0 comparator
-xbias ibias mode pd vdda 0 bias
+xbias ibias pd vdda 0 bias
 xloadp bufp outp vddd 0 sg13g2_buf_1
 xloadn bufn outn vddd 0 sg13g2_buf_1
 

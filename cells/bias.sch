@@ -5,12 +5,11 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=IBIAS}
-C {devices/ipin.sym} -400 -380 0 0 {name=p2 lab=MODE}
-C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=PD}
-C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=VDDA}
-C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=VSS}
+C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=PD}
+C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=VDDA}
+C {devices/iopin.sym} -400 -320 0 0 {name=p4 lab=VSS}
 T {bias.sch  beta multiplier with start-up and power-down} -400 -660 0 0 0.3 0.3 {}
-T {IBIAS is 13 units (1.6 uA) with MODE low and 6 units (0.75 uA) with MODE high.} -400 -600 0 0 0.3 0.3 {}
+T {IBIAS is 6 units (0.75 uA) in both modes. MODE sets the comparator tail mirror alone.} -400 -600 0 0 0.3 0.3 {}
 T {PD high opens the core, the start-up leg and the outputs, so no current flows.} -400 -570 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l219 lab=NGATE}
@@ -39,7 +38,7 @@ T {K = 8 for I = n Vt ln8 / R, about 0.25 uA} 1140 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=R1 w=0.5u l=637u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1440 -30 0 1 {name=l235 lab=DEGEN}
 C {devices/lab_pin.sym} 1440 30 0 1 {name=l236 lab=FOOT}
-T {core current 0.25 uA, 18.7 preamplifier load lengths} 1500 -20 0 0 0.2 0.2 {}
+T {core current 0.25 uA, 3.35 preamplifier fast loads} 1500 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l237 lab=FOOT}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l238 lab=PD_B}
@@ -51,19 +50,7 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l241 lab=IBIAS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l242 lab=PGATE}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l243 lab=VDDA}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l244 lab=VDDA}
-T {6 units, 0.75 uA in slow mode} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 200 0 0 {name=M6 l=1u w=0.5u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 380 230 0 1 {name=l245 lab=IBIAS}
-C {devices/lab_pin.sym} 340 200 0 0 {name=l246 lab=PGATE}
-C {devices/lab_pin.sym} 380 170 0 1 {name=l247 lab=FAST}
-C {devices/lab_pin.sym} 380 200 0 1 {name=l248 lab=VDDA}
-T {7 more units in fast mode, 1.6 uA} 420 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 200 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 230 0 1 {name=l249 lab=FAST}
-C {devices/lab_pin.sym} 700 200 0 0 {name=l250 lab=MODE}
-C {devices/lab_pin.sym} 740 170 0 1 {name=l251 lab=VDDA}
-C {devices/lab_pin.sym} 740 200 0 1 {name=l252 lab=VDDA}
-T {mode switch, drop under 5 mV} 780 180 0 0 0.2 0.2 {}
+T {6 units, 0.75 uA, three times the core} 60 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 200 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 230 0 1 {name=l253 lab=PD_B}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l254 lab=PD}

@@ -16,8 +16,8 @@ C {devices/opin.sym} -400 -240 0 0 {name=p9 lab=OUTN}
 C {devices/iopin.sym} -400 -220 0 0 {name=p10 lab=VDDA}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=VSS}
 T {comparator.sch  preamplifier, StrongARM latch and SR latch} -400 -660 0 0 0.3 0.3 {}
-T {MODE high divides the tail by eight and multiplies the loads by eight.} -400 -600 0 0 0.3 0.3 {}
-T {The load drop is 65 n Vt ln8 RL/RB, 0.31 V at 27 C, so it tracks across rppd corners.} -400 -570 0 0 0.3 0.3 {}
+T {MODE high divides the tail by eight and multiplies the loads by seven. The smaller drop keeps the slow-mode pair, deeper in weak inversion, saturated at 0.72 V.} -400 -600 0 0 0.3 0.3 {}
+T {The load drop is 3.6 n Vt ln8 (12 core currents through 190/637 of RB), 0.29 V at 27 C, so it tracks across rppd corners.} -400 -570 0 0 0.3 0.3 {}
 T {TRK, its delayed copy or PD opens the tail, the equalizer holds both outputs at VDDA and M53 holds COMMON there.} -400 -540 0 0 0.3 0.3 {}
 T {The tail turns on 9 to 16 ns after TRK falls, at least 8.6 ns after the sampling switches open.} -400 -510 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=9u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -38,41 +38,41 @@ C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=ENABLE}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l11 lab=TAIL_SLOW}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l12 lab=VSS}
 T {switch for the slow-mode quarter, a few mV drop} 780 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M14 l=0.13u w=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l13 lab=COMMON}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=ENABLE_FAST}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l15 lab=TAIL_FAST}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l16 lab=VSS}
-T {3 switch units for the fast-mode tail, a few mV drop} 1140 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=2u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+T {switch for the rest of the fast-mode tail, a few mV drop} 1140 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=2u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l17 lab=TAIL_SLOW}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=IBIAS}
 C {devices/lab_pin.sym} 1460 30 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l20 lab=VSS}
-T {10 units, 3.75 uA in slow mode, L 2u against DIBL} 1500 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M15 l=2u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
+T {2 units, 0.75 uA in slow mode, L 2u against DIBL} 1500 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M15 l=2u w=1u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l21 lab=TAIL_FAST}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l22 lab=IBIAS}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l24 lab=VSS}
-T {30 more units in fast mode, 30 uA in all} 1860 -20 0 0 0.2 0.2 {}
+T {14 more units in fast mode, 6 uA in all} 1860 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M5 l=2u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l25 lab=IBIAS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=IBIAS}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l28 lab=VSS}
-T {2 units, so the tail is 20 times IBIAS} 60 180 0 0 0.2 0.2 {}
+T {2 units, so the tail is IBIAS in slow mode and 8 times it in fast mode} 60 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 200 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 170 0 1 {name=l29 lab=IBIAS}
 C {devices/lab_pin.sym} 340 200 0 0 {name=l30 lab=PD}
 C {devices/lab_pin.sym} 380 230 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 380 200 0 1 {name=l32 lab=VSS}
 T {holds the tail off in power-down} 420 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=R1 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=R1 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l33 lab=MID_N}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l34 lab=AMP_N}
-T {one 38u segment, 0.31 V drop at 15 uA, the most that ff, 85 C, 1.08 V allows} 780 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 200 0 0 {name=R2 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {190u, 0.29 V drop at 3 uA, about the most that ff, 85 C, 1.08 V allows} 780 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 200 0 0 {name=R2 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1080 170 0 1 {name=l35 lab=MID_P}
 C {devices/lab_pin.sym} 1080 230 0 1 {name=l36 lab=AMP_P}
 T {fast-mode load, equal to R1} 1140 180 0 0 0.2 0.2 {}
@@ -81,13 +81,13 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=l41 lab=MID_N}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l42 lab=MODE}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l43 lab=VDDA}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l44 lab=VDDA}
-T {shorts R3 to R9 in fast mode, Ron near 1 % of the load} 60 380 0 0 0.2 0.2 {}
+T {shorts R3 to R8 in fast mode, Ron near 1 % of the load} 60 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 400 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 430 0 1 {name=l45 lab=MID_P}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l46 lab=MODE}
 C {devices/lab_pin.sym} 380 370 0 1 {name=l47 lab=VDDA}
 C {devices/lab_pin.sym} 380 400 0 1 {name=l48 lab=VDDA}
-T {shorts R10 to R16 in fast mode} 420 380 0 0 0.2 0.2 {}
+T {shorts R10 to R15 in fast mode} 420 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l49 lab=AMP_N}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l50 lab=ENABLE}
@@ -316,62 +316,54 @@ C {devices/lab_pin.sym} 1060 1600 0 0 {name=l198 lab=OUTP}
 C {devices/lab_pin.sym} 1100 1630 0 1 {name=l199 lab=VSS}
 C {devices/lab_pin.sym} 1100 1600 0 1 {name=l200 lab=VSS}
 T {nand} 1140 1580 0 0 0.2 0.2 {}
-T {Slow-mode loads, seven equal segments a side} 0 2480 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=R3 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Slow-mode loads, six equal segments a side} 0 2480 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=R3 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 2570 0 1 {name=lr3a lab=VDDA}
 C {devices/lab_pin.sym} 0 2630 0 1 {name=lr3b lab=SLOW_N1}
-T {segment equal to R1, seven more make the slow load} 60 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2800 0 0 {name=R10 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {segment equal to R1, six make the slow load seven times the fast} 60 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2800 0 0 {name=R10 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 2770 0 1 {name=lr10a lab=VDDA}
 C {devices/lab_pin.sym} 0 2830 0 1 {name=lr10b lab=SLOW_P1}
-T {segment equal to R1, interleaved with R3 to R9} 60 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 2600 0 0 {name=R4 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {segment equal to R1, interleaved with R3 to R8} 60 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 2600 0 0 {name=R4 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 360 2570 0 1 {name=lr4a lab=SLOW_N1}
 C {devices/lab_pin.sym} 360 2630 0 1 {name=lr4b lab=SLOW_N2}
 T {segment equal to R1} 420 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 2800 0 0 {name=R11 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 2800 0 0 {name=R11 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 360 2770 0 1 {name=lr11a lab=SLOW_P1}
 C {devices/lab_pin.sym} 360 2830 0 1 {name=lr11b lab=SLOW_P2}
 T {segment equal to R1} 420 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 2600 0 0 {name=R5 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 2600 0 0 {name=R5 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 2570 0 1 {name=lr5a lab=SLOW_N2}
 C {devices/lab_pin.sym} 720 2630 0 1 {name=lr5b lab=SLOW_N3}
 T {segment equal to R1} 780 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 2800 0 0 {name=R12 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 2800 0 0 {name=R12 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 2770 0 1 {name=lr12a lab=SLOW_P2}
 C {devices/lab_pin.sym} 720 2830 0 1 {name=lr12b lab=SLOW_P3}
 T {segment equal to R1} 780 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 2600 0 0 {name=R6 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 2600 0 0 {name=R6 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1080 2570 0 1 {name=lr6a lab=SLOW_N3}
 C {devices/lab_pin.sym} 1080 2630 0 1 {name=lr6b lab=SLOW_N4}
 T {segment equal to R1} 1140 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 2800 0 0 {name=R13 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 2800 0 0 {name=R13 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1080 2770 0 1 {name=lr13a lab=SLOW_P3}
 C {devices/lab_pin.sym} 1080 2830 0 1 {name=lr13b lab=SLOW_P4}
 T {segment equal to R1} 1140 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1440 2600 0 0 {name=R7 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 2600 0 0 {name=R7 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1440 2570 0 1 {name=lr7a lab=SLOW_N4}
 C {devices/lab_pin.sym} 1440 2630 0 1 {name=lr7b lab=SLOW_N5}
 T {segment equal to R1} 1500 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1440 2800 0 0 {name=R14 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1440 2800 0 0 {name=R14 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1440 2770 0 1 {name=lr14a lab=SLOW_P4}
 C {devices/lab_pin.sym} 1440 2830 0 1 {name=lr14b lab=SLOW_P5}
 T {segment equal to R1} 1500 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 2600 0 0 {name=R8 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1800 2570 0 1 {name=lr8a lab=SLOW_N5}
-C {devices/lab_pin.sym} 1800 2630 0 1 {name=lr8b lab=SLOW_N6}
-T {segment equal to R1} 1860 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 2800 0 0 {name=R15 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1800 2770 0 1 {name=lr15a lab=SLOW_P5}
-C {devices/lab_pin.sym} 1800 2830 0 1 {name=lr15b lab=SLOW_P6}
-T {segment equal to R1} 1860 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2160 2600 0 0 {name=R9 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2160 2570 0 1 {name=lr9a lab=SLOW_N6}
-C {devices/lab_pin.sym} 2160 2630 0 1 {name=lr9b lab=MID_N}
+C {sg13g2_pr/rppd.sym} 2160 2600 0 0 {name=R8 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2160 2570 0 1 {name=lr8a lab=SLOW_N5}
+C {devices/lab_pin.sym} 2160 2630 0 1 {name=lr8b lab=MID_N}
 T {segment equal to R1} 2220 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2160 2800 0 0 {name=R16 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2160 2770 0 1 {name=lr16a lab=SLOW_P6}
-C {devices/lab_pin.sym} 2160 2830 0 1 {name=lr16b lab=MID_P}
+C {sg13g2_pr/rppd.sym} 2160 2800 0 0 {name=R15 w=0.5u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2160 2770 0 1 {name=lr15a lab=SLOW_P5}
+C {devices/lab_pin.sym} 2160 2830 0 1 {name=lr15b lab=MID_P}
 T {segment equal to R1} 2220 2780 0 0 0.2 0.2 {}
 T {Tail enable delay} 0 3000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=M49 l=3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -21,7 +21,7 @@ xdacp TOPP UPP8 UPP7 UPP6 UPP5 UPP4 UPP3 UPP2 UPP1 UPP0 UPN8 UPN7 VREF VDDD VSS 
 xdacn TOPN UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0 UPP8 UPP7 VREF VDDD VSS cdac
 
 xcomparator TOPP TOPN CLKC TRK IBIAS MODE PD OUTP OUTN VDDA VSS comparator
-xbias IBIAS MODE PD VDDA VSS bias
+xbias IBIAS PD VDDA VSS bias
 
 .ends radel_core
 

@@ -27,7 +27,7 @@ vsrcn srcn 0 pwl(0 0 200n {cm + full / 2} {t_start} {cm + full / 2} {t_turn} {cm
 +                {t_back} {cm - full / 2} {t_back + t_ramp} {cm + full / 2})
 rsrcp srcp inp 1k
 rsrcn srcn inn 1k
-xbias ibias mode pd vdda 0 bias
+xbias ibias pd vdda 0 bias
 xdut inp inn clkc trk ibias mode pd outp outn vdda 0 comparator
 xloadp bufp outp vddd 0 sg13g2_buf_1
 xloadn bufn outn vddd 0 sg13g2_buf_1

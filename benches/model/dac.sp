@@ -31,7 +31,7 @@ xswitchn inn innx topn trk vdda 0 sample_switch
 xdacp topp up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 vrefp vddd 0 cdac
 xdacn topn up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 vrefn vddd 0 cdac
 
-xbias ibias mode pd vdda 0 bias
+xbias ibias pd vdda 0 bias
 xdut topp topn clkc trk ibias mode pd outp outn vdda 0 comparator
 xloadp bufp outp vddd 0 sg13g2_buf_1
 xloadn bufn outn vddd 0 sg13g2_buf_1

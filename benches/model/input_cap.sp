@@ -18,7 +18,7 @@ vsrcp srcp 0 dc {cm} ac 1
 vsrcn srcn 0 dc {cm} ac 0
 rsrcp srcp inp 1k
 rsrcn srcn inn 1k
-xbias ibias mode pd vdda 0 bias
+xbias ibias pd vdda 0 bias
 xdut inp inn clkc trk ibias mode pd outp outn vdda 0 comparator
 xloadp bufp outp vddd 0 sg13g2_buf_1
 xloadn bufn outn vddd 0 sg13g2_buf_1

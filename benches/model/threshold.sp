@@ -22,7 +22,7 @@ rsrcp srcp inp 1k
 rsrcn srcn inn 1k
 xtopp inp 0 cap_cmim w=62.6u l=62.6u
 xtopn inn 0 cap_cmim w=62.6u l=62.6u
-xbias ibias mode pd vdda 0 bias
+xbias ibias pd vdda 0 bias
 xdut inp inn clkc trk ibias mode pd outp outn vdda 0 comparator
 xloadp bufp outp vddd 0 sg13g2_buf_1
 xloadn bufn outn vddd 0 sg13g2_buf_1
