@@ -18,7 +18,7 @@ layout::begin bias
 set pitch     2.2
 set row_start 9.0
 set x 2.0
-foreach net {PGATE NGATE IBIAS FAST PD_B PD MODE KICK} {
+foreach net {PGATE NGATE IBIAS PD_B PD KICK} {
     set column($net) $x
     set x [expr {$x + 0.7}]
 }
@@ -46,31 +46,29 @@ proc spaced {device size order nets_name {prefix ""}} {
 # PMOS mirror row with end dummies
 # ------------------------------------------------------------------------------
 # Output units sit at both ends and the core pair in the middle, so the
-# mirror is symmetric about its centre unit.
-set order {DUMMY M5 M5 M5 M6 M6 M6 M1 M2 M6 M2 M1 M6 M6 M6 M5 M5 M5 DUMMY}
+# mirror is symmetric about its centre.
+set order {DUMMY M5 M5 M5 M1 M2 M2 M1 M5 M5 M5 DUMMY}
 set nets(M1)    {D NGATE G PGATE S VDDA}
 set nets(M2)    {D PGATE G PGATE S VDDA}
 set nets(M5)    {D IBIAS G PGATE S VDDA}
-set nets(M6)    {D IBIAS G PGATE S FAST}
 set nets(DUMMY) {D VDDA  G VDDA  S VDDA}
 
 layout::rail_here A
 layout::channel_here G1 {PGATE}
 set y [layout::row_here 0.5]
-layout::channel_here SD1 {NGATE PGATE IBIAS FAST}
+layout::channel_here SD1 {NGATE PGATE IBIAS}
 layout::rail_here B
 layout::row $y G1 A SD1 B [spaced sg13_lv_pmos $pmos_unit $order nets]
 set pmos_end [expr {$row_start + [llength $order] * $pitch}]
 
 # ------------------------------------------------------------------------------
-# PMOS switches and start-up pull-up
+# PMOS power-down switches and start-up pull-up
 # ------------------------------------------------------------------------------
-layout::channel_here G2 {MODE PD PD_B}
+layout::channel_here G2 {PD PD_B}
 set y [layout::row_here 1]
-layout::channel_here SD2 {FAST PD_B PGATE KICK}
+layout::channel_here SD2 {PD_B PGATE KICK}
 layout::rail_here C
 layout::row $y G2 B SD2 C [list \
-    M7  sg13_lv_pmos  9.0 0 [small 1]           {D FAST  G MODE S VDDA} \
     M8  sg13_lv_pmos 11.2 0 [small 0.5]         {D PD_B  G PD   S VDDA} \
     M10 sg13_lv_pmos 13.4 0 [small 0.5]         {D PGATE G PD_B S VDDA} \
     M12 sg13_lv_pmos 24.1 0 {w 0.15 l 16 nf 1}  {D KICK  G PD   S VDDA} \
@@ -157,7 +155,7 @@ layout::strap VSS $strap_vss $rail(F) $rail(D)
 
 set bottom [expr {$rail(F) - 1.5}]
 foreach net [array names column] {
-    if {$net in {IBIAS MODE PD}} {
+    if {$net in {IBIAS PD}} {
         layout::column $net $column($net) $bottom
     } else {
         layout::column $net $column($net)
@@ -167,7 +165,7 @@ foreach net [array names column] {
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-foreach net {IBIAS MODE PD} {
+foreach net {IBIAS PD} {
     layout::port $net metal3
 }
 layout::port VDDA metal1
