@@ -1,6 +1,6 @@
 * RADEL power, slow mode
 * ==============================================================================
-* power_slow.sp  VDDA and VREF power at 40 kS/s
+* power_slow.sp  block and supply power at 40 kS/s
 * ==============================================================================
 
 .param mode         = 1
@@ -13,33 +13,26 @@
 .param t_end        = {t_to + t_clock}
 .param level        = 0.2345
 
-.include $ROOT/netlist/radel_adc.spice
-.include $ROOT/netlist/radel_adc_rtl.spice
 .include $ROOT/netlist/sar_logic_cosim.spice
 .include $ROOT/benches/include/harness.spice
 .include $ROOT/benches/include/loads.spice
+.include $ROOT/benches/include/block_supplies.spice
 
 vinp input_p 0 pwl(0 0 {t_ramp} {0.6 + level / 2})
 rinp input_p VINP 1k
 vinn input_n 0 pwl(0 0 {t_ramp} {0.6 - level / 2})
 rinn input_n VINN 1k
 
-xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDA VDDD 0 radel_adc_rtl
+xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE
++ VDDA_SWITCH VDDA_COMPARATOR VDDA_BIAS VDDD_DAC VDDD 0 radel_adc_blocks
 
-.csparam supply    = {vdd}
-.csparam reference = {vref}
-.csparam t_from    = {t_from}
-.csparam t_to      = {t_to}
+.csparam supply       = {vdd}
+.csparam reference    = {vref}
+.csparam logic_supply = {vddd}
+.csparam t_from       = {t_from}
+.csparam t_to         = {t_to}
 
 .options method=gear
 .tran 20n {t_end} 0 20n
-
-.control
-run
-meas tran analog_a avg i(vdda) from=$&t_from to=$&t_to
-meas tran reference_a avg i(vreference) from=$&t_from to=$&t_to
-let power = -1e6 * (analog_a * supply + reference_a * reference)
-echo "power_uw = $&power"
-.endc
 
 .end
