@@ -1,7 +1,9 @@
 # ==============================================================================
-# flow.tcl  sar_logic through the stock OpenROAD flow
+# flow.tcl  sar_logic through the stock OpenROAD flow, and its power
 # ==============================================================================
 # Run from the project root as: tclsh flow/flow.tcl ?work_folder?
+# After the flow, the routed netlist runs a burst in Icarus at each bit clock
+# rate, and OpenROAD reports its power from that activity.
 
 package require json
 
@@ -10,6 +12,18 @@ namespace eval flow {
     variable platform ihp-sg13g2
     variable corners  {slow fast}
     variable number   {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+
+    # Bit clock of each rate: its name in the figures, its frequency in
+    # words, and its period in ps
+    variable rates {
+        fast {3.84 MHz} 260417
+        slow {480 kHz}  2083333
+    }
+
+    # What flow/activity_tb.sv counts over its burst of 8 conversions: 97
+    # rising edges, a decision when PD falls and at each of the 96 falling
+    # edges, and 7 DONE strobes, the eighth falling after the window
+    variable burst {edges 97 decisions 97 strobes 7 unknown 0}
 }
 
 proc flow::read_text {path} {
@@ -196,6 +210,180 @@ proc flow::figures {work} {
 }
 
 # ------------------------------------------------------------------------------
+# Sequencer power
+# ------------------------------------------------------------------------------
+# The routed netlist runs a burst of conversions in Icarus at each rate, with
+# the kit's cell models, and OpenROAD reports its power at the typical corner
+# from the activity that the burst leaves.
+
+proc flow::kit_file {args} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell {*}$args]
+    if {![file isfile $path]} {
+        error "the kit has no $path"
+    }
+    return $path
+}
+
+proc flow::tool {name} {
+    set path [auto_execok $name]
+    if {$path eq ""} {
+        error "$name not found"
+    }
+    return $path
+}
+
+# The kit's models give some edge-sensitive paths an ifnone, which Icarus
+# cannot time. The burst needs only the logic, so the specify blocks are left
+# out, and that message is the only one allowed.
+proc flow::compile_activity {root results folder} {
+    set netlist [file join $results 6_final.v]
+    if {![file isfile $netlist]} {
+        error "the flow left no 6_final.v"
+    }
+    set image [file join $folder activity.vvp]
+    set command [list {*}[tool iverilog] -g2012 -gno-specify -o $image \
+        [file join $root flow activity_tb.sv] $netlist \
+        [kit_file verilog sg13g2_stdcell.v] [kit_file verilog sg13g2_udp.v]]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        error "iverilog failed on the routed netlist: $output"
+    }
+    foreach line [split $output \n] {
+        if {$line ne "" && ![regexp {sg13g2_stdcell\.v:\d+: sorry: ifnone with an edge-sensitive path is not supported\.$} $line]} {
+            error "iverilog: $line"
+        }
+    }
+    return $image
+}
+
+# The closing line of flow/activity_tb.sv must give the burst's counts.
+proc flow::activity_summary {output} {
+    variable burst
+    if {![regexp -line {^activity_tb: (\d+) rising edges, (\d+) decisions, (\d+) done strobes, (\d+) unknown outputs$} \
+            $output -> edges decisions strobes unknown]} {
+        error "the activity simulation printed no counts"
+    }
+    foreach name {edges decisions strobes unknown} {
+        set expected [dict get $burst $name]
+        if {[set $name] != $expected} {
+            error "the activity simulation gave $name [set $name], not $expected"
+        }
+    }
+    return [list edges $edges decisions $decisions strobes $strobes unknown $unknown]
+}
+
+proc flow::simulate_activity {image vcd period_ps} {
+    file delete $vcd
+    if {[catch {exec {*}[tool vvp] -n $image +period_ps=$period_ps +vcd=$vcd 2>@1} output]} {
+        error "the activity simulation failed: $output"
+    }
+    activity_summary $output
+    if {![file isfile $vcd] || [file size $vcd] == 0} {
+        error "the activity simulation wrote no $vcd"
+    }
+}
+
+# Runs flow/power.tcl on one activity file and returns the path of its log
+proc flow::report_power {root results folder rate period_ps vcd} {
+    if {![file isfile $vcd] || [file size $vcd] == 0} {
+        error "missing activity file $vcd"
+    }
+    set log [file join $folder power_$rate.log]
+    set inputs [dict create \
+        POWER_RESULTS   $results \
+        POWER_LIBERTY   [kit_file lib sg13g2_stdcell_typ_1p20V_25C.lib] \
+        POWER_PERIOD_NS [expr {$period_ps / 1000.0}] \
+        POWER_VCD       $vcd]
+    set saved [array get ::env POWER_*]
+    array set ::env $inputs
+    set failed [catch {
+        exec {*}[tool openroad] -no_init -no_splash -exit -threads 1 \
+            [file join $root flow power.tcl] >& $log
+    } message]
+    foreach name [dict keys $inputs] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    if {$failed} {
+        set tail [lrange [split [string trim [read_text $log]] \n] end-9 end]
+        error "the power report at $rate failed ($message), the end of $log:\n[join $tail \n]"
+    }
+    return $log
+}
+
+# Internal, switching, leakage and total power in W from the log of
+# flow/power.tcl. Every pin must have its activity from the file, and any
+# warning or error fails, which takes in a clock period that differs from the
+# activity file's.
+proc flow::power_columns {log} {
+    variable number
+    set text [read_text $log]
+    foreach line [split $text \n] {
+        if {[regexp {^\[(ERROR|WARNING) } $line] || [regexp {^Error} $line]} {
+            error "$log: $line"
+        }
+    }
+
+    set annotated [regexp -all -inline -line {^Annotated (\d+) pin activities\.$} $text]
+    if {[llength $annotated] != 2} {
+        error "no single activity annotation in $log"
+    }
+    if {[lindex $annotated 1] == 0} {
+        error "the activity file annotated no pin in $log"
+    }
+    if {![regexp -line {^unannotated\s+(\d+)\s*$} $text -> unannotated]} {
+        error "no count of unannotated pins in $log"
+    }
+    if {$unannotated != 0} {
+        error "$unannotated pins without activity in $log"
+    }
+
+    if {![regexp -line {^\s+Power\s+Power\s+Power\s+Power \(Watts\)\s*$} $text]} {
+        error "no power report in Watts in $log"
+    }
+    set totals [regexp -all -inline -line {^Total\M.*$} $text]
+    if {[llength $totals] != 1} {
+        error "no single total line in $log"
+    }
+    set line [lindex $totals 0]
+    if {![regexp "^Total\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+100\\.0%\\s*\$" \
+            $line -> internal switching leakage total]} {
+        error "unparsed total line in $log: $line"
+    }
+    if {$total <= 0 || abs($internal + $switching + $leakage - $total) > 1e-3 * $total} {
+        error "the columns of the total line in $log do not add up: $line"
+    }
+    return [dict create internal $internal switching $switching leakage $leakage total $total]
+}
+
+# Total power in uW
+proc flow::total_power {log} {
+    return [format %.6g [expr {[dict get [power_columns $log] total] * 1e6}]]
+}
+
+# The power log of each rate, from a finished flow run
+proc flow::sequencer_power {root work} {
+    variable design
+    variable platform
+    variable rates
+    set results [file join $work results $platform $design base]
+    set folder [file join $work power]
+    file delete -force $folder
+    file mkdir $folder
+
+    set image [compile_activity $root $results $folder]
+    set logs [dict create]
+    foreach {rate words period_ps} $rates {
+        set vcd [file join $folder activity_$rate.vcd]
+        simulate_activity $image $vcd $period_ps
+        dict set logs $rate [report_power $root $results $folder $rate $period_ps $vcd]
+    }
+    return $logs
+}
+
+# ------------------------------------------------------------------------------
 # Flow run
 # ------------------------------------------------------------------------------
 
@@ -270,6 +458,23 @@ proc flow::main {argv} {
     puts "violations = $violations"
     puts [format "slack_slow_ns = %.4f" [dict get $figures slack_slow]]
     puts [format "slack_fast_ns = %.4f" [dict get $figures slack_fast]]
+
+    # VDDD power of the routed sequencer at the typical corner over a burst
+    # at each rate
+    variable rates
+    set start [clock milliseconds]
+    set logs [sequencer_power $root $work]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set words {}
+    foreach {rate frequency period_ps} $rates {
+        set columns [power_columns [dict get $logs $rate]]
+        lappend words [format "%.4g uW at %s with %.4g uW leakage" \
+            [expr {[dict get $columns total] * 1e6}] $frequency [expr {[dict get $columns leakage] * 1e6}]]
+    }
+    puts [format "sar_logic power at the typical corner: %s, %.1f s" [join $words ", "] $seconds]
+    foreach {rate frequency period_ps} $rates {
+        puts "sequencer_power_${rate}_uw = [total_power [dict get $logs $rate]]"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

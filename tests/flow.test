@@ -1,5 +1,5 @@
 # ==============================================================================
-# flow.test  Violation and slack figures from the flow's reports
+# flow.test  Violation, slack and power figures from the flow's reports
 # ==============================================================================
 
 package require tcltest
@@ -154,6 +154,77 @@ test figures-3 {no antenna report} -body {
     file delete [file join $work reports ihp-sg13g2 sar_logic base drt_antennas.log]
     flow::figures $work
 } -returnCodes error -match glob -result {missing report*drt_antennas.log}
+
+# ------------------------------------------------------------------------------
+# Sequencer power
+# ------------------------------------------------------------------------------
+# power.log is the log that flow/power.tcl wrote at 3.84 MHz in a run of
+# tclsh flow/flow.tcl. The other power_*.log cases are copies of it with one
+# part removed or changed.
+
+# Total, not internal power, in uW: 1.3668e-05 W in the report
+test power-1 {known total} -body {
+    flow::total_power [case power.log]
+} -result 13.668
+
+test power-2 {columns in their order} -body {
+    flow::power_columns [case power.log]
+} -result {internal 1.0634e-05 switching 2.9919e-06 leakage 4.2353e-08 total 1.3668e-05}
+
+test power-3 {no total line} -body {
+    flow::total_power [case power_no_total.log]
+} -returnCodes error -match glob -result {no single total line*}
+
+test power-4 {garbled total line} -body {
+    flow::total_power [case power_garbled.log]
+} -returnCodes error -match glob -result {unparsed total line*4.2353e-O8*}
+
+test power-5 {internal and total swapped} -body {
+    flow::total_power [case power_swapped.log]
+} -returnCodes error -match glob -result {*do not add up*}
+
+test power-6 {no pin annotated} -body {
+    flow::total_power [case power_unannotated.log]
+} -returnCodes error -match glob -result {the activity file annotated no pin*}
+
+test power-7 {some pins without activity} -body {
+    flow::total_power [case power_partial.log]
+} -returnCodes error -match glob -result {12 pins without activity*}
+
+test power-8 {activity file at another clock period} -body {
+    flow::total_power [case power_period.log]
+} -returnCodes error -match glob -result {*STA-1452*}
+
+test power-9 {missing log} -body {
+    flow::total_power [case nokit.log]
+} -returnCodes error -match glob -result {missing report*}
+
+test power-10 {missing activity file} -body {
+    flow::report_power $root [case nokit] [makeDirectory flow_power] fast 260417 [case nokit.vcd]
+} -returnCodes error -match glob -result {missing activity file*nokit.vcd}
+
+test power-11 {empty activity file} -body {
+    set folder [makeDirectory flow_power]
+    close [open [file join $folder empty.vcd] w]
+    flow::report_power $root [case nokit] $folder fast 260417 [file join $folder empty.vcd]
+} -returnCodes error -match glob -result {missing activity file*empty.vcd}
+
+test activity-1 {counts of the burst} -body {
+    flow::activity_summary "VCD info: dumpfile a.vcd opened for output.
+activity_tb: 97 rising edges, 97 decisions, 7 done strobes, 0 unknown outputs"
+} -result {edges 97 decisions 97 strobes 7 unknown 0}
+
+test activity-2 {unknown outputs} -body {
+    flow::activity_summary "activity_tb: 97 rising edges, 97 decisions, 7 done strobes, 3 unknown outputs"
+} -returnCodes error -result {the activity simulation gave unknown 3, not 0}
+
+test activity-3 {a conversion short} -body {
+    flow::activity_summary "activity_tb: 85 rising edges, 85 decisions, 6 done strobes, 0 unknown outputs"
+} -returnCodes error -result {the activity simulation gave edges 85, not 97}
+
+test activity-4 {no counts} -body {
+    flow::activity_summary "FATAL: activity_tb: no +period_ps=N"
+} -returnCodes error -result {the activity simulation printed no counts}
 
 # ------------------------------------------------------------------------------
 # Work folder
