@@ -586,7 +586,9 @@ wake and power_fast run the sequencer as RTL, because ngspice stopped with
 "timestep too small" on the gate-level logic. pd_current runs the gate
 level. This is also listed on signoff/pending.
 
-The sequencer's VDDD power is not measured, and its routed netlist is not
+The sequencer's VDDD power comes from OpenROAD at the typical Liberty corner,
+on the activity of the routed netlist in Icarus (sequencer_power_fast and
+sequencer_power_slow, reported without a limit), as its routed netlist is not
 simulated in ngspice. The flow's own LVS (``make lvs``) fails as installed
 and was not run. The inter-cell wiring of the assembly (top plates to the
 comparator, VINX across the two switches) is not drawn, so it is not in any

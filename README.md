@@ -171,7 +171,7 @@ make model         # block decks and the model at typical, about 3 minutes
 make conversion    # the transistor sine record at typical, about 18 minutes
 make agreement     # transistor fast staircase against the model, about 5 minutes
 make logic_bench   # logic bench around the model and the reset test
-make flow          # sar_logic through the stock OpenROAD flow, about 1 minute
+make flow          # sar_logic through the stock OpenROAD flow and its VDDD power at both rates, about 1 minute
 ```
 
 The times are those of one run of each target alone at commit 1b7522f on the
