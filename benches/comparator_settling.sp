@@ -2,8 +2,8 @@
 * ==============================================================================
 * comparator_settling.sp  preamplifier settling in both modes
 * ==============================================================================
-* Each case holds a full-scale input for three cycles, so the preamplifier is
-* saturated and the latch has fired, then steps to half an LSB of the other
+* Each case tracks for one cycle and holds a full-scale input for the next,
+* so the preamplifier is saturated and the latch has fired, then steps to half an LSB of the other
 * sign at a CLKC fall, which is the CLK rise of the converter. CLKC stays low
 * after the step, so the latch stays in reset and the output reaches its final
 * value. The DAC-like source (1 kohm into a 5.9 pF top plate) is slower than
@@ -17,9 +17,9 @@
 .param start       = 600n
 .param full        = {vref}
 .param lsb         = {2 * vref / 1024}
-.param fast_step   = {start + 3 * fast_period}
-.param slow_step   = {start + 3 * slow_period}
-.param t_end       = {slow_step + 3u}
+.param fast_step   = {start + 2 * fast_period}
+.param slow_step   = {start + 2 * slow_period}
+.param t_end       = {slow_step + 2u}
 
 * ------------------------------------------------------------------------------
 * One comparator a case, each with its bias and its own clock
@@ -33,14 +33,12 @@ xtopp inp vss cap_cmim w=62.6u l=62.6u
 xtopn inn vss cap_cmim w=62.6u l=62.6u
 .ends
 
-* CLKC fires three times, at the middle of each cycle, and falls for good at
-* the step.
+* CLKC fires in the middle of both cycles and falls for good at the step.
 .subckt settle_clock clkc trk vss period=1u
 vclkc clkc_src vss pwl(0 0
 + {start + period/2} 0 {start + period/2 + 1n} {vddd} {start + period} {vddd} {start + period + 1n} 0
-+ {start + 3*period/2} 0 {start + 3*period/2 + 1n} {vddd} {start + 2*period} {vddd} {start + 2*period + 1n} 0
-+ {start + 5*period/2} 0 {start + 5*period/2 + 1n} {vddd} {start + 3*period} {vddd} {start + 3*period + 1n} 0)
-vtrk trk_src vss pwl(0 0 {start + 5n} 0 {start + 6n} {vddd} {start + 2*period} {vddd} {start + 2*period + 1n} 0)
++ {start + 3*period/2} 0 {start + 3*period/2 + 1n} {vddd} {start + 2*period} {vddd} {start + 2*period + 1n} 0)
+vtrk trk_src vss pwl(0 0 {start + 5n} 0 {start + 6n} {vddd} {start + period} {vddd} {start + period + 1n} 0)
 rclkc clkc_src clkc 50
 rtrk  trk_src  trk  50
 .ends
@@ -86,7 +84,7 @@ rmode_slow mode_slow_src mode_slow 50
 .csparam lsb       = {lsb}
 
 .option method=gear reltol=1e-4
-.tran 0.5n {t_end} 0 1n
+.tran 0.5n {t_end} 0 2n
 .save v(xdut1.amp_p) v(xdut1.amp_n) v(xdut2.amp_p) v(xdut2.amp_n)
 + v(xdut3.amp_p) v(xdut3.amp_n) v(xdut4.amp_p) v(xdut4.amp_n)
 

@@ -87,6 +87,17 @@ that showed them.
        string test on the mode never held
      - The loop runs on a number and keeps its results in ``set`` variables,
        because ``alterparam`` and ``reset`` start a new plot
+   * - With the fast-mode tail cut to 6 uA, 190u loads and a slow load of
+       eight times the fast, the slow-mode gain at 0.72 V input common mode
+       was 3.86 at ff_hot with VDDA at 1.08 V (comparator_noise, schematic),
+       while fast mode held 5.42
+     - At an eighth of the fast current the pair sits deeper in weak
+       inversion, so its Vgs is about n Vt ln 8 lower and COMMON higher.
+       With the full drop at 85 C the pair's drain was only 0.08 V above its
+       source
+     - The slow load is seven times the fast (six 190u segments above R1),
+       so the slow drop is seven eighths of the fast. The gain there is 5.03
+       on the schematic, and 6.40 at tt
 
 1.2 Bias
 --------

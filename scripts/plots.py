@@ -4,6 +4,7 @@
 # Run with a Python that has matplotlib (Debian's python3-matplotlib):
 #   /usr/bin/python3 scripts/plots.py build/signoff/radel doc
 
+import csv
 import glob
 import os
 import sys
@@ -150,11 +151,52 @@ def comparator(run, out):
     save(figure, os.path.join(out, "comparator_corners.png"))
 
 
+# Shares of each mode's power at tt, from the rows of the run's values.csv
+SHARES = [
+    ("comparator", "power_{mode}_comparator", "#1f4e9c"),
+    ("bias", "power_{mode}_bias", "#2a9d8f"),
+    ("switches", "power_{mode}_switch", "#e9c46a"),
+    ("VREF", "power_{mode}_reference", "#f4a261"),
+    ("DAC drivers", "power_{mode}_dac_vddd", "#8d99ae"),
+    ("sequencer", "sequencer_power_{mode}", "#c0392b"),
+]
+
+
+def row_values(run):
+    values = {}
+    with open(os.path.join(run, "spec", "values.csv")) as handle:
+        for entry in csv.DictReader(handle):
+            values[(entry["row"], entry["where"])] = float(entry["value"])
+    return values
+
+
+def power(run, out):
+    values = row_values(run)
+    figure, axis = plt.subplots(figsize=(SIZE[0], SIZE[1] * 0.7))
+    for position, mode in enumerate(("fast", "slow")):
+        left = 0.0
+        for label, row, colour in SHARES:
+            key = (row.format(mode=mode), "tt")
+            if key not in values:
+                raise KeyError(f"no row {key[0]} at tt in {run}")
+            axis.barh(position, values[key], left=left, color=colour,
+                      label=label if position == 0 else None)
+            left += values[key]
+        axis.text(left + 0.3, position, f"{left:.1f} uW", va="center", fontsize=8)
+    axis.set_yticks([0, 1], ["fast, 320 kS/s", "slow, 40 kS/s"])
+    axis.invert_yaxis()
+    axis.set_xlabel("power at tt (uW)")
+    axis.legend(fontsize=7, ncol=3, loc="lower right")
+    axis.grid(True, axis="x", linewidth=0.3)
+    save(figure, os.path.join(out, "power_breakdown.png"))
+
+
 def main(run, out):
     spectrum(run, out)
     linearity(run, out)
     agreement(run, out)
     comparator(run, out)
+    power(run, out)
 
 
 if __name__ == "__main__":
