@@ -13,6 +13,7 @@
 .param t_end        = {t_to + t_clock}
 .param level        = 0.2345
 
+.include $ROOT/netlist/radel_adc_blocks.spice
 .include $ROOT/netlist/sar_logic_cosim.spice
 .include $ROOT/benches/include/harness.spice
 .include $ROOT/benches/include/loads.spice

@@ -9,7 +9,7 @@ C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=PD}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=VDDA}
 C {devices/iopin.sym} -400 -320 0 0 {name=p4 lab=VSS}
 T {bias.sch  beta multiplier with start-up and power-down} -400 -660 0 0 0.3 0.3 {}
-T {IBIAS is 6 units (0.75 uA) in both modes. MODE sets the comparator tail mirror alone.} -400 -600 0 0 0.3 0.3 {}
+T {IBIAS is 4 units (0.5 uA) in both modes. MODE sets the comparator tail mirror alone.} -400 -600 0 0 0.3 0.3 {}
 T {PD high opens the core, the start-up leg and the outputs, so no current flows.} -400 -570 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l219 lab=NGATE}
@@ -45,12 +45,12 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l238 lab=PD_B}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l239 lab=VSS}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l240 lab=VSS}
 T {opens the core in power-down against leakage} 1860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M5 l=1u w=0.5u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M5 l=1u w=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l241 lab=IBIAS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l242 lab=PGATE}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l243 lab=VDDA}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l244 lab=VDDA}
-T {6 units, 0.75 uA, three times the core} 60 180 0 0 0.2 0.2 {}
+T {4 units, 0.5 uA, twice the core} 60 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 200 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 230 0 1 {name=l253 lab=PD_B}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l254 lab=PD}

@@ -44,24 +44,24 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=ENABLE_FAST}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l15 lab=TAIL_FAST}
 C {devices/lab_pin.sym} 1100 0 0 1 {name=l16 lab=VSS}
 T {switch for the rest of the fast-mode tail, a few mV drop} 1140 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=2u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M4 l=2u w=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l17 lab=TAIL_SLOW}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=IBIAS}
 C {devices/lab_pin.sym} 1460 30 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l20 lab=VSS}
-T {2 units, 0.75 uA in slow mode, L 2u against DIBL} 1500 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M15 l=2u w=1u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
+T {3 units, 0.75 uA in slow mode, L 2u against DIBL} 1500 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M15 l=2u w=1u ng=1 m=21 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l21 lab=TAIL_FAST}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l22 lab=IBIAS}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l24 lab=VSS}
-T {14 more units in fast mode, 6 uA in all} 1860 -20 0 0 0.2 0.2 {}
+T {21 more units in fast mode, 6 uA in all} 1860 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M5 l=2u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l25 lab=IBIAS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=IBIAS}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l28 lab=VSS}
-T {2 units, so the tail is IBIAS in slow mode and 8 times it in fast mode} 60 180 0 0 0.2 0.2 {}
+T {2 units, so the tail is 1.5 IBIAS in slow mode and 12 IBIAS in fast mode} 60 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 200 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 170 0 1 {name=l29 lab=IBIAS}
 C {devices/lab_pin.sym} 340 200 0 0 {name=l30 lab=PD}

@@ -19,7 +19,7 @@ set-and-up switching, with the two largest capacitors split in halves that
 move in opposite directions, so the comparator common mode stays between 0.6
 and 0.72 V. A resistor-loaded preamplifier drives a StrongARM latch and a NAND
 SR latch, and a beta multiplier biases the preamplifier. MODE divides the
-preamplifier tail current by eight and multiplies its load by eight, so gain
+preamplifier tail current by eight and multiplies its load by seven, so gain
 and output common mode stay put while power follows the rate. A sequencer in
 SystemVerilog on sg13g2_stdcell runs each conversion in twelve bit-clock
 cycles.
@@ -37,7 +37,7 @@ The blocks and their connections are shown below.
                                 [comparator]-OUTP/OUTN->[sar_logic]-> D[9:0] DONE
                               +-> INN  ^IBIAS ^CLKC   |   ^ CLK PD
    VINN -[sample_switch]-TOPN-+-[cdac]<-UPN[8:0]-+
-                              [bias]-IBIAS (MODE, PD)     MODE -> bias, comparator
+                              [bias]-IBIAS (PD)           MODE -> comparator
 
 The sources of the blocks are listed below.
 
@@ -61,7 +61,7 @@ The sources of the blocks are listed below.
      - Preamplifier, StrongARM latch and SR latch, drawn
    * - bias
      - cells/bias.sch, layout/bias.tcl
-     - Beta multiplier with rppd, start-up leg, PD and MODE, drawn
+     - Beta multiplier with rppd, start-up leg and PD, drawn
    * - sar_logic
      - rtl/sar_logic.sv, flow/
      - Sequencer, synthesised, placed and routed on sg13g2_stdcell

@@ -47,7 +47,7 @@ proc spaced {device size order nets_name {prefix ""}} {
 # ------------------------------------------------------------------------------
 # Output units sit at both ends and the core pair in the middle, so the
 # mirror is symmetric about its centre.
-set order {DUMMY M5 M5 M5 M1 M2 M2 M1 M5 M5 M5 DUMMY}
+set order {DUMMY M5 M5 M1 M2 M2 M1 M5 M5 DUMMY}
 set nets(M1)    {D NGATE G PGATE S VDDA}
 set nets(M2)    {D PGATE G PGATE S VDDA}
 set nets(M5)    {D IBIAS G PGATE S VDDA}

@@ -11,9 +11,10 @@ comparator common mode stays between 0.6 and 0.72 V. Each switch has an
 always-off copy driven from the other side's input, so hold leakage cancels in
 the difference. A resistor-loaded
 preamplifier drives a StrongARM latch, and a beta multiplier biases the
-preamplifier. MODE switches that bias, so the preamplifier tail falls by eight
-and its load rises by eight in slow mode. Gain and output common mode stay put
-while power follows the conversion rate.
+preamplifier. MODE switches the preamplifier's tail mirror, so the tail falls
+by eight and its load rises by seven in slow mode, while the bias generator
+runs at one level in both modes. Gain and output common mode stay put while
+power follows the conversion rate.
 
 ## 1. Block diagram
 
@@ -24,7 +25,7 @@ while power follows the conversion rate.
                               [comparator]-OUTP/OUTN->[sar_logic]-> D[9:0] DONE
                             +-> INN  ^IBIAS ^CLKC   |   ^ CLK PD
  VINN -[sample_switch]-TOPN-+-[cdac]<-UPN[8:0]-+
-                            [bias]-IBIAS (MODE, PD)     MODE -> bias, comparator
+                            [bias]-IBIAS (PD)           MODE -> comparator
 ```
 
 The blocks are listed below.
@@ -34,7 +35,7 @@ The blocks are listed below.
 | sample_switch | cells/sample_switch.sch, layout/sample_switch.tcl | Bootstrapped NMOS switch, cascoded gate pull-down, cross-coupled dummy, drawn |
 | cdac          | cells/cdac.sch, layout/cdac.tcl | One side's array of 512 unit capacitors, split MSBs, VREF drivers, dummy unit, drawn |
 | comparator    | cells/comparator.sch, layout/comparator.tcl | Preamplifier, StrongARM latch, NAND SR latch, drawn |
-| bias          | cells/bias.sch, layout/bias.tcl | Beta multiplier with rppd, start-up leg, PD, MODE, drawn |
+| bias          | cells/bias.sch, layout/bias.tcl | Beta multiplier with rppd, start-up leg, PD, drawn |
 | sar_logic     | rtl/sar_logic.sv              | Sequencer, synthesised to sg13g2_stdcell            |
 | radel_adc     | netlist/radel_adc.spice       | Assembly with gate-level logic                      |
 | radel_adc_rtl | netlist/radel_adc_rtl.spice   | Assembly with the RTL in Icarus through d_cosim     |
