@@ -349,6 +349,17 @@ proc layout::strap {net x y1 y2} {
     set labels($net) [list metal1 $x [expr {$y1 - 0.3}] [expr {$x + 0.8}] [expr {$y1 + 0.3}]]
 }
 
+# Metal3 shield column from top to bottom, tied by a via stack to the
+# Metal1 rail at each height in ties
+proc layout::shield {x top bottom ties} {
+    segment metal3 $x $bottom $x $top
+    foreach y $ties {
+        segment metal2 $x [expr {$y - 0.4}] $x [expr {$y + 0.4}]
+        via via1 $x $y
+        via via2 $x $y
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
