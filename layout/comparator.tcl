@@ -35,7 +35,7 @@ set tail_rows {
 
 layout::begin comparator
 
-set pairs {AMP LATCH DRAIN BUFFER SET OUT MID}
+set pairs {AMP DRAIN LATCH BUFFER SET OUT MID}
 set x 7.5
 foreach pair $pairs {
     if {$pair eq "OUT"} {
@@ -361,7 +361,9 @@ proc pair {left right device distance parameters left_nets right_nets} {
 }
 
 layout::rail_here LA
-layout::channel_here GLA {CLKC LATCH_P LATCH_N}
+# CLKC runs between the two cross-coupled tracks here and in the second
+# gate channel below, so its edge kicks both latch nodes alike.
+layout::channel_here GLA {LATCH_P CLKC LATCH_N}
 set y [layout::row_here 1]
 layout::channel_here SDLA {LATCH_P/LATCH_N DRAIN_P/DRAIN_N}
 layout::rail_here LB
@@ -387,9 +389,9 @@ layout::skip 2.0
 # The latch tail M20 (4u, two fingers) is split into two 2u halves, one on
 # each side of the axis.
 layout::rail_here LD
-# CLKC runs between the cross-coupled tracks and AMP, so that AMP_P and
-# AMP_N have the same neighbours.
-layout::channel_here GLD {LATCH_N LATCH_P CLKC AMP_P/AMP_N}
+# Two empty track places keep AMP away from LATCH_P, which faces AMP_P over
+# a longer length than AMP_N.
+layout::channel_here GLD {LATCH_N CLKC LATCH_P {} {} AMP_P/AMP_N}
 set y [layout::row_here 2]
 layout::channel_here SDLD {LATCH_TAIL DRAIN_P/DRAIN_N LATCH_P/LATCH_N}
 layout::rail_here LE
