@@ -22,7 +22,8 @@ set slow_segments  6
 set fast_segments  1
 set tail_unit      {w 1 l 2}
 set tail_rows {
-    {F F F F F F F S I I S F F F F F F F}
+    {F F F F F F S F F F F F F}
+    {F F F F S I F I S F F F F}
 }
 
 # ------------------------------------------------------------------------------

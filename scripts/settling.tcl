@@ -4,7 +4,7 @@
 
 namespace eval settling {
     variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
-    variable cases  {fast_pos fast_neg slow_pos slow_neg}
+    variable cases  {positive negative}
 }
 
 # ------------------------------------------------------------------------------
@@ -24,12 +24,12 @@ proc settling::read_schedule {path} {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {![regexp "^\\s*(fast_step|slow_step|lsb)\\s+($number)\\s*\$" $line -> key value]} {
+        if {![regexp "^\\s*(step|lsb)\\s+($number)\\s*\$" $line -> key value]} {
             error "unparsed schedule line '$line'"
         }
         dict set schedule $key $value
     }
-    foreach key {fast_step slow_step lsb} {
+    foreach key {step lsb} {
         if {![dict exists $schedule $key]} {
             error "schedule $path has no $key"
         }
@@ -40,7 +40,7 @@ proc settling::read_schedule {path} {
     return $schedule
 }
 
-# Rows of time and the four differential outputs, as wrdata writes them with
+# Rows of time and the two differential outputs, as wrdata writes them with
 # wr_singlescale
 proc settling::read_samples {path} {
     variable number
@@ -113,32 +113,28 @@ proc settling::settle_time {rows column step band} {
 }
 
 # ------------------------------------------------------------------------------
-# Figures of both modes
+# Figures of one mode
 # ------------------------------------------------------------------------------
 # The positive case ends at -lsb/2 and the negative case at +lsb/2, so their
 # final outputs give the gain over one LSB. The band is 0.1 LSB referred to
 # the input through that gain.
 
 proc settling::figures {schedule rows} {
-    set lsb [dict get $schedule lsb]
-    set result [dict create]
-    foreach mode {fast slow} first {1 3} {
-        set step [dict get $schedule ${mode}_step]
-        set second [expr {$first + 1}]
-        set gain [expr {([lindex $rows end $second] - [lindex $rows end $first]) / $lsb}]
-        if {$gain <= 0} {
-            error "$mode mode: gain $gain over one LSB is not positive"
-        }
-        set band [expr {0.1 * $lsb * $gain}]
-        set worst 0
-        foreach sign {pos neg} column [list $first $second] {
-            set settle [settle_time $rows $column $step $band]
-            dict set result settle_${mode}_${sign}_ns [expr {$settle * 1e9}]
-            set worst [expr {max($worst, $settle * 1e9)}]
-        }
-        dict set result gain_$mode $gain
-        dict set result settle_${mode}_ns $worst
+    set lsb  [dict get $schedule lsb]
+    set step [dict get $schedule step]
+    set gain [expr {([lindex $rows end 2] - [lindex $rows end 1]) / $lsb}]
+    if {$gain <= 0} {
+        error "gain $gain over one LSB is not positive"
     }
+    set band [expr {0.1 * $lsb * $gain}]
+    set result [dict create gain $gain]
+    set worst 0
+    foreach name {positive negative} column {1 2} {
+        set settle [expr {[settle_time $rows $column $step $band] * 1e9}]
+        dict set result settle_${name}_ns $settle
+        set worst [expr {max($worst, $settle)}]
+    }
+    dict set result settle_ns $worst
     return $result
 }
 

@@ -10,30 +10,30 @@ source [file join $root scripts settling.tcl]
 
 set lsb [expr {1.8 / 1024.0}]
 set gain 6.0
-set schedule [dict create fast_step 1e-6 slow_step 2e-6 lsb $lsb]
+set schedule [dict create step 1e-6 lsb $lsb]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-# Exponential approach to each case's final value after its step, sampled
-# every 0.1 ns. Before the step every output is saturated at its start.
-# taus holds fast_pos fast_neg slow_pos slow_neg, in ns.
-proc record {taus {swing 0.3} {case_gain ""}} {
+# Exponential approach of both cases to their final values after the step,
+# sampled every 0.1 ns over 4 us. Before the step each output is saturated
+# at its start. taus holds the positive and negative case's time constants
+# in ns.
+proc record {taus {case_gain ""}} {
     global schedule lsb gain
     if {$case_gain eq ""} {
         set case_gain $gain
     }
-    set finals [list [expr {-$case_gain * $lsb / 2}] [expr {$case_gain * $lsb / 2}] \
-                     [expr {-$case_gain * $lsb / 2}] [expr {$case_gain * $lsb / 2}]]
-    set starts [list $swing [expr {-$swing}] $swing [expr {-$swing}]]
-    set steps  [list [dict get $schedule fast_step] [dict get $schedule fast_step] \
-                     [dict get $schedule slow_step] [dict get $schedule slow_step]]
+    set swing 0.3
+    set finals [list [expr {-$case_gain * $lsb / 2}] [expr {$case_gain * $lsb / 2}]]
+    set starts [list $swing [expr {-$swing}]]
+    set step [dict get $schedule step]
     set rows {}
-    for {set k 0} {$k <= 60000} {incr k} {
+    for {set k 0} {$k <= 40000} {incr k} {
         set t [expr {$k * 1e-10}]
         set row [list $t]
-        foreach tau $taus final $finals start $starts step $steps {
+        foreach tau $taus final $finals start $starts {
             if {$t < $step} {
                 lappend row $start
             } else {
@@ -46,10 +46,10 @@ proc record {taus {swing 0.3} {case_gain ""}} {
 }
 
 # The band is 0.1 LSB times the gain, so the answer is tau ln(swing / band)
-proc expected {tau {swing 0.3}} {
+proc expected {tau} {
     global lsb gain
     set final [expr {$gain * $lsb / 2}]
-    expr {$tau * log(($swing + $final) / (0.1 * $lsb * $gain))}
+    expr {$tau * log((0.3 + $final) / (0.1 * $lsb * $gain))}
 }
 
 proc write_folder {rows {schedule_text ""}} {
@@ -61,7 +61,7 @@ proc write_folder {rows {schedule_text ""}} {
     }
     close $channel
     if {$schedule_text eq ""} {
-        set schedule_text "fast_step [dict get $schedule fast_step]\nslow_step [dict get $schedule slow_step]\nlsb [dict get $schedule lsb]\n"
+        set schedule_text "step [dict get $schedule step]\nlsb [dict get $schedule lsb]\n"
     }
     set channel [open [file join $folder schedule.txt] w]
     puts -nonewline $channel $schedule_text
@@ -73,25 +73,25 @@ proc write_folder {rows {schedule_text ""}} {
 # Known answers
 # ------------------------------------------------------------------------------
 
-test settling-1 {a known time constant in fast mode} -body {
-    set figures [settling::figures $schedule [record {5 5 50 50}]]
-    near [dict get $figures settle_fast_ns] [expected 5] 0.05
+test settling-1 {a known time constant} -body {
+    set figures [settling::figures $schedule [record {5 5}]]
+    near [dict get $figures settle_ns] [expected 5] 0.05
 } -result 1
 
-test settling-2 {a known time constant in slow mode} -body {
-    set figures [settling::figures $schedule [record {5 5 50 50}]]
-    near [dict get $figures settle_slow_ns] [expected 50] 0.05
+test settling-2 {a slow-mode time constant} -body {
+    set figures [settling::figures $schedule [record {50 50}]]
+    near [dict get $figures settle_ns] [expected 50] 0.05
 } -result 1
 
 test settling-3 {the gain over one LSB is read back} -body {
-    set figures [settling::figures $schedule [record {5 5 50 50}]]
-    near [dict get $figures gain_fast] $gain 1e-6
+    set figures [settling::figures $schedule [record {5 5}]]
+    near [dict get $figures gain] $gain 1e-6
 } -result 1
 
 # A factor of two in the time constant doubles the answer
 test settling-4 {twice the time constant, twice the time} -body {
-    set figures [settling::figures $schedule [record {10 10 50 50}]]
-    near [dict get $figures settle_fast_ns] [expr {2 * [expected 5]}] 0.05
+    set figures [settling::figures $schedule [record {10 10}]]
+    near [dict get $figures settle_ns] [expr {2 * [expected 5]}] 0.05
 } -result 1
 
 # ------------------------------------------------------------------------------
@@ -99,20 +99,15 @@ test settling-4 {twice the time constant, twice the time} -body {
 # ------------------------------------------------------------------------------
 
 test settling-5 {the slower positive case is the worst} -body {
-    set figures [settling::figures $schedule [record {8 4 50 50}]]
-    near [dict get $figures settle_fast_ns] [expected 8] 0.05
-} -result 1
+    set figures [settling::figures $schedule [record {8 4}]]
+    list [near [dict get $figures settle_ns] [expected 8] 0.05] \
+         [near [dict get $figures settle_negative_ns] [expected 4] 0.05]
+} -result {1 1}
 
 test settling-6 {the slower negative case is the worst} -body {
-    set figures [settling::figures $schedule [record {4 8 50 50}]]
-    near [dict get $figures settle_fast_ns] [expected 8] 0.05
-} -result 1
-
-test settling-7 {slow-mode worst in both orders} -body {
-    set one [settling::figures $schedule [record {5 5 30 60}]]
-    set two [settling::figures $schedule [record {5 5 60 30}]]
-    list [near [dict get $one settle_slow_ns] [expected 60] 0.05] \
-         [near [dict get $two settle_slow_ns] [expected 60] 0.05]
+    set figures [settling::figures $schedule [record {4 8}]]
+    list [near [dict get $figures settle_ns] [expected 8] 0.05] \
+         [near [dict get $figures settle_positive_ns] [expected 4] 0.05]
 } -result {1 1}
 
 # ------------------------------------------------------------------------------
@@ -120,35 +115,43 @@ test settling-7 {slow-mode worst in both orders} -body {
 # ------------------------------------------------------------------------------
 
 # Outputs swapped in the deck give a negative gain
-test settling-8 {a swapped sign fails} -body {
-    settling::figures $schedule [record {5 5 50 50} 0.3 -6.0]
+test settling-7 {a swapped sign fails} -body {
+    settling::figures $schedule [record {5 5} -6.0]
 } -returnCodes error -match glob -result {*not positive*}
 
-test settling-9 {an output still moving at the end fails} -body {
-    settling::figures $schedule [record {5 5 400 400}]
+test settling-8 {an output still moving late in the record fails} -body {
+    settling::figures $schedule [record {300 300}]
 } -returnCodes error -match glob -result {*too late*}
 
-test settling-10 {a missing record fails} -body {
-    set folder [write_folder [record {5 5 50 50}]]
+test settling-9 {a missing record fails} -body {
+    set folder [write_folder [record {5 5}]]
     file delete [file join $folder settling.dat]
     settling::main $folder
 } -returnCodes error -match glob -result {no samples*}
 
-test settling-11 {a garbled row fails} -body {
-    set rows [record {5 5 50 50}]
-    set folder [write_folder [lreplace $rows 100 100 {1e-8 0.3 nan 0.3 -0.3}]]
+test settling-10 {a garbled value fails} -body {
+    set rows [record {5 5}]
+    set folder [write_folder [lreplace $rows 100 100 {1e-8 0.3 nan}]]
     settling::main $folder
 } -returnCodes error -match glob -result {*unparsed value*}
 
-test settling-12 {a schedule without the LSB fails} -body {
-    set folder [write_folder [record {5 5 50 50}] "fast_step 1e-6\nslow_step 2e-6\n"]
+test settling-11 {a schedule without the LSB fails} -body {
+    set folder [write_folder [record {5 5}] "step 1e-6\n"]
     settling::main $folder
 } -returnCodes error -match glob -result {*has no lsb}
 
-test settling-13 {a short row fails} -body {
-    set rows [record {5 5 50 50}]
-    set folder [write_folder [lreplace $rows 10 10 {1e-9 0.3 -0.3}]]
+test settling-12 {a short row fails} -body {
+    set rows [record {5 5}]
+    set folder [write_folder [lreplace $rows 10 10 {1e-9 0.3}]]
     settling::main $folder
-} -returnCodes error -match glob -result {*a row of 3 fields*}
+} -returnCodes error -match glob -result {*a row of 2 fields*}
+
+test settling-13 {a record without a step fails} -body {
+    set flat {}
+    foreach row [record {5 5}] {
+        lappend flat [list [lindex $row 0] -0.005 0.005]
+    }
+    settling::figures $schedule $flat
+} -returnCodes error -match glob -result {no step seen*}
 
 cleanupTests
