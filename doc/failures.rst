@@ -98,6 +98,16 @@ that showed them.
      - The slow load is seven times the fast (six 190u segments above R1),
        so the slow drop is seven eighths of the fast. The gain there is 5.03
        on the schematic, and 6.40 at tt
+   * - With the bias output cut to 0.5 uA and the tail mirror at 3 and 21
+       units, the same slow-mode gain fell to 4.93 (comparator_noise on the
+       extracted comparator, ff_hot, 1.08 V, 0.72 V)
+     - The 36u pair at 0.375 uA a side left its drain about as close to its
+       source as before, and the new mirror ratio moved the slow tail by a
+       few percent at 85 C
+     - The input pair is 18u/0.5u (four units of 4.5u a side). Its Vgs is
+       about n Vt ln 2 higher at the same current, and the worst gain is
+       5.31 at that crossing. The noise at tt rose from 132 to 153 uV on
+       the schematic, against the 600 uV row
 
 1.2 Bias
 --------

@@ -13,7 +13,7 @@ source [file join [file dirname [info script]] common.tcl]
 # being segment_strips of them: the slow-mode segments (R3 to R8) from VDDA
 # to MID, then the fast-mode segment (R1) to AMP.
 
-set input_width    36
+set input_width    18
 set input_length   0.5
 set input_fingers  8
 set strip_length   47.5
