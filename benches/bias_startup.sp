@@ -61,7 +61,7 @@ xramp_slow    low rampup vbias4 vcomp4 0 startup_case
 * where its gates would draw crowbar current for the whole run.
 .ic v(xrelease_fast.outp)=0 v(xrelease_slow.outp)=0
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 1n {finish} 0 2n
 .save i(vbias1) i(vcomp1) i(vbias2) i(vcomp2) i(vbias3) i(vcomp3) i(vbias4) i(vcomp4) v(pd) v(vbias3)
 

@@ -49,7 +49,7 @@ rmode mode_src mode 50
 rtrk  trk_src  trk  50
 rclkc clkc_src clkc 50
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 0.1n {step + half + 40n} 0 0.5n
 .save v(clkc) v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp4) v(outn4) v(vdda) v(vddd)
 

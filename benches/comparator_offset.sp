@@ -44,7 +44,7 @@ rmode mode_src mode 50
 rtrk  trk_src  trk  50
 rclkc clkc_src clkc 50
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 0.1n {finish} 0 0.5n
 .save v(outp) v(outn) v(vdda)
 

@@ -104,10 +104,11 @@ that showed them.
      - The 36u pair at 0.375 uA a side left its drain about as close to its
        source as before, and the new mirror ratio moved the slow tail by a
        few percent at 85 C
-     - The input pair is 18u/0.5u (four units of 4.5u a side). Its Vgs is
-       about n Vt ln 2 higher at the same current, and the worst gain is
-       5.31 at that crossing. The noise at tt rose from 132 to 153 uV on
-       the schematic, against the 600 uV row
+     - The input pair is 18u/1u (four units of 4.5u a side), the gate area
+       of the 36u/0.5u pair. Its Vgs is about n Vt ln 2 higher at the same
+       current and the longer channel saturates at a smaller Vds, so the
+       worst gain is 5.64 there on the extracted comparator. An 18u/0.5u
+       pair gave 5.31 with an offset sigma of 4.33 mV over five samples
 
 1.2 Bias
 --------

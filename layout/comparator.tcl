@@ -14,7 +14,7 @@ source [file join [file dirname [info script]] common.tcl]
 # to MID, then the fast-mode segment (R1) to AMP.
 
 set input_width    18
-set input_length   0.5
+set input_length   1.0
 set input_fingers  8
 set strip_length   47.5
 set segment_strips 4

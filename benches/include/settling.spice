@@ -57,7 +57,7 @@ rclkc clkc_src clkc 50
 .csparam step = {step}
 .csparam lsb  = {lsb}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 0.5n {t_end} 0 {max_step}
 .save v(xdut1.amp_p) v(xdut1.amp_n) v(xdut2.amp_p) v(xdut2.amp_n)
 

@@ -53,7 +53,7 @@ rclkc clkc_src clkc 50
 .csparam t_ramp  = {t_ramp}
 .csparam t_back  = {t_back}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 1n {t_end} 0 10n
 .save v(srcp) v(srcn) i(vsrcp)
 

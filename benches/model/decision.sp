@@ -49,7 +49,7 @@ rclkc clkc_src clkc 50
 .csparam decisions  = {decisions}
 .csparam window_decision = {window_decision}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 1n {start + (decisions + 3) * period} 0 20n
 .save v(clkc) v(outp) v(outn) v(xdut.latch_tail) v(xdut.latch_p) v(xdut.latch_n)
 

@@ -49,7 +49,7 @@ rclkc clkc_src clkc 50
 .csparam vdda_level = {vdd}
 .csparam vddd_level = {vddd}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(outp) v(outn)
 
 .control
