@@ -52,14 +52,15 @@ sample_switch bench at ss_cold in signoff/sample_switch.toml).
 =============
 
 The table gives the CPU time of each bench of signoff/radel.toml in the
-clean-clone ``.ci/run`` of commit 1b7522f on an 8-core machine (AMD EPYC,
+clean-clone ``.ci/run`` of commit 035e215 on an 8-core machine (AMD EPYC,
 one processor a core), run with an empty HOME and eight jobs: seven for the
 converter's run, one for the drawn blocks. The CPU time of each process of
 the clone was read from /proc every two seconds and summed by run folder;
 a process that ended between two readings lost up to two seconds. This
 machine runs one deck about 1.45 times slower per thread than the machine
 of the earlier tables: ``signoff sim signoff/radel.toml wake --corner tt -j
-1`` took 93 CPU-seconds against 64.
+1`` took 93 CPU-seconds against 64 at commit 1b7522f. The logic bench took
+under 5 seconds.
 
 .. list-table::
    :header-rows: 1
@@ -73,126 +74,136 @@ of the earlier tables: ``signoff sim signoff/radel.toml wake --corner tt -j
      - Time-out over longest run
    * - sine
      - 1
-     - 1178 (tt)
-     - 1178
+     - 1396 (tt)
+     - 1396
      - 75
-     - 3.8
-   * - crosstalk
-     - 2
-     - 380 (ff_hot)
-     - 733
-     - 25
-     - 3.9
-   * - agreement
-     - 3
-     - 313 (ss_cold)
-     - 868
-     - 30
-     - 5.8
-   * - staircase_slow
-     - 4
-     - 261 (ss_cold)
-     - 969
-     - 25
-     - 5.7
+     - 3.2
    * - staircase_fast
      - 9
-     - 207 (ss_cold)
-     - 1629
+     - 234 (tt, sample 2)
+     - 1953
      - 20
+     - 5.1
+   * - staircase_slow
+     - 4
+     - 344 (ss_cold)
+     - 1201
+     - 25
+     - 4.4
+   * - crosstalk
+     - 2
+     - 335 (ff_hot)
+     - 661
+     - 25
+     - 4.5
+   * - agreement
+     - 3
+     - 311 (ss_cold)
+     - 883
+     - 30
      - 5.8
    * - model
      - 12
-     - 171 (ss_cold, sample 4)
-     - 1811
+     - 131 (ss_cold, sample 4)
+     - 1327
      - 15
-     - 5.3
+     - 6.9
    * - sample_switch
      - 3
-     - 132 (ss_cold)
-     - 362
+     - 105 (ss_cold)
+     - 304
      - 10
-     - 4.5
-   * - comparator_offset
-     - 5
-     - 90 (tt, sample 4)
-     - 441
-     - 10
-     - 6.7
+     - 5.7
    * - wake
      - 3
-     - 88 (ss_cold)
-     - 246
+     - 100 (ss_cold)
+     - 288
      - 10
-     - 6.8
-   * - comparator_delay
-     - 3
-     - 75 (ff_hot)
-     - 224
-     - 10
-     - 8.0
+     - 6.0
    * - power_fast
-     - 1
-     - 71 (tt)
-     - 71
+     - 3
+     - 76 (tt)
+     - 212
      - 10
-     - 8.5
+     - 7.9
    * - power_slow
-     - 1
-     - 58 (tt)
-     - 58
+     - 3
+     - 66 (tt)
+     - 189
      - 10
-     - 10.3
-   * - pd_current
-     - 1
-     - 52 (ff_hot)
-     - 52
+     - 9.1
+   * - comparator_offset
      - 5
-     - 5.8
+     - 67 (tt, sample 1)
+     - 328
+     - 10
+     - 9.0
    * - tail_delay
      - 3
-     - 49 (tt)
-     - 131
+     - 47 (ss_cold)
+     - 130
      - 5
-     - 6.1
+     - 6.4
+   * - pd_current
+     - 1
+     - 45 (ff_hot)
+     - 45
+     - 5
+     - 6.7
+   * - comparator_delay
+     - 3
+     - 42 (tt)
+     - 121
+     - 10
+     - 14.3
    * - flow
      - 1
-     - 39
-     - 39
+     - 37
+     - 37
      - 5
-     - 7.7
+     - 8.1
    * - cdac
      - 3
-     - 32 (ss_cold)
-     - 87
+     - 31 (ff_hot)
+     - 90
      - 5
-     - 9.4
+     - 9.7
    * - bias_startup
      - 3
-     - 25 (ss_cold)
-     - 73
+     - 18 (ss_cold)
+     - 48
      - 5
-     - 12.0
+     - 16.7
    * - comparator_noise
      - 4
-     - 10 (ff_hot)
-     - 36
+     - 14 (tt)
+     - 51
      - 5
-     - 30.0
-   * - logic
-     - 1
-     - under 5
-     - under 5
-     - 5
-     - over 60
+     - 21.4
+   * - comparator_settling_fast
+     - 3
+     - 9 (ss_cold)
+     - 25
+     - 10
+     - 66.7
+   * - comparator_settling_slow
+     - 3
+     - 7 (tt)
+     - 18
+     - 10
+     - 85.7
+
+The sine record took 1396 CPU-seconds against 1178 in the run of commit
+1b7522f, and staircase_slow 344 against 261 at ss_cold, with the comparator
+at a fifth of its current: its slower nodes take more time points. Every
+time-out is still at least three times the longest run. The comparator
+decks use KLU (section 5).
 
 The agreement bench runs the transistor fast staircase again at each corner
-(561 of its 868 CPU-seconds) beside the model. The drawn-block
-configurations took 96 (bias), 203 (cdac), 235 (comparator) and 356
-(sample_switch) CPU-seconds by the same readings, and the planted faults of
-the converter's run 343 seconds of wall time. The converter's run took
-9111 CPU-seconds in the folders read, of which the specification rows took
-1502 seconds of wall time.
+beside the model. The drawn-block configurations took 74 (bias), 188 (cdac),
+131 (comparator) and 321 (sample_switch) CPU-seconds by the same readings,
+and the planted faults of the converter's run 274 seconds of wall time. The
+converter's run took 9361 CPU-seconds in the folders read.
 
 3. Sine record
 ==============
@@ -294,6 +305,12 @@ with the times that ``time bash .ci/run`` printed.
      - 27.7
      - 169.8 (1.3 system)
      - as for 1b7522f, with every figure the same
+   * - 035e215
+     - section 2
+     - 8
+     - 29.1
+     - 181.3 (1.4 system)
+     - as for 1b7522f; the power cut changed the comparator's figures
 
 The run of 1b7522f used 182.4 CPU-minutes against the budget of 180, which
 keeps a 2-core machine within 120 minutes. The run of 308dfc6, which changed
@@ -307,6 +324,13 @@ every figure is the agreement bench's own transistor staircase, which
 repeats the staircase_fast runs at the same three corners (561 CPU-seconds,
 9.4 minutes); it has not been made.
 
+The run of 035e215 used 181.3 CPU-minutes. Its new benches (the two settling
+decks, the power benches at ss_cold and ff_hot for the block shares, and the
+sequencer's power in the flow bench) took about 6 minutes, and the
+comparator's lower current lengthened the converter decks, while KLU cut the
+comparator decks and the model bench (131 CPU-seconds a run against 171).
+The budget stays on the pending list.
+
 5. Solver settings
 ==================
 
@@ -315,3 +339,14 @@ tolerance and a 20 ns output step, which also caps the internal step. At tt
 the staircase_fast deck gave the same eight codes with reltol 1e-4 (151 s) as
 with the default (81 s), and a 20 ns step cut that to 71 s, again with the same
 codes. These times were taken on the first circuit, with schematic blocks.
+
+The decks that hold comparators but no DAC array (comparator_delay,
+comparator_offset, both settling decks, bias_startup and the model's
+decision, threshold and charge decks) use KLU (``.option klu``). On the
+extracted comparator of commit 035e215 a 700 ns run of comparator_delay at
+ss_cold took 141 s with the default sparse solver, 111 s of it in
+factorisation, and 19.5 s with KLU. The converter decks keep the default: a
+12 us piece of staircase_slow at ff_hot took 16.9 s with it and 23.7 s with
+KLU, and tail_delay, which holds both arrays, did not finish within its
+5-minute time-out with KLU. The noise decks keep the default solver, since
+KLU breaks ``.noise``.

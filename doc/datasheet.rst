@@ -9,8 +9,8 @@ RADEL is a 10-bit fully differential successive-approximation ADC for a
 16-channel neural recorder on IHP SG13G2, built from sg13_lv devices only. It
 converts at 320 kS/s for spike recording (sixteen multiplexed channels of
 20 kS/s) and at 40 kS/s for local field potentials, where the comparator bias
-falls with the rate so the analog power falls from 36.8 uW to
-6.13 uW. A conversion begun 1 us after power-down ends gives its settled
+falls with the rate so the analog power falls from 10.6 uW to
+2.72 uW. A conversion begun 1 us after power-down ends gives its settled
 code, so the converter can sleep between bursts.
 
 A bootstrapped NMOS switch pair samples the input onto the top plates of two
@@ -216,10 +216,9 @@ the last result of a burst needs one more cycle 0 and 1 before PD rises.
 =============================
 
 Every figure in this section comes from the whole ``.ci/run`` of commit
-308dfc6 on a clean clone with an empty HOME (27.7 minutes on 8 cores), from
-its ``signoff run signoff/radel.toml``, and the run of commit 1b7522f gave
-each again. They repeat the figures of the earlier run of commit 3c58ef3, but
-for the crosstalk row, which now gives the residue figure. The four analog
+035e215 on a clean clone with an empty HOME (29.1 minutes on 8 cores), from
+its ``signoff run signoff/radel.toml``, with the comparator and bias at the
+design point of section 7. The four analog
 blocks (sampling switches, DAC arrays, comparator and bias) are simulated from
 their extracted layouts (capacitance only). The sequencer runs as RTL in
 Icarus through ngspice's d_cosim in the converter decks and as gate-level
@@ -239,22 +238,22 @@ the corner where it fell. The table below lists the transistor figures.
      - Source
    * - SNDR, 64-sample sine near Nyquist at -1 dBFS, fast mode (conversion_tt)
      - 56 dB min
-     - 59.13 dB
+     - 60.03 dB
      - tt
      - extracted
    * - Staircase error after gain and offset, fast mode (staircase_fast)
      - 3 LSB max
-     - 0.607 LSB
-     - tt
+     - 0.464 LSB
+     - tt, ss_cold
      - extracted
    * - Staircase error, slow mode (staircase_slow)
      - 3 LSB max
-     - 0.607 LSB
-     - tt
+     - 0.464 LSB
+     - ss_cold
      - extracted
    * - Staircase error under mismatch, fast mode (staircase_mismatch)
      - 3 LSB max
-     - 0.571 LSB
+     - 0.583 LSB
      - tt, 5 samples
      - extracted
    * - Codes that fail to rise, either mode (monotonic_fast, monotonic_slow)
@@ -264,32 +263,32 @@ the corner where it fell. The table below lists the transistor figures.
      - extracted
    * - Staircase error, ff at 85 C with VDDA and VDDD at 1.08 V, either mode
      - 3 LSB max
-     - 0.667 LSB
+     - 0.488 LSB
      - ff_hot, 1.08 V
      - extracted
    * - Untrimmed offset (offset, reported)
      - none
-     - 1.23 LSB sigma
+     - 1.14 LSB sigma
      - tt, 5 samples
      - extracted
    * - Comparator decision time at 1 mV, fast mode (decision_time)
      - 25 ns max
-     - 1.675 ns
+     - 1.528 ns
      - ss_cold
      - extracted
    * - Comparator input-referred noise, slow mode (comparator_noise)
      - 600 uV rms max
-     - 124.0 uV rms
+     - 122.5 uV rms
      - ff_hot
      - extracted, .noise estimate
    * - Comparator untrimmed offset at 0.6 V (comparator_offset)
      - none
-     - 2.01 mV sigma
+     - 1.70 mV sigma
      - tt, 5 samples
      - extracted
    * - Preamplifier gain over 0.6 to 0.72 V common mode, both modes
      - 5 min (plan)
-     - 5.09
+     - 5.64
      - ff_hot, 1.08 V, fast, 0.72 V
      - extracted
    * - Conversion begun 1 us after PD falls, against its settled code (wake)
@@ -300,7 +299,7 @@ the corner where it fell. The table below lists the transistor figures.
    * - Multiplexed-channel crosstalk, slow mode, +0.8 and -0.8 of full scale,
        resolved below one LSB from the top-plate residue
      - 0.5 LSB max (project)
-     - 0.030 LSB (0.016 LSB at 1.08 V, 0 whole codes)
+     - 0.022 LSB (0.019 LSB at 1.08 V, 0 whole codes)
      - ff_hot, and at 1.08 V
      - extracted
    * - Sampling switch on-resistance over 0.15 to 1.05 V
@@ -315,7 +314,7 @@ the corner where it fell. The table below lists the transistor figures.
      - extracted
    * - Highest top plate below VDDA
      - 0 V min (project)
-     - 0.077 V
+     - 0.076 V
      - ss_cold
      - extracted
    * - DAC unit capacitance
@@ -335,14 +334,33 @@ the corner where it fell. The table below lists the transistor figures.
      - extracted, signoff/cdac.toml
    * - Preamplifier tail enable after the switches open (tail_delay)
      - 0 ns min (project)
-     - 8.61 ns
+     - 8.57 ns
      - ff_hot
+     - extracted
+   * - Preamplifier settling to 0.1 LSB after a full-scale step, fast mode
+       (preamp_settling_fast)
+     - 120 ns max (project)
+     - 65.2 ns
+     - ss_cold
+     - extracted
+   * - Preamplifier settling, slow mode (preamp_settling_slow)
+     - 950 ns max (project)
+     - 429.9 ns
+     - ss_cold
      - extracted
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the comparator noise is an estimate from .noise: the
 preamplifier's share plus the latch pair's share at its bias at the start of
-evaluation, referred through the preamplifier gain (119.8 uV from the preamplifier and 31.8 uV from the latch at ff_hot).
+evaluation, referred through the preamplifier gain (118.7 uV from the
+preamplifier and 30.3 uV from the latch at ff_hot).
+
+The settling figures run from the CLK rise, where the input steps from full
+scale to half an LSB of the other sign through 1 kohm into a 5.9 pF top
+plate, to the preamplifier output's last exit from a band of 0.1 LSB about
+its final value, referred to the input through the preamplifier's gain. The
+source is about twice as slow as the array's own time constant, so the
+figures cover the top plate as well.
 
 The model figures below come from the same run. The model bench first
 simulates the blocks at the run's corner and mismatch sample (all four
@@ -360,22 +378,22 @@ parameters (doc/model.rst).
      - Source
    * - SNDR, 4096-sample sine near Nyquist at -1 dBFS, fast mode (model_sndr_fast)
      - 56 dB min
-     - 60.04 dB
-     - tt, sample 1
+     - 59.96 dB
+     - ff_hot, sample 1
      - model on extracted blocks
    * - SNDR, slow mode (model_sndr_slow)
      - 56 dB min
-     - 59.37 dB
+     - 59.47 dB
      - ff_hot, sample 1
      - model on extracted blocks
    * - Worst DNL, fast-mode ramp (model_dnl, stretch)
      - 0.5 LSB max
-     - 0.299 LSB
-     - ff_hot, sample 1
+     - 0.304 LSB
+     - ff_hot, sample 2
      - model
    * - Model against transistors, fast staircase (agreement)
      - 1 LSB rms max
-     - 0.71 LSB rms
+     - 0.79 LSB rms
      - ss_cold
      - model against extracted
 
@@ -391,65 +409,181 @@ the model bench's first mismatch sample.
      - ss_cold
      - ff_hot
    * - Comparator offset, fast mode
-     - 1.82 mV
-     - 0.99 mV
-     - 2.43 mV
+     - -0.82 mV
+     - -0.59 mV
+     - -0.99 mV
    * - Comparator noise, fast / slow mode
-     - 129.6 / 110.6 uV
-     - 118.6 / 104.1 uV
-     - 142.6 / 121.5 uV
+     - 151.4 / 120.1 uV
+     - 148.0 / 122.7 uV
+     - 163.4 / 125.3 uV
    * - Decision time at 1 mV, fast mode
-     - 0.765 ns
-     - 1.528 ns
-     - 0.465 ns
+     - 0.774 ns
+     - 1.462 ns
+     - 0.478 ns
    * - Cp over Ct, worse side
-     - 0.0298
-     - 0.0265
-     - 0.0334
+     - 0.0234
+     - 0.0207
+     - 0.0266
    * - Largest hold droop
      - 0.0040 LSB/us
      - 0.0049 LSB/us
      - 0.034 LSB/us
    * - Sign-dependent input charge (R1)
-     - 0.093 fC
-     - 0.079 fC
-     - 0.074 fC
+     - 0.111 fC
+     - 0.098 fC
+     - 0.108 fC
    * - Model SNDR, fast / slow mode
-     - 60.04 / 60.19 dB
-     - 60.17 / 60.24 dB
-     - 60.09 / 59.37 dB
+     - 60.14 / 60.33 dB
+     - 60.09 / 60.28 dB
+     - 59.96 / 59.47 dB
    * - Model DNL / INL
-     - 0.208 / 0.294 LSB
-     - 0.178 / 0.275 LSB
-     - 0.299 / 0.300 LSB
+     - 0.276 / 0.315 LSB
+     - 0.277 / 0.301 LSB
+     - 0.274 / 0.310 LSB
 
 7. Power in each mode
 =====================
 
-The analog power counts VDDA and VREF over a burst of conversions, from the
-transistor decks at tt. The sequencer's own VDDD power is not in these
-figures, because the converter decks run it as RTL.
+The preamplifier's tail is 6 uA in fast mode and 0.75 uA in slow mode, set by
+settling rather than noise: with the gain held at 5 or more by the loads, the
+noise over the latch window follows the gain and the load capacitance, not
+the current. The loads are rppd like the bias resistor, 190 um a side in fast
+mode and seven times that in slow mode, so gain and output common mode
+follow the resistor ratio over corners. The bias generator gives the same
+0.5 uA in both modes, and MODE changes only the comparator's tail mirror
+(1.5 and 12 times IBIAS), so the bias start-up is the same in both.
+
+The power of each block and supply is listed below for each mode and corner.
+The analog blocks, VREF and the arrays' VDDD drivers come from the power
+benches of the ``.ci/run`` of commit 035e215, on the extracted blocks, over
+two fast or one slow conversion after the first. Each analog block has its own
+VDDA source there (netlist/radel_adc_blocks.spice). The sequencer's VDDD power
+comes from the flow bench of the same run: the routed sar_logic netlist runs
+a burst of eight conversions in Icarus with the kit's cell models, and
+OpenROAD reports its power from that activity at the typical Liberty corner
+(1.2 V, 25 C). It is given once and added to every corner's total, since no
+other Liberty corner was run. The limits apply to VDDA and VREF at tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 25 25
+   :widths: 34 22 22 22
+
+   * - Fast mode, 320 kS/s (uW)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator (VDDA)
+     - 7.04
+     - 4.24
+     - 11.32
+   * - Bias (VDDA)
+     - 1.57
+     - 1.00
+     - 2.34
+   * - Sampling switches (VDDA)
+     - 0.26
+     - 0.20
+     - 0.46
+   * - Arrays (VREF)
+     - 1.70
+     - 1.84
+     - 1.57
+   * - VDDA and VREF (power_fast, 80 uW max; plan 12 uW max)
+     - 10.57
+     - 7.28
+     - 15.69
+   * - Array drivers (VDDD)
+     - 0.05
+     - 0.04
+     - 0.09
+   * - Sequencer (VDDD, typical Liberty)
+     - 13.67
+     - 13.67
+     - 13.67
+   * - Total
+     - 24.28
+     - 20.99
+     - 29.45
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Slow mode, 40 kS/s (uW)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator (VDDA)
+     - 0.91
+     - 0.55
+     - 1.51
+   * - Bias (VDDA)
+     - 1.57
+     - 1.00
+     - 2.34
+   * - Sampling switches (VDDA)
+     - 0.03
+     - 0.02
+     - 0.14
+   * - Arrays (VREF)
+     - 0.21
+     - 0.23
+     - 0.20
+   * - VDDA and VREF (power_slow, 15 uW max; plan 3 uW max)
+     - 2.72
+     - 1.80
+     - 4.19
+   * - Array drivers (VDDD)
+     - 0.006
+     - 0.005
+     - 0.043
+   * - Sequencer (VDDD, typical Liberty)
+     - 1.75
+     - 1.75
+     - 1.75
+   * - Total
+     - 4.48
+     - 3.55
+     - 5.97
+
+The breakdown at tt is plotted below. The sequencer is the largest share in
+fast mode, mostly the clock power of its 35 flip-flops. The bias is the
+largest in slow mode, because it runs at one level in both modes.
+
+.. image:: power_breakdown.png
+
+With PD high, VDDA and VREF draw 0.126 uA at ff_hot with the gate-level
+sequencer (pd_current, 0.5 uA max).
+
+The figures of merit below count every supply at tt. Fast mode takes its
+SNDR from the transistor sine record (conversion_tt, 60.03 dB). Slow mode has
+no transistor sine, so it takes the lowest of the model's four tt samples
+(model_sndr_slow, 60.33 dB). The Walden figure is P / (2^ENOB fs) with
+ENOB = (SNDR - 1.76) / 6.02, and the Schreier figure is
+SNDR + 10 log10(fs / 2 / P).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
 
    * - Mode
-     - Limit
-     - Figure
-     - Source
+     - Power
+     - SNDR (source)
+     - Walden
+     - Schreier
    * - Fast, 320 kS/s
-     - 80 uW max
-     - 36.8 uW
-     - power_fast, tt
+     - 24.3 uW
+     - 60.03 dB (transistors)
+     - 92.6 fJ/step
+     - 158.2 dB
    * - Slow, 40 kS/s
-     - 15 uW max (stretch)
-     - 6.13 uW
-     - power_slow, tt
-   * - Off, PD high
-     - 0.5 uA max
-     - 0.131 uA from VDDA and VREF
-     - pd_current, ff_hot, gate-level logic
+     - 4.48 uW
+     - 60.33 dB (model)
+     - 131.8 fJ/step
+     - 156.8 dB
+
+Counting VDDA and VREF alone, the fast-mode Walden figure is 40.3 fJ per
+step.
 
 8. Start-up and power-down
 ==========================
@@ -461,7 +595,7 @@ are low, every bottom plate sits at its starting level (the VREF halves of
 capacitors 8 and 7 at VREF, all others at VSS), DONE is low and D[9:0] is
 cleared. The host stops CLK while PD is high.
 
-The bias settles within 2 % of its final current 419.6 ns after PD
+The bias settles within 2 % of its final current 436.2 ns after PD
 falls or VDDA ramps up, at worst (bias_startup, the worse of both MODE
 states, against the 500 ns limit). A conversion begun 1 us after PD falls
 reads 0 LSB from its settled code at every corner (wake). The reset test
@@ -526,8 +660,9 @@ The four analog blocks are drawn in Magic by layout/comparator.tcl,
 layout/bias.tcl, layout/cdac.tcl and layout/sample_switch.tcl
 (doc/layout.rst). The preamplifier input pair is a common-centroid quad with
 dummies at both ends, the StrongARM and latch pairs are mirrored about one
-axis, the preamplifier loads are interleaved, and the bias mirror and its
-K = 8 device share one row with dummies. Each DAC array holds 512 unit
+axis, the preamplifier loads are interleaved, each input column runs
+between two VSS shield columns, and the bias mirror and its K = 8 device
+share one row with dummies. Each DAC array holds 512 unit
 capacitors in 16 rows and 32 columns inside a ring of dummies, with each
 capacitor's columns symmetric about the centre line and the split halves of
 capacitors 8 and 7 alternating column by column. In the sampling switch the
@@ -547,10 +682,10 @@ signoff/sample_switch.toml, each SIGNOFF PASS). The sizes are listed below.
      - Extracted wiring
    * - Bias generator
      - 76.1 by 46.4 um
-     - 221 fF
+     - 198 fF
    * - Comparator
-     - 49.0 by 160.6 um
-     - 462 fF
+     - 83.0 by 154.7 um
+     - 690 fF
    * - DAC array, one side
      - 159.7 by 121.8 um
      - 859 fF
@@ -586,10 +721,9 @@ wake and power_fast run the sequencer as RTL, because ngspice stopped with
 "timestep too small" on the gate-level logic. pd_current runs the gate
 level. This is also listed on signoff/pending.
 
-The sequencer's VDDD power comes from OpenROAD at the typical Liberty corner,
-on the activity of the routed netlist in Icarus (sequencer_power_fast and
-sequencer_power_slow, reported without a limit), as its routed netlist is not
-simulated in ngspice. The flow's own LVS (``make lvs``) fails as installed
+The sequencer's VDDD power comes from OpenROAD at the typical Liberty corner
+only, on the activity of the routed netlist in Icarus, because the routed
+netlist is not simulated in ngspice (section 7). The flow's own LVS (``make lvs``) fails as installed
 and was not run. The inter-cell wiring of the assembly (top plates to the
 comparator, VINX across the two switches) is not drawn, so it is not in any
 extracted figure.

@@ -327,10 +327,12 @@ ff_hot, and still meets model_sndr_slow.
 4. Third review
 ===============
 
-The plan for drawing the DAC array and the sampling switch was reviewed
-against the specification and the built circuit before they were drawn. The
-findings on those two blocks are listed below, with figures from the
-``.ci/run`` of commit 3c58ef3 on a clean clone, on the extracted blocks.
+The plan for drawing the DAC array and the sampling switch, and for cutting
+the comparator's power to what settling needs, was reviewed against the
+specification and the built circuit. The findings are listed below. T4 to T6
+give figures from the ``.ci/run`` of commit 3c58ef3 on a clean clone, and
+T1 to T3 and T7 from the ``.ci/run`` of commit 035e215, both on the extracted
+blocks.
 
 .. list-table::
    :header-rows: 1
@@ -342,7 +344,50 @@ findings on those two blocks are listed below, with figures from the
      - Fix
      - Covered by
      - Result
-   * - T4
+   * - T1
+     - The power budgets were beyond reach with the bias of the first
+       circuit. Fast mode split into about 29.9 uW of preamplifier, 4.8 uW
+       of bias and 1.8 uW of latch, switches and VREF, so a fifth of the
+       tail gave 12.6 uW against 12, and slow mode about 2.8 uW, of which
+       the bias was 1.8. A lower bias current would slow the bias start-up.
+     - serious
+     - The bias runs at one level in both modes (0.5 uA out, four units of
+       its PMOS mirror), and MODE switches only the comparator's tail
+       mirror, 3 units in slow mode and 24 in fast mode against a 2-unit
+       diode. The tail is 6 uA in fast mode and 0.75 uA in slow mode.
+     - power_fast_budget (12 uW), power_slow_budget (3 uW), power_fast,
+       power_slow, bias_startup and wake at every corner
+     - 10.57 uW fast and 2.72 uW slow at tt, VDDA and VREF, against 36.8
+       and 6.13 uW before. bias_startup 436.2 ns at ss_cold, wake 0 LSB at
+       every corner.
+   * - T2
+     - The settling budget was wrong. At a fifth of the current the rppd
+       load and its own capacitance give a time constant of about 2.9 ns in
+       fast mode, so recovery from a saturated output to 0.1 LSB takes about
+       19 ns, not 10. Slow mode has about 55 ns and 360 ns.
+     - serious
+     - Section 4's chain stands: settled 120 ns after the CLK rise in fast
+       mode and 950 ns in slow mode. A comparator bench steps the input
+       from full scale at the CLK rise and measures both modes.
+     - preamp_settling_fast and preamp_settling_slow at every corner
+       (comparator_settling_fast, comparator_settling_slow); staircases
+     - 65.2 ns and 429.9 ns at ss_cold, with a 1 kohm source into 5.9 pF
+       that is itself slower than the array.
+   * - T3
+     - rhigh loads against an rppd bias resistor would make the gain follow
+       two resistors of different temperature coefficients, about 4.4 at
+       ff_hot.
+     - serious
+     - The loads stay rppd: 190 um a side in fast mode, seven times that in
+       slow mode, in 47.5 um strips. The slow load is seven and not eight
+       times the fast, and the input pair is 18u/1u, because the slow-mode
+       pair deeper in weak inversion lost its drain headroom at 0.72 V
+       (doc/failures.rst).
+     - preamp_gain rows at every corner and at ff_hot with 1.08 V
+     - 5.64 at worst (ff_hot, 1.08 V, fast, 0.72 V). comparator_noise
+       122.5 uV at ff_hot against 124.0 uV before, so the noise stayed
+       near its old value at a fifth of the current.
+
      - The hold droop was 0.244 LSB against 0.25 on the schematic. An
        unmatched coupling of 0.036 fF from VIN and from VINX to the top
        plate uses the rest (0.165 LSB per fF with a reversed full-scale next
@@ -385,3 +430,16 @@ findings on those two blocks are listed below, with figures from the
      - The faulted array reads 1.035 to 1.041 LSB and misses the row at
        every corner. This particular slip also fails LVS, because capacitor
        7's VSS half grows by 1.6 %, past the 1 % of the kit's setup.
+   * - T7
+     - In the extracted comparator the INN column ran the cell's height
+       beside TRK (8.17 fF) and INP beside MODE (8.23 fF), so each TRK edge
+       kicked TOPN alone by about 1.5 mV. The preamplifier outputs were
+       unequal too (AMP_P 27.2 fF against AMP_N 24.6 fF).
+     - moderate
+     - Each input column stands between two VSS shield columns, and the
+       columns, tracks and devices about AMP_P and AMP_N were rearranged so
+       stray tracks cross both sides or neither.
+     - extracted couplings in doc/layout.rst; comparator_offset, offset
+     - INP and INN couple 0 fF to TRK, MODE and CLKC. Their totals are
+       16.62 and 16.58 fF, and AMP_P and AMP_N 19.70 and 19.57 fF.
+       Offset 1.70 mV sigma over five samples at tt (2.01 mV before).

@@ -134,6 +134,15 @@ that showed them.
      - Each case is held against the settled current of the VDDA-ramp case in
        the same MODE, and the last time outside the band is taken from the
        whole record. With the injector shorted the bench reads 2999.5 ns
+   * - With the bias at 0.75 uA out in both modes, slow-mode power was
+       2.9975 uW against the plan's 3 uW (power_slow, extracted blocks, tt),
+       1.85 uW of it in the bias
+     - Besides the core and IBIAS, the start-up pull-up M12 draws about
+       0.29 uA whenever the core runs
+     - A weaker pull-up (two or three M12 in series) slowed bias_startup at
+       ss_cold from 350 to 456 and 580 ns on the schematic, so IBIAS went
+       down to 0.5 uA (four units) with the tail mirror at 3 and 21 units:
+       2.72 uW, bias_startup 436.2 ns on the extracted bias
 
 1.3 Sampling switch and DAC
 ---------------------------
@@ -536,3 +545,15 @@ that showed them.
      - The time-outs were set again from the CI run of commit 1b7522f on
        eight separate cores: 25 minutes for crosstalk (380 s) and 30 for
        agreement (313 s)
+   * - The first settling deck, four comparators over 9.85 us with a 1 ns
+       step limit, took about 11 minutes a run on the extracted comparator
+       and 314 CPU-seconds with a 2 ns limit, against 21 s on the schematic
+     - ngspice's default sparse solver spent about 27 ms a factorisation on
+       the coupled extracted comparators (111 of 141 s in a short
+       comparator_delay run at ss_cold)
+     - One deck a mode with two comparators and a short record, and KLU
+       (``.option klu``) in the decks that hold comparators but no array:
+       15 and 13 CPU-seconds at ss_cold, comparator_delay 56 s against
+       about 140. The converter decks keep the default solver, on which a
+       staircase ran 17 s where KLU took 24 s, and tail_delay, which holds
+       the arrays, did not finish in 5 minutes with KLU

@@ -28,14 +28,18 @@ klayout module).
 2. Bias generator
 =================
 
-The PMOS mirror (M1, M2, M5, M6) is one row of seventeen 0.5u/1u units with a
-dummy at each end, symmetric about its centre unit. The beta-multiplier pair
-shares one row of twenty 2u/1u units: sixteen M4 units with the two M3 units
-among them and a dummy at each end. R1 is fourteen 45.5 um rppd strips in
-series (637 um in all), which LVS merges back into the schematic's one
-resistor. The start-up leg, the power-down switches and the PD inverter fill
-one PMOS and one NMOS row. The N-well is tied by three ntap rails and the
-substrate by three ptap rails.
+The PMOS mirror (M1, M2, M5) is one row of eight 0.5u/1u units with a dummy
+at each end: the four M5 output units stand two at each end and the core
+pair in the middle, so the row is symmetric about its centre. The
+beta-multiplier pair shares one row of twenty 2u/1u units: sixteen M4 units
+with the two M3 units among them and a dummy at each end. R1 is fourteen
+45.5 um rppd strips in series (637 um in all), which LVS merges back into the
+schematic's one resistor. The start-up leg, the power-down switches and the
+PD inverter fill one PMOS and one NMOS row. The N-well is tied by three ntap
+rails and the substrate by three ptap rails. The bias has no MODE pin, since
+its output is the same in both modes.
+
+.. image:: layout_bias.png
 
 3. Comparator
 =============
@@ -43,17 +47,72 @@ substrate by three ptap rails.
 The block is mirrored about its vertical centre line, with the P side
 (AMP_P, DRAIN_P, LATCH_P, OUTP) on the left. From the top down it holds the
 load resistors, the PMOS row of MODE switches, equalizer, enable logic and
-TRK delay with the COMMON park switch M53, the input quad, the tail switches, the tail mirror rows and the
-latch. Each load is a chain of eight 38 um rppd strips (R3 to R9, then R1),
-and the two chains alternate strip by strip, so one is the mirror image of
-the other. The input pair is a common-centroid quad of 4.5u/0.5u units, ABBA
-over BAAB with two units a letter and a dummy at each end of both rows. The
-tail mirrors (M4, M15 and the IBIAS diode M5) are four rows of 1u/2u units,
-each with a dummy at each end. The StrongARM input pair, its cross-coupled
-pairs, the reset switches, the buffers and the NAND SR latch are mirrored
-pairs, and the cross-coupled gates cross the axis on two tracks of equal
-length. The latch tail M20 is split into two halves about the axis. The
-delay capacitor C10 (6 um by 6 um cap_cmim) stands left of the input quad.
+TRK delay with the COMMON park switch M53, the input quad, the tail switches,
+the two tail mirror rows and the latch.
+
+Each load is a chain of 28 rppd strips of 47.5 um, four to a 190 um segment:
+R1 (or R2) next to the axis and the six slow-mode segments beyond it. The two
+chains alternate strip by strip, so one is the mirror image of the other, and
+each runs from the cell's outer edge to the axis and back, so the AMP and MID
+ends meet the AMP and MID columns near the axis. The 56 strips set the cell's
+width.
+
+The input pair is a common-centroid quad of 2.25u/1u units, ABBA over BAAB
+with two units a letter and a dummy at each end of both rows. The tail
+mirrors are two rows of 1u/2u units with a dummy at each end, both symmetric
+about the axis: one row holds twelve M15 units about one M4 unit, the other
+eight M15 units, two M4 units and the two units of the IBIAS diode M5 about
+one M15 unit. The diode drains rise on Metal3 to the IBIAS gate track, so no
+IBIAS track crosses AMP_N or INP below the row.
+
+The INP and INN Metal3 columns run from the quad to the cell's foot, where
+they are labelled. Each stands between two VSS shield columns 2.6 um away,
+tied to every ptap rail they cross, so both inputs see the same neighbours
+and no signal column. COMMON and the two tail nets have their columns inside
+the AMP columns, and the enable logic stands outside every column, so a
+stray track crosses AMP and the inputs on both sides or on neither. CLKC
+runs between the two cross-coupled tracks in both latch gate channels, so it
+couples equally to LATCH_P and LATCH_N.
+
+The StrongARM input pair, its cross-coupled pairs, the reset switches, the
+buffers and the NAND SR latch are mirrored pairs, and the cross-coupled gates
+cross the axis on two tracks of equal length. The latch tail M20 is split
+into two halves about the axis. The delay capacitor C10 (6 um by 6 um
+cap_cmim) stands left of the input quad.
+
+The largest couplings of each input and of each preamplifier output in the
+extracted comparator are listed below, from ``signoff extract
+signoff/comparator.toml comparator`` at commit 035e215, summing every
+extracted capacitor between the two nets. Before the shields, the INN column
+ran the cell's height beside TRK (8.17 fF) and INP beside MODE (8.23 fF), and
+AMP_P held 27.2 fF against 24.6 fF on AMP_N.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Net
+     - Largest couplings (fF)
+     - Total (fF)
+   * - INP
+     - VSS 10.55, INN 3.06, AMP_N 0.90, COMMON 0.74, VDDA 0.63
+     - 16.62
+   * - INN
+     - VSS 10.34, INP 3.06, COMMON 1.12, AMP_P 0.85, VDDA 0.50
+     - 16.58
+   * - AMP_P
+     - VSS 4.65, COMMON 3.96, AMP_N 3.75, VDDA 2.53, DRAIN_P 1.51
+     - 19.70
+   * - AMP_N
+     - VSS 4.69, COMMON 3.84, AMP_P 3.75, VDDA 2.59, DRAIN_N 1.51
+     - 19.57
+
+Neither input couples to TRK, MODE or CLKC in the extraction. The remaining
+difference between the inputs' couplings to COMMON (0.38 fF) comes from INN
+being the upper gate track of the second quad row, which faces the first
+row's COMMON track.
+
+.. image:: layout_comparator.png
 
 4. DAC array
 ============
@@ -167,7 +226,7 @@ gate G, CBT and the kick node X stay short. The cell measures 47.4 by
 
 The figures below come from the ``signoff run`` of signoff/bias.toml,
 signoff/comparator.toml, signoff/cdac.toml and signoff/sample_switch.toml in
-the ``.ci/run`` of commit 3c58ef3 on a clean clone, on the extracted netlists
+the ``.ci/run`` of commit 035e215 on a clean clone, on the extracted netlists
 (capacitance only). The kit's KLayout deck finds no violation in any block,
 and every block ends SIGNOFF PASS. Each configuration lists the two drawn
 blocks that its bench holds.
@@ -183,23 +242,23 @@ blocks that its bench holds.
      - Sampling switch
    * - Size (um)
      - 76.1 x 46.4
-     - 49.0 x 160.6
+     - 83.0 x 154.7
      - 159.7 x 121.8
      - 47.4 x 74.1
    * - Area (um2)
      - 3562
-     - 7869
+     - 12836
      - 19451
      - 3511
    * - LVS
-     - 18 devices and 5 ports match
-     - 70 devices and 11 ports match
+     - 16 devices and 4 ports match
+     - 68 devices and 11 ports match
      - 560 devices and 15 ports match, the 100 ring units dropped as
        shorted dummies
      - 33 devices and 6 ports match
    * - Wiring capacitance
-     - 221 fF
-     - 462 fF
+     - 198 fF
+     - 690 fF
      - 859 fF
      - 104 fF
 
@@ -219,13 +278,13 @@ full-scale step, and the switch row is the project's switch_track (at most
      - ss_cold
      - ff_hot
    * - bias_startup (500 ns max)
-     - 353.7 ns
-     - 419.6 ns
-     - 308.9 ns
+     - 370.7 ns
+     - 436.2 ns
+     - 355.9 ns
    * - decision_time (25 ns max)
-     - 0.778 ns
-     - 1.675 ns
-     - 0.477 ns
+     - 0.789 ns
+     - 1.528 ns
+     - 0.484 ns
    * - dac_weight_error (0.25 LSB max)
      - 0.040 LSB
      - 0.036 LSB

@@ -183,6 +183,7 @@ def power(run, out):
                       label=label if position == 0 else None)
             left += values[key]
         axis.text(left + 0.3, position, f"{left:.1f} uW", va="center", fontsize=8)
+    axis.set_xlim(0, axis.get_xlim()[1] * 1.15)
     axis.set_yticks([0, 1], ["fast, 320 kS/s", "slow, 40 kS/s"])
     axis.invert_yaxis()
     axis.set_xlabel("power at tt (uW)")

@@ -11,16 +11,20 @@ namespace eval settling {
 # Inputs
 # ------------------------------------------------------------------------------
 
-proc settling::read_schedule {path} {
-    variable number
+proc settling::read_text {path what} {
     if {![file isfile $path]} {
-        error "no schedule $path"
+        error "no $what $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc settling::read_schedule {path} {
+    variable number
     set schedule [dict create]
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path schedule] \n] {
         if {[string trim $line] eq ""} {
             continue
         }
@@ -45,15 +49,9 @@ proc settling::read_schedule {path} {
 proc settling::read_samples {path} {
     variable number
     variable cases
-    if {![file isfile $path]} {
-        error "no samples $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set columns [expr {[llength $cases] + 1}]
     set rows {}
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path samples] \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == 0} {
             continue

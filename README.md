@@ -42,40 +42,37 @@ The blocks are listed below.
 
 ## 2. Results
 
-Every figure below comes from the whole `.ci/run` of commit 308dfc6 on a
-clean clone with an empty HOME (27.7 minutes on 8 cores with eight jobs),
-from its `signoff run signoff/radel.toml`. The same run of commit 1b7522f,
-whose benches, netlists and logic are the same, gave every figure again.
-The four analog blocks (sampling switches, DAC arrays, comparator and bias)
-are simulated from their extracted layouts (capacitance only) in every row
-that holds them. The worst value over the corners that a row names is given,
-with the corner where it fell. The corners are tt (1.2 V, 27 C), ss_cold
-(1.08 V, -20 C) and ff_hot (1.32 V, 85 C), with five mismatch samples where a
-row asks for them. Every figure equals that of the earlier runs of commits
-3c58ef3 and 35cd9ab, but for the crosstalk rows, which now judge the residue
-figure. The sine record, which now keeps only the nodes that it reads and
-whose outputs no longer carry buffers, gave the same 59.13 dB.
+Every figure below comes from the whole `.ci/run` of commit 035e215 on a
+clean clone with an empty HOME (29.1 minutes on 8 cores with eight jobs),
+from its `signoff run signoff/radel.toml`. The four analog blocks (sampling
+switches, DAC arrays, comparator and bias) are simulated from their extracted
+layouts (capacitance only) in every row that holds them. The worst value over
+the corners that a row names is given, with the corner where it fell. The
+corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V,
+85 C), with five mismatch samples where a row asks for them. This run is the
+first with the comparator and bias at the power-cut design point of
+doc/design_review.rst (T1 to T3).
 
 | Row                | Limit        | Worst figure | Where         | Source    |
 |--------------------|--------------|--------------|---------------|-----------|
-| conversion_tt      | 56 dB min    | 59.13 dB     | tt            | extracted |
-| staircase_fast     | 3 LSB max    | 0.607 LSB    | tt            | extracted |
-| staircase_slow     | 3 LSB max    | 0.607 LSB    | tt            | extracted |
-| staircase_mismatch | 3 LSB max    | 0.571 LSB    | tt, 5 samples | extracted |
+| conversion_tt      | 56 dB min    | 60.03 dB     | tt            | extracted |
+| staircase_fast     | 3 LSB max    | 0.464 LSB    | tt, ss_cold   | extracted |
+| staircase_slow     | 3 LSB max    | 0.464 LSB    | ss_cold       | extracted |
+| staircase_mismatch | 3 LSB max    | 0.583 LSB    | tt, 5 samples | extracted |
 | monotonic_fast     | 0 max        | 0            | every corner  | extracted |
 | monotonic_slow     | 0 max        | 0            | every corner  | extracted |
-| decision_time      | 25 ns max    | 1.675 ns     | ss_cold       | extracted |
-| comparator_noise   | 600 uV max   | 124.0 uV     | ff_hot        | extracted, .noise estimate |
+| decision_time      | 25 ns max    | 1.528 ns     | ss_cold       | extracted |
+| comparator_noise   | 600 uV max   | 122.5 uV     | ff_hot        | extracted, .noise estimate |
 | wake               | 3 LSB max    | 0 LSB        | every corner  | extracted |
-| power_fast         | 80 uW max    | 36.76 uW     | tt            | extracted |
-| pd_current         | 0.5 uA max   | 0.131 uA     | ff_hot        | extracted |
-| bias_startup       | 500 ns max   | 419.6 ns     | ss_cold       | extracted |
-| power_slow (stretch) | 15 uW max  | 6.13 uW      | tt            | extracted |
-| offset (reported)  | none         | 1.23 LSB sigma | tt, 5 samples | extracted |
-| model_sndr_fast    | 56 dB min    | 60.04 dB     | tt, 4 samples a corner | model on extracted block runs |
-| model_sndr_slow    | 56 dB min    | 59.37 dB     | ff_hot, 4 samples a corner | model on extracted block runs |
-| model_dnl (stretch) | 0.5 LSB max | 0.299 LSB    | ff_hot, 4 samples a corner | model on extracted block runs |
-| agreement          | 1 LSB rms max | 0.71 LSB rms | ss_cold      | model against extracted |
+| power_fast         | 80 uW max    | 10.57 uW     | tt            | extracted |
+| pd_current         | 0.5 uA max   | 0.126 uA     | ff_hot        | extracted |
+| bias_startup       | 500 ns max   | 436.2 ns     | ss_cold       | extracted |
+| power_slow (stretch) | 15 uW max  | 2.72 uW      | tt            | extracted |
+| offset (reported)  | none         | 1.14 LSB sigma | tt, 5 samples | extracted |
+| model_sndr_fast    | 56 dB min    | 59.96 dB     | ff_hot, 4 samples a corner | model on extracted block runs |
+| model_sndr_slow    | 56 dB min    | 59.47 dB     | ff_hot, 4 samples a corner | model on extracted block runs |
+| model_dnl (stretch) | 0.5 LSB max | 0.304 LSB    | ff_hot, 4 samples a corner | model on extracted block runs |
+| agreement          | 1 LSB rms max | 0.79 LSB rms | ss_cold      | model against extracted |
 | logic_bench        | 0 max        | 0            | RTL around the model | Icarus |
 | logic_reset        | 0 max        | 0            | RTL          | Icarus |
 | flow_violations    | 0 max        | 0            | stock OpenROAD flow | routed sar_logic, 211 cells |
@@ -83,21 +80,27 @@ whose outputs no longer carry buffers, gave the same 59.13 dB.
 | flow_slack_fast    | 0 ns min     | 0.131 ns     | fast Liberty, 5 % derate | routed sar_logic |
 
 The project's own rows in signoff/radel.toml hold the range crossing at ff_hot
-with VDDA and VDDD at 1.08 V, the preamplifier gain, the top-plate headroom,
-the multiplexed-channel crosstalk, the tail-enable delay and the plan's switch
-and DAC budgets. Their figures from the same run are given below.
+with VDDA and VDDD at 1.08 V, the preamplifier gain and settling, the
+top-plate headroom, the multiplexed-channel crosstalk, the tail-enable delay,
+the plan's power, switch and DAC budgets, and the power of each block and of
+the sequencer, reported without a limit. Their figures from the same run are
+given below.
 
 | Row                       | Limit        | Worst figure | Where             |
 |---------------------------|--------------|--------------|-------------------|
-| staircase_fast_low_supply | 3 LSB max    | 0.583 LSB    | ff_hot, 1.08 V    |
-| staircase_slow_low_supply | 3 LSB max    | 0.667 LSB    | ff_hot, 1.08 V    |
+| staircase_fast_low_supply | 3 LSB max    | 0.393 LSB    | ff_hot, 1.08 V    |
+| staircase_slow_low_supply | 3 LSB max    | 0.488 LSB    | ff_hot, 1.08 V    |
 | monotonic (both, low supply) | 0 max     | 0            | ff_hot, 1.08 V    |
-| preamp_gain (four rows)   | 5 min        | 5.76         | ff_hot, fast, 0.72 V |
-| preamp_gain, low supply   | 5 min        | 5.09         | ff_hot, 1.08 V, fast, 0.72 V |
+| preamp_gain (four rows)   | 5 min        | 5.96         | ss_cold, fast, 0.6 V |
+| preamp_gain, low supply   | 5 min        | 5.64         | ff_hot, 1.08 V, fast, 0.72 V |
+| preamp_settling_fast      | 120 ns max   | 65.2 ns      | ss_cold           |
+| preamp_settling_slow      | 950 ns max   | 429.9 ns     | ss_cold           |
+| power_fast_budget         | 12 uW max    | 10.57 uW     | tt                |
+| power_slow_budget         | 3 uW max     | 2.72 uW      | tt                |
 | top_plate_headroom        | 0 V min      | 0.076 V      | ss_cold           |
-| tail_delay                | 0 ns min     | 8.61 ns      | ff_hot            |
-| crosstalk_ff_hot          | 0.5 LSB max  | 0.030 LSB    | ff_hot            |
-| crosstalk_ff_hot_low_supply | 0.5 LSB max | 0.016 LSB   | ff_hot, 1.08 V    |
+| tail_delay                | 0 ns min     | 8.57 ns      | ff_hot            |
+| crosstalk_ff_hot          | 0.5 LSB max  | 0.022 LSB    | ff_hot            |
+| crosstalk_ff_hot_low_supply | 0.5 LSB max | 0.019 LSB   | ff_hot, 1.08 V    |
 | switch_ron                | 200 ohm max  | 128.7 ohm    | ss_cold           |
 | switch_ron_spread         | 50 ohm max   | 42.3 ohm     | ss_cold           |
 | switch_track              | 0.25 LSB max | 0.005 LSB    | ff_hot            |
@@ -109,15 +112,21 @@ and DAC budgets. Their figures from the same run are given below.
 | dac_gain_error            | 3 % max      | 1.45 %       | ff_hot            |
 | dac_tau                   | 3 ns max     | 1.79 ns      | ss_cold           |
 | dac_leak                  | 0.3 uA max   | 0.0044 uA    | ff_hot            |
-| comparator_offset (reported) | none      | 2.01 mV sigma | tt, 5 samples    |
+| comparator_offset (reported) | none      | 1.70 mV sigma | tt, 5 samples    |
+| sequencer_power (reported) | none        | 13.67 uW fast, 1.75 uW slow | typical Liberty |
+
+With every supply counted (VDDA, VREF, the arrays' VDDD drivers and the
+sequencer), RADEL draws 24.3 uW at 320 kS/s and 4.5 uW at 40 kS/s at tt, a
+Walden figure of merit of 92.6 fJ per conversion step in fast mode, from the
+transistor sine (datasheet, section 7).
 
 The crosstalk rows judge each channel's code resolved below one LSB from the
 top-plate residue after the last capacitor (crosstalk_fine_lsb), which shows
 a droop growing towards the limit. The whole-code difference, printed beside
 it as crosstalk_lsb, is 0 at both crossings.
 
-The comparator noise splits into 119.8 uV from the preamplifier and 31.8 uV
-from the latch at ff_hot (109.0 and 30.0 uV at tt). Each drawn block has a
+The comparator noise splits into 118.7 uV from the preamplifier and 30.3 uV
+from the latch at ff_hot (109.5 and 28.9 uV at tt). Each drawn block has a
 configuration of its own, which passes DRC, LVS and its row on the extracted
 netlist in the same run, with SIGNOFF PASS: signoff/bias.toml (bias_startup),
 signoff/comparator.toml (decision_time), signoff/cdac.toml (dac_weight_error,
