@@ -8,9 +8,13 @@ RADEL range crossings
 Each block bench was run once outside CI at the crossings that the
 specification's ranges allow but the locked corners leave out, and the slow
 staircase at ss_cold with 1.32 V. All figures come from ``make crossings`` at
-commit 3c58ef3, with the four analog blocks extracted (capacitance only), the
-bootstrap capacitor at 25 um and M53 in the comparator. ``make crossings``
-repeats every run below.
+commit 035e215, with the four analog blocks extracted (capacitance only) and
+the comparator and bias at the power-cut design point. The two settling
+benches were added to the target and to crossings/passives.toml after that
+run, and their figures come from the same commands run at the same commit
+(``signoff sim`` with the target's arguments, and with a copy of
+crossings/passives.toml that lists them). ``make crossings`` repeats every
+run below.
 
 The crossings are listed below.
 
@@ -58,30 +62,35 @@ and come from the ``.ci/run`` of the same commit.
      - ss_bcs_cold
      - ff_wcs_hot
    * - comparator_delay (ns)
-     - 0.780
-     - 0.763
-     - 1.677
-     - 0.476
+     - 0.783
+     - 0.788
+     - 1.535
+     - 0.485
    * - comparator_noise (uV)
-     - 100.4
-     - 140.5
-     - 108.8
-     - 123.2
+     - 104.1
+     - 136.0
+     - 112.9
+     - 121.5
    * - preamplifier gain, fast 0.6 / 0.72 V
-     - 6.64 / 6.69
-     - 5.33 / 5.09
-     - 5.77 / 5.72
-     - 6.21 / 5.93
+     - 6.67 / 6.86
+     - 5.81 / 5.64
+     - 5.80 / 5.88
+     - 6.73 / 6.53
    * - preamplifier gain, slow 0.6 / 0.72 V
-     - 7.16 / 7.34
-     - 5.90 / 5.37
-     - 6.24 / 6.25
-     - 7.01 / 6.60
+     - 6.75 / 7.01
+     - 6.14 / 5.83
+     - 5.94 / 6.08
+     - 7.11 / 6.88
+   * - preamplifier settling, fast / slow (ns)
+     - 66.2 / 438.7
+     - 51.4 / 240.9
+     - 53.6 / 352.4
+     - 63.1 / 401.2
    * - bias_startup (ns)
-     - 315.6
-     - 359.5
-     - 401.8
-     - 324.9
+     - 355.0
+     - 390.4
+     - 396.4
+     - 406.9
    * - sample_switch Ron, spread (ohm)
      - 73.2, 16.4
      - 115.8, 27.5
@@ -108,19 +117,19 @@ and come from the ``.ci/run`` of the same commit.
      - 0.043
      - 0.035
    * - tail_delay (ns)
-     - 9.53
-     - 11.29
+     - 9.60
+     - 11.28
      - not run
      - not run
    * - staircase_fast (LSB)
      - not run
-     - 0.583
-     - 0.429
+     - 0.393
+     - 0.393
      - 0.464
    * - staircase_slow (LSB)
-     - 0.405, no order errors, headroom 0.312 V
-     - 0.667
-     - 0.429
+     - 0.464, no order errors, headroom 0.312 V
+     - 0.488
+     - 0.393
      - 0.464
    * - crosstalk, whole codes (LSB)
      - not run
@@ -135,8 +144,11 @@ with a failure on that row alone. Earlier cases are kept below:
 
 - At ff_hot with 1.08 V the first circuit's preamplifier lost its gain near
   1.05 V common mode, and every slow-mode code read 0 or 1023. The split
-  capacitors hold the common mode at 0.72 V or below, and the retuned
-  preamplifier keeps a gain of 5.09 there. The staircases, the crosstalk
+  capacitors hold the common mode at 0.72 V or below, and the preamplifier
+  keeps a gain of 5.64 there at the power-cut design point. On the way to that point
+  the slow-mode gain at 0.72 V fell to 3.86 and then 4.93 there, before the
+  slow load went to seven times the fast and the input pair to 18u/1u
+  (doc/failures.rst). The staircases, the crosstalk
   bench and the preamplifier gains at this crossing are project rows in
   signoff/radel.toml.
 - The sample_switch bench stopped with timestep too small at the first TRK
@@ -148,7 +160,7 @@ with a failure on that row alone. Earlier cases are kept below:
   went from 22 to 25 um square: 47.5 ohm at ss_bcs_cold, with the droop at
   ff_hot 0.228 LSB.
 - The slow staircase at ss_cold with 1.32 V had not been run. It reads
-  0.405 LSB with no order errors, and the top plates stay between 0.061 and
+  0.464 LSB with no order errors, and the top plates stay between 0.061 and
   1.008 V. It is met, so it is not kept as a row. The fast staircase and
   the sine are not run at this crossing, because their blocks all pass
   there.

@@ -387,7 +387,7 @@ blocks.
      - 5.64 at worst (ff_hot, 1.08 V, fast, 0.72 V). comparator_noise
        122.5 uV at ff_hot against 124.0 uV before, so the noise stayed
        near its old value at a fifth of the current.
-
+   * - T4
      - The hold droop was 0.244 LSB against 0.25 on the schematic. An
        unmatched coupling of 0.036 fF from VIN and from VINX to the top
        plate uses the rest (0.165 LSB per fF with a reversed full-scale next
@@ -400,7 +400,7 @@ blocks.
        the extracted switch; switch_track of signoff/sample_switch.toml
      - VIN and VINX each couple 2.6302 fF to VOUT. switch_droop 0.228 LSB
        at ff_hot, crosstalk 0.030 LSB at ff_hot and 0.016 LSB at ff_hot with
-       1.08 V from the residues (0 whole codes),
+       1.08 V from the residues (0 whole codes) in the run of 3c58ef3,
        switch_track 0.005 LSB at most. The main device and the dummy were
        not narrowed. The bootstrap capacitor went from 22 to 25 um square
        for the Ron spread at ss_bcs_cold (doc/crossings.rst).
