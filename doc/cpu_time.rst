@@ -311,6 +311,12 @@ with the times that ``time bash .ci/run`` printed.
      - 29.1
      - 181.3 (1.4 system)
      - as for 1b7522f; the power cut changed the comparator's figures
+   * - acbe318
+     - section 2
+     - 8
+     - 31.4
+     - 190.0 (1.4 system)
+     - as for 035e215, with every figure the same
 
 The run of 1b7522f used 182.4 CPU-minutes against the budget of 180, which
 keeps a 2-core machine within 120 minutes. The run of 308dfc6, which changed
@@ -329,7 +335,8 @@ decks, the power benches at ss_cold and ff_hot for the block shares, and the
 sequencer's power in the flow bench) took about 6 minutes, and the
 comparator's lower current lengthened the converter decks, while KLU cut the
 comparator decks and the model bench (131 CPU-seconds a run against 171).
-The budget stays on the pending list.
+The run of acbe318, whose decks are those of 035e215, used 190.0, so the
+budget stays on the pending list.
 
 5. Solver settings
 ==================
