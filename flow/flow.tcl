@@ -358,9 +358,13 @@ proc flow::power_columns {log} {
     return [dict create internal $internal switching $switching leakage $leakage total $total]
 }
 
-# Total power in uW
+# Total power in uW, from a log or from its columns
 proc flow::total_power {log} {
-    return [format %.6g [expr {[dict get [power_columns $log] total] * 1e6}]]
+    return [total_microwatts [power_columns $log]]
+}
+
+proc flow::total_microwatts {columns} {
+    return [format %.6g [expr {[dict get $columns total] * 1e6}]]
 }
 
 # The power log of each rate, from a finished flow run
@@ -467,13 +471,14 @@ proc flow::main {argv} {
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set words {}
     foreach {rate frequency period_ps} $rates {
-        set columns [power_columns [dict get $logs $rate]]
+        dict set columns $rate [power_columns [dict get $logs $rate]]
         lappend words [format "%.4g uW at %s with %.4g uW leakage" \
-            [expr {[dict get $columns total] * 1e6}] $frequency [expr {[dict get $columns leakage] * 1e6}]]
+            [expr {[dict get $columns $rate total] * 1e6}] $frequency \
+            [expr {[dict get $columns $rate leakage] * 1e6}]]
     }
     puts [format "sar_logic power at the typical corner: %s, %.1f s" [join $words ", "] $seconds]
     foreach {rate frequency period_ps} $rates {
-        puts "sequencer_power_${rate}_uw = [total_power [dict get $logs $rate]]"
+        puts "sequencer_power_${rate}_uw = [total_microwatts [dict get $columns $rate]]"
     }
 }
 
