@@ -317,6 +317,12 @@ with the times that ``time bash .ci/run`` printed.
      - 31.4
      - 190.0 (1.4 system)
      - as for 035e215, with every figure the same
+   * - bc1d694
+     - section 2
+     - 8
+     - 32.5
+     - 201.5 (1.5 system)
+     - as for 035e215, with every figure the same
 
 The run of 1b7522f used 182.4 CPU-minutes against the budget of 180, which
 keeps a 2-core machine within 120 minutes. The run of 308dfc6, which changed
@@ -335,8 +341,9 @@ decks, the power benches at ss_cold and ff_hot for the block shares, and the
 sequencer's power in the flow bench) took about 6 minutes, and the
 comparator's lower current lengthened the converter decks, while KLU cut the
 comparator decks and the model bench (131 CPU-seconds a run against 171).
-The run of acbe318, whose decks are those of 035e215, used 190.0, so the
-budget stays on the pending list.
+The runs of acbe318 and bc1d694, whose decks are those of 035e215, used
+190.0 and 201.5, so the same decks cost 181 to 202 CPU-minutes from one run
+to the next, and the budget stays on the pending list.
 
 5. Solver settings
 ==================

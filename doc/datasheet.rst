@@ -218,8 +218,8 @@ the last result of a burst needs one more cycle 0 and 1 before PD rises.
 Every figure in this section comes from the whole ``.ci/run`` of commit
 035e215 on a clean clone with an empty HOME (29.1 minutes on 8 cores), from
 its ``signoff run signoff/radel.toml``, with the comparator and bias at the
-design point of section 7. The run of commit acbe318 gave every figure
-again. The four analog
+design point of section 7. The runs of commits acbe318 and bc1d694 gave
+every figure again. The four analog
 blocks (sampling switches, DAC arrays, comparator and bias) are simulated from
 their extracted layouts (capacitance only). The sequencer runs as RTL in
 Icarus through ngspice's d_cosim in the converter decks and as gate-level

@@ -51,9 +51,9 @@ the corners that a row names is given, with the corner where it fell. The
 corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V,
 85 C), with five mismatch samples where a row asks for them. This run is the
 first with the comparator and bias at the power-cut design point of
-doc/design_review.rst (T1 to T3). The same run of commit acbe318, which
-changed only the settling script's file reading, a plot, the crossings
-target and documents, gave every figure again.
+doc/design_review.rst (T1 to T3). The same runs of commits acbe318 and
+bc1d694, which changed only how the settling and flow scripts read their
+files, a plot, the crossings target and documents, gave every figure again.
 
 | Row                | Limit        | Worst figure | Where         | Source    |
 |--------------------|--------------|--------------|---------------|-----------|
