@@ -45,7 +45,11 @@ build/sar_logic.spice: rtl/sar_logic.sv flow/synth.tcl
 # Drawn blocks: Magic scripts to GDS, and the plots in doc/
 # ------------------------------------------------------------------------------
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/radel_core.gds
+
+# The analog core places the blocks' GDS and writes its LEF beside its own
+build/layout/radel_core.gds: $(LAYOUTS:%=build/layout/%.gds)
+build/layout/radel_core.lef: build/layout/radel_core.gds
 
 # Magic reports a script error and carries on, so the old GDS goes first and
 # a missing one fails the rule.
@@ -58,7 +62,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 
 FLOW_GDS := build/flow/results/ihp-sg13g2/sar_logic/base/6_final.gds
 
-plots: $(LAYOUTS:%=doc/layout_%.png) doc/layout_sar_logic.png curves
+plots: $(LAYOUTS:%=doc/layout_%.png) doc/layout_radel_core.png doc/layout_sar_logic.png curves
 
 # Datasheet curves from the model, agreement and comparator figures of the
 # last whole sign-off run

@@ -43,7 +43,9 @@ proc layout::begin {name} {
     box 0 0 0 0
 }
 
-proc layout::finish {} {
+# With lef set, Magic's abstract view goes beside the GDS, pins on their
+# metal and the rest of the cell as obstruction.
+proc layout::finish {{lef 0}} {
     variable cell
     variable folder
     draw_tracks
@@ -70,6 +72,10 @@ proc layout::finish {} {
     gds write $gds
     add_extblock $gds
     puts "layout: wrote $gds"
+    if {$lef} {
+        lef write [file join $folder $cell.lef] -hide
+        puts "layout: wrote [file join $folder $cell.lef]"
+    }
     quit -noprompt
 }
 
@@ -507,4 +513,98 @@ proc layout::descend {x y upper lower step} {
         }
     }
     return $x
+}
+
+# Stair of vias from metal level upper down to level lower at x, starting
+# at y and stepping step um in y at each level. Returns the y of the last via.
+proc layout::stair {x y upper lower step} {
+    set sign [expr {$step < 0 ? -1 : 1}]
+    for {set level $upper} {$level > $lower} {incr level -1} {
+        if {$level == 6} {
+            paint_box via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+            paint_box metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+        } else {
+            via via[expr {$level - 1}] $x $y
+        }
+        if {$level - 1 > $lower} {
+            set next [expr {$y + $step}]
+            segment metal[expr {$level - 1}] $x [expr {$y - 0.15 * $sign}] $x [expr {$next + 0.15 * $sign}] 0.3
+            set y $next
+        }
+    }
+    return $y
+}
+
+# ------------------------------------------------------------------------------
+# Placed blocks
+# ------------------------------------------------------------------------------
+# The kit's generator gives equal names to different devices in different
+# blocks, so each block's GDS is read from a copy whose inner cells carry the
+# block's name in front. The copies are read-only, so every block goes out
+# exactly as it was signed off.
+
+proc layout::block {name} {
+    variable cell
+    variable folder
+    rename_structures [file join $folder $name.gds] $name.gds $name
+    gds readonly true
+    gds read $name.gds
+    load $cell
+}
+
+proc layout::rename_structures {source target prefix} {
+    set channel [open $source rb]
+    set data [read $channel]
+    close $channel
+
+    set out {}
+    set offset 0
+    set length [string length $data]
+    while {$offset + 4 <= $length} {
+        binary scan $data @${offset}Su size
+        binary scan $data @[expr {$offset + 2}]cu kind
+        if {$size < 4} {
+            error "rename_structures: corrupt record in $source"
+        }
+        set record [string range $data $offset [expr {$offset + $size - 1}]]
+        incr offset $size
+        if {$kind == 6 || $kind == 18} {
+            set name [string trimright [string range $record 4 end] \0]
+            if {$name ne $prefix} {
+                set name ${prefix}_$name
+                if {[string length $name] % 2} {
+                    append name \0
+                }
+                set record [binary format Scc [expr {4 + [string length $name]}] $kind 6]$name
+            }
+        }
+        append out $record
+    }
+
+    set channel [open $target wb]
+    puts -nonewline $channel $out
+    close $channel
+}
+
+# Places a block with its origin at x y, mirrored left to right when flip is 1
+proc layout::place {instance name x y flip} {
+    variable placed
+    box 0 0 0 0
+    getcell $name child 0 0 parent ${x}um ${y}um [expr {$flip ? "h" : "0"}]
+    identify $instance
+    set placed($instance) [list $x $y $flip]
+}
+
+# A point of a placed block, from the block's own coordinates
+proc layout::at {instance x y} {
+    variable placed
+    lassign $placed($instance) origin_x origin_y flip
+    set sign [expr {$flip ? -1 : 1}]
+    return [list [snap [expr {$origin_x + $sign * $x}]] [snap [expr {$origin_y + $y}]]]
+}
+
+# Text on a small box of paint in the top cell, without a port
+proc layout::tag {net layer x y} {
+    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c $layer
 }
