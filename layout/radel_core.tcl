@@ -308,10 +308,20 @@ foreach net [array names bottom] {
     set x $bottom($net)
     set layout::labels($net) [list metal3 [expr {$x - 0.1}] 0.0 [expr {$x + 0.1}] 0.4]
 }
-set layout::labels(order) {VINP VINN VREF MODE PD TRK CLKC
+
+# Ports are made here, outside the layout namespace, where Magic's own port
+# command is not hidden by layout::port.
+set index 0
+foreach net {VINP VINN VREF MODE PD TRK CLKC
     UPP8 UPP7 UPP6 UPP5 UPP4 UPP3 UPP2 UPP1 UPP0
     UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0
-    OUTP OUTN VDDA VDDD VSS}
+    OUTP OUTN VDDA VDDD VSS} {
+    lassign $layout::labels($net) layer x1 y1 x2 y2
+    layout::paint_box $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make [incr index]
+}
+set layout::labels(order) {}
 
 foreach side {p n} {
     set net TOP[string toupper $side]
