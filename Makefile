@@ -10,7 +10,7 @@ LAYOUTS  := bias comparator cdac sample_switch
 CORNER   ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists logic layout plots curves test conversion model agreement logic_bench flow signoff crossings clean
+.PHONY: all netlists logic layout plots curves test conversion model agreement logic_bench flow signoff crossings couplings clean
 
 all: netlists logic layout
 
@@ -78,6 +78,11 @@ doc/layout_sar_logic.png: layout/png.py
 
 doc/layout_%.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
+
+# Top-plate couplings of the extracted core, for doc/layout.rst
+couplings: netlists layout
+	signoff extract signoff/radel_core.toml radel_core
+	tclsh scripts/couplings.tcl build/extracted/radel_core.spice
 
 # ------------------------------------------------------------------------------
 # Tests and runs
