@@ -35,7 +35,8 @@ layout::place xcomparator comparator     0.0 289.8 0
 layout::place xbias       bias           50.6 251.71 0
 
 # Channel heights
-set top_track  133.3   ;# TopMetal1 TOP route, 2 um wide
+set top_track  133.3   ;# TopMetal1 TOP route
+set top_half   0.82
 set in_track   146.28  ;# VIN and VINX under the switch foot
 set out_track  131.0   ;# OUTP and OUTN into the gap
 set trk_track  292.0   ;# TRK to both switches
@@ -61,9 +62,9 @@ foreach {side sign} {n 1 p -1} {
     set net TOP[string toupper $side]
     lassign [layout::at xdac$side 0 75.1] exit_x exit_y
     set riser [expr {$sign * $riser_x}]
-    layout::paint_box metal6 [expr {$exit_x - 1.2}] $exit_y [expr {$exit_x + 1.2}] [expr {$top_track + 1.0}]
-    layout::paint_box metal6 [expr {$exit_x - $sign * 1.2}] [expr {$top_track - 1.0}] \
-        [expr {$riser + $sign * 0.82}] [expr {$top_track + 1.0}]
+    layout::paint_box metal6 [expr {$exit_x - 1.2}] $exit_y [expr {$exit_x + 1.2}] [expr {$top_track + $top_half}]
+    layout::paint_box metal6 [expr {$exit_x - $sign * 1.2}] [expr {$top_track - $top_half}] \
+        [expr {$riser + $sign * 0.82}] [expr {$top_track + $top_half}]
     set y [layout::stair $riser $top_track 6 3 0.6]
     lassign [layout::at xcomparator [expr {$sign * $riser_x}] -154.0] - pin_y
     layout::segment metal3 $riser [expr {$y - 0.15}] $riser [expr {$pin_y + 0.1}] 0.3
