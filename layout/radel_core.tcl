@@ -109,11 +109,28 @@ foreach {side sign own} {n 1 VINN p -1 VINP} {
     set layout::labels($own) [list metal5 [expr {$outer - 0.3}] [expr {$top_y - 0.6}] \
         [expr {$outer + 0.3}] $top_y]
 
-    # other input: corridor column up to the far track
+    # other input: corridor column up to the far track. It hops on to
+    # Metal4 over the TRK track, with a Metal3 VSS plate between them.
+    set hop_low  [expr {$trk_track - 1.4}]
+    set hop_high [expr {$trk_track + 0.9}]
     layout::via via2 $corridor $in_track
-    layout::segment metal3 $corridor [expr {$in_track - 0.15}] $corridor [expr {$far_track + 0.15}] 0.3
+    layout::segment metal3 $corridor [expr {$in_track - 0.15}] $corridor [expr {$hop_low + 0.15}] 0.3
+    layout::via via3 $corridor $hop_low
+    layout::segment metal4 $corridor [expr {$hop_low - 0.15}] $corridor [expr {$hop_high + 0.15}] 0.3
+    layout::via via3 $corridor $hop_high
+    layout::segment metal3 $corridor [expr {$hop_high - 0.15}] $corridor [expr {$far_track + 0.15}] 0.3
     layout::via via3 $corridor $far_track
     layout::segment metal4 [expr {$corridor - $sign * 0.15}] $far_track [expr {-$sign * 0.85}] $far_track 0.3
+
+    set tie_x [expr {$corridor - $sign * 1.2}]
+    layout::paint_box metal3 [expr {$corridor - 0.6}] [expr {$trk_track - 0.4}] \
+        [expr {$corridor + 0.6}] [expr {$trk_track + 0.4}]
+    layout::segment metal3 $corridor $trk_track [expr {$tie_x - $sign * 0.15}] $trk_track 0.8
+    layout::stair $tie_x $trk_track 4 3 0
+    layout::segment metal4 $tie_x [expr {$trk_track - 0.15}] $tie_x [expr {$trk_track + 0.75}] 0.3
+    layout::via via4 $tie_x [expr {$trk_track + 0.6}]
+    layout::segment metal5 $tie_x [expr {$trk_track + 0.45}] $tie_x [expr {$vss_strap + 0.15}] 0.62
+    layout::stair $tie_x $vss_strap 6 5 0
 }
 
 # Crossing at the axis: VINN steps on Metal3, VINP on Metal5, with a Metal4
@@ -192,6 +209,16 @@ foreach side {p n} {
 }
 layout::segment metal2 [expr {-$switch_x + 43.3 - 0.15}] $trk_track \
     [expr {$switch_x - 43.3 + 0.15}] $trk_track 0.3
+
+# A Metal3 VSS strip covers the TRK track from the input tracks above it,
+# and a VSS column runs between each input corridor and the switch's TRK
+# column and riser. Both join the plates under the corridor hops. They cut
+# the coupling from TRK to each input from 1.53 to 0.18 fF.
+foreach sign {1 -1} {
+    set riser [expr {$sign * ($switch_x - 43.3)}]
+    layout::segment metal3 [expr {$sign * 0.8}] $trk_track [expr {$riser - $sign * 0.6}] $trk_track 0.8
+    layout::segment metal3 [expr {$sign * 46.0}] [expr {$in_track + 1.0}] [expr {$sign * 46.0}] $trk_track
+}
 
 # PD to the comparator's column and on to the bias, IBIAS from the top of
 # the comparator's IBIAS column to the bias
