@@ -387,6 +387,31 @@ that showed them.
      - Track pieces of 0.555 um and a rail that started at the via
      - The G track carried 0.3 um further, M53 moved to x = -15.6 um and
        the CBT rail started 0.2 um earlier
+   * - Different devices of two blocks under one cell name when the four
+       blocks' GDS were read into one Magic session for the core
+     - Each block script seeds the generator alike, so ten generated cell
+       names recur across blocks with other contents
+     - The core reads each block from a copy whose inner cells carry the
+       block's name in front
+   * - The core's first LVS reported the comparator's latch pair XM23 and
+       XM24 wired differently
+     - The P half stood left of the axis, so TOPP reached the comparator's
+       INN column
+     - The P half stands right of the axis, on the side of INP
+   * - Magic's LEF of the core held no PIN
+     - layout::port hides Magic's own port command inside the layout
+       namespace, so draw_labels never makes a port (the blocks' labels are
+       plain labels)
+     - The core makes its ports outside the namespace
+   * - LVS found VINP and VINN shorted
+     - The input corridor's Metal4 hop over TRK also crossed the other
+       input's Metal4 track
+     - The corridor returns to Metal3 below that track
+   * - TRK coupled 1.53 fF to each input in the extracted core
+     - The TRK track ran under the input tracks, and the input corridors
+       ran 4.6 um beside the switches' TRK columns
+     - A Metal3 VSS strip over the track and VSS columns beside the
+       corridors, 0.18 fF
 
 
 1.7 Model, logic bench and flow

@@ -369,3 +369,220 @@ leaves 32 of capacitor 6's 64 units with their bottom plates on VSS, in the
 schematic and in the layout (columns 11 and 20 tied to the ring) alike, so
 the faulted copy still matches LVS. The model bench at tt then misses
 model_sndr_fast.
+
+8. Analog core
+==============
+
+8.1 Floorplan
+-------------
+
+radel_core holds both sampling switches, both arrays, the comparator and the
+bias in one cell, drawn by layout/radel_core.tcl. The script reads the four
+blocks' GDS from build/layout as read-only cells, places them under the
+netlist's instance names and draws every wire between them, so each block
+goes into the core exactly as it was signed off. The kit's generator gives
+equal names to different devices in different blocks, so each block is read
+from a copy whose inner cells carry the block's name in front.
+
+The arrays stand side by side over the bottom edge with an 8 um gap between
+them, xdacn left of the comparator's axis and xdacp right of it, because the
+comparator's INP column is on its right. The comparator stands on the axis
+above the gap. Each switch stands beside the comparator with its foot just
+above its own array's TOP exit, and the bias fills the space above xswitchp.
+The N half is the P half mirrored about the axis, apart from the bias and
+the crossing of the two input wires.
+
+TOP leaves the centre of each array's top edge on TopMetal1 and runs 1.64 um
+wide, 2.7 um above the array's top edge, under the switch's VOUT column to
+the comparator input, about 70 um in all. Via stairs drop from it to VOUT
+and to the input column. The comparator's VSS shield columns, 2.6 um either
+side of each input, are carried down past the input riser, so OUTP and OUTN
+pass it behind a shield.
+
+VINP and VINN enter at the top edge on Metal5 lanes outside the switches and
+reach each switch's VIN from the outer side on a Metal2 track under the
+switch's foot. The other side's input comes down a Metal3 corridor between
+the switch and the comparator and reaches VINX from the inner side on the
+same track, so the two input stubs stand 3.2 um either side of the VOUT
+riser, as the switch's own columns do. The two cross wires swap tracks at
+the axis above the comparator, VINN on Metal3 and VINP on Metal5, over one
+2.3 um crossing with a Metal4 VSS plate between them.
+
+TRK, PD and MODE come up the gap between the arrays on Metal5 lanes and
+reach the comparator at the top ends of its own columns, far from its
+inputs. The TRK lane ends on the axis above the comparator, where one Metal2
+track splits to the top of each switch's TRK column, so both paths are
+mirror images from that point. A Metal3 VSS strip covers the track from the
+input tracks above it, the input corridors hop over it on Metal4, and a VSS
+column runs between each corridor and the switch's TRK column. CLKC, OUTP
+and OUTN run down the gap on Metal3. PD and IBIAS reach the bias on Metal4.
+
+A Metal2 channel under the arrays puts the array lines in order along the
+bottom edge and carries each array's DN[8:7] to the other array's UP[8:7].
+VREF and VDDD are Metal4 straps across both arrays' driver rows. VDDA and
+VSS are TopMetal1 straps across the top, dropping on Metal5 to the blocks'
+own Metal1 straps, and the arrays' VSS is reached at the outer top corner of
+their dummy rings.
+
+.. image:: layout_radel_core.png
+
+8.2 Pins
+--------
+
+The pins are listed below, with x measured from the comparator's axis.
+Every pin is labelled on metal in the top cell, and so are TOPP and TOPN on
+their TopMetal1 routes and the switch gates on their Metal3 columns, as
+xswitchp_g and xswitchn_g, for the converter decks' probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Edge
+     - Pins, left to right
+     - Metal and place
+   * - Bottom
+     - UPN0 to UPN8, PD, TRK, OUTP, CLKC, OUTN, MODE, UPP8 to UPP0
+     - Metal3; UPN0 at -14.4 um and UPP0 at 14.4 um, UP lines 1.2 um
+       apart, PD -3.0, TRK -1.8, OUTP -1.2, CLKC 0, OUTN 1.2, MODE 1.8 um
+   * - Top
+     - VINN, VINP
+     - Metal5 at -95 and 95 um
+   * - Straps
+     - VDDD, VREF, VDDA, VSS
+     - Metal4 at y = 12.5 and 34.2 um, TopMetal1 at y = 292.0 and
+       295.8 um, each across the cell
+
+8.3 Results
+-----------
+
+The figures below come from ``signoff run signoff/radel_core.toml --only
+drawn,faults -j 2`` at commit ad823f6. The configuration lists the four
+blocks for their subcircuits, and the core hides their own layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Analog core
+   * - Size
+     - 327.4 x 297.2 um (aspect 1.10)
+   * - Area
+     - 97303 um2, against 62324 um2 of the six blocks alone
+   * - DRC (kit deck)
+     - no violation
+   * - LVS
+     - 1270 devices and 30 ports match
+   * - LEF
+     - 30 pins, no metal outside a PIN or OBS, 327.4 by 297.2 um
+   * - Wiring capacitance
+     - 3320 fF, 507 fF more than the six blocks
+
+Each top plate carries 9.27 fF (TOPP) and 9.25 fF (TOPN) more in the core
+than the sum of the array's TOP, the switch's VOUT and the comparator input
+extracted alone. Of it, 8.5 fF is to VSS, 0.51 fF to the switch's CBB (the
+plate of CBS stands 2.6 um above the route and is held at VSS while the
+switch is open), 0.02 fF
+to each input, and 0.04 to 0.08 fF each to TRK, PD and MODE, whose lanes
+cross over the comparator's input pair. TRK couples 0.18 fF to each input
+and CLKC to neither input nor top plate.
+
+The largest couplings of each top plate are listed below, from ``make
+couplings`` (scripts/couplings.tcl on the flat extraction
+build/extracted/radel_core.spice of ``signoff extract signoff/radel_core.toml
+radel_core``) on the extracted layout of commit ad823f6, summing every
+extracted capacitor between the two nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 30 20
+
+   * - TOPP to
+     - fF
+     - TOPN to
+     - fF
+   * - xdacp_bot8
+     - 62.599
+     - xdacn_bot8
+     - 62.599
+   * - xdacp_bot8d
+     - 61.192
+     - xdacn_bot8d
+     - 61.192
+   * - vss
+     - 59.639
+     - vss
+     - 59.413
+   * - xdacp_bot6
+     - 31.276
+     - xdacn_bot6
+     - 31.276
+   * - xdacp_bot7
+     - 31.276
+     - xdacn_bot7
+     - 31.276
+   * - xdacp_bot7d
+     - 31.276
+     - xdacn_bot7d
+     - 31.276
+   * - xdacp_bot5
+     - 15.638
+     - xdacn_bot5
+     - 15.638
+   * - xdacp_bot4
+     - 7.646
+     - xdacn_bot4
+     - 7.646
+   * - xdacp_bot3
+     - 3.702
+     - xdacn_bot3
+     - 3.702
+   * - topn
+     - 3.061
+     - topp
+     - 3.061
+
+Only the VSS pair differs by more than 0.05 fF. Its 0.227 fF comes from the
+comparator, whose INP couples 0.21 fF more to VSS than INN when extracted
+alone. The core's wiring adds 8.551 fF to TOPP's and 8.535 fF to TOPN's.
+
+Each top plate's coupling to its own input and to the other input is given
+below, from the same extraction, switch cells included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Plate
+     - Own input (fF)
+     - Other input (fF)
+   * - TOPP
+     - C(TOPP, VINP) = 2.6529
+     - C(TOPP, VINN) = 2.6529
+   * - TOPN
+     - C(TOPN, VINN) = 2.6529
+     - C(TOPN, VINP) = 2.6529
+
+Both pairs agree to the printed digits, within the 0.03 fF that the hold
+droop allows. Of each 2.6529 fF, 2.6302 fF is the switch's own VIN and VINX
+to VOUT, and the rest comes from the two input stubs, which stand mirror-wise
+3.2 um either side of the VOUT riser. The Metal5 lanes and the corridors
+couple to no top plate in the extraction.
+
+8.4 Planted fault
+-----------------
+
+tests/faults/radel_core_dn_lines_not_crossed.patch wires each array's
+DN[8:7] to its own UP[8:7] lines instead of the other array's. The fault
+entry of signoff/radel_core.toml rebuilds the copy with ``make netlists
+layout`` and names the core's LVS, which finds the arrays' DN[8] and DN[7]
+drivers on the wrong nets and fails, in the same run as above.
+
+8.5 Not yet covered
+-------------------
+
+The core has no bench of its own yet. Its rows core_weight_error and
+core_full_scale, and the switch_droop and converter rows on the extracted
+core, have not been run, so the configuration's spec check stops with "the
+configuration has no [[spec]] row".
