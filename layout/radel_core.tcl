@@ -19,25 +19,9 @@ foreach block {cdac comparator sample_switch bias} {
     layout::block $block
 }
 
-set gap       8.0
-set array_x   [expr {$gap / 2.0 + 79.85}]
-set array_y   54.2
-set switch_x  91.5
-set switch_y  208.28
-set top_y     297.2
-set width     [expr {2 * ($array_x + 79.85)}]
-
-layout::place xdacn       cdac          -$array_x $array_y  0
-layout::place xdacp       cdac           $array_x $array_y  1
-layout::place xswitchn    sample_switch -$switch_x $switch_y 0
-layout::place xswitchp    sample_switch  $switch_x $switch_y 1
-layout::place xcomparator comparator     0.0 289.8 0
-layout::place xbias       bias           50.6 251.71 0
-
 # Channel heights
-set top_track  133.3   ;# TopMetal1 TOP route
+set top_track  133.3   ;# TopMetal1 TOP route, 2.7 um above the arrays
 set top_half   0.82
-set in_track   146.28  ;# VIN and VINX under the switch foot
 set out_track  131.0   ;# OUTP and OUTN into the gap
 set trk_track  292.0   ;# TRK to both switches
 set own_track  293.5   ;# each side's input, over its own half
@@ -45,6 +29,26 @@ set far_track  296.5   ;# the other side's input, after the crossing
 set cross_y    295.0
 set vdda_strap 292.0
 set vss_strap  295.8
+set top_y      297.2
+
+# The comparator's foot stands 2 um above the TOP route's centre line and
+# each switch's 1.7 um, which keeps the switch's CBS plate 2.6 um from the
+# route. The bias clears the P switch's TRK riser and supply drops.
+set gap          8.0
+set array_x      [expr {$gap / 2.0 + 79.85}]
+set array_y      54.2
+set switch_x     91.5
+set switch_y     [expr {$top_track + 1.7 + 73.28}]
+set comparator_y [expr {$top_track + 2.0 + 154.5}]
+set width        [expr {2 * ($array_x + 79.85)}]
+set in_track     [expr {$switch_y - 62.0}]   ;# VIN and VINX under the switch foot
+
+layout::place xdacn       cdac          -$array_x $array_y  0
+layout::place xdacp       cdac           $array_x $array_y  1
+layout::place xswitchn    sample_switch -$switch_x $switch_y 0
+layout::place xswitchp    sample_switch  $switch_x $switch_y 1
+layout::place xcomparator comparator     0.0 $comparator_y 0
+layout::place xbias       bias           50.6 [expr {$switch_y + 0.8 + 2.0 + 40.61}] 0
 
 # Vertical lanes, N side
 set outer_x    -95.0   ;# VIN down the switch's outer side, Metal5
@@ -329,8 +333,6 @@ drop $vss_strap  xbias 54.4 -17.5
 # ------------------------------------------------------------------------------
 # Ports and probes
 # ------------------------------------------------------------------------------
-# The converter decks probe the top plates and the switch gates by their flat
-# names, so each is labelled on top-cell paint over its net.
 
 foreach net [array names bottom] {
     set x $bottom($net)
@@ -351,6 +353,8 @@ foreach net {VINP VINN VREF MODE PD TRK CLKC
 }
 set layout::labels(order) {}
 
+# The converter decks probe the top plates and the switch gates by their flat
+# names, so each is labelled on top-cell paint over its net.
 foreach side {p n} {
     set net TOP[string toupper $side]
     lassign $layout::labels($net) layer x1 y1 x2 y2

@@ -1,5 +1,7 @@
-* couplings.spice  Small extracted core for tests/couplings.test
-.subckt radel_core VINP VINN TOPP_PORT VDDA VSS
+* ==============================================================================
+* couplings.spice  Small extracted core for the coupling tests
+* ==============================================================================
+.subckt radel_core VINP VINN VDDA VSS
 X0 topp xdacp_bot8 cap_cmim l=2.8u w=2.8u
 X1 topn xdacn_bot8 cap_cmim l=2.8u w=2.8u
 C0 topp vss 10f
