@@ -456,9 +456,11 @@ xswitchp_g and xswitchn_g, for the converter decks' probes.
 8.3 Results
 -----------
 
-The figures below come from ``signoff run signoff/radel_core.toml --only
-drawn,faults -j 2`` at commit ad823f6. The configuration lists the four
-blocks for their subcircuits, and the core hides their own layouts.
+The figures below come from ``signoff run signoff/radel_core.toml -j 2`` at
+commit bf7d72a, in which the lock, drc, lvs, pex, lef and faults checks
+pass. The configuration lists the four blocks for their subcircuits, and
+the core hides their own layouts. The blocks pass the kit's deck and LVS
+again in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -491,7 +493,7 @@ and CLKC to neither input nor top plate.
 The largest couplings of each top plate are listed below, from ``make
 couplings`` (scripts/couplings.tcl on the flat extraction
 build/extracted/radel_core.spice of ``signoff extract signoff/radel_core.toml
-radel_core``) on the extracted layout of commit ad823f6, summing every
+radel_core``) on the extracted layout of commit bf7d72a, summing every
 extracted capacitor between the two nets.
 
 .. list-table::
@@ -585,4 +587,5 @@ drivers on the wrong nets and fails, in the same run as above.
 The core has no bench of its own yet. Its rows core_weight_error and
 core_full_scale, and the switch_droop and converter rows on the extracted
 core, have not been run, so the configuration's spec check stops with "the
-configuration has no [[spec]] row".
+configuration has no [[spec]] row" and the run ends SIGNOFF FAIL on that
+check alone.
