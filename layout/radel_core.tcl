@@ -32,13 +32,14 @@ set vss_strap  295.8
 set top_y      297.2
 
 # The comparator's foot stands 2 um above the TOP route's centre line and
-# each switch's 1.7 um, which keeps the switch's CBS plate 2.6 um from the
-# route. The bias clears the P switch's TRK riser and supply drops.
+# each switch's 5.7 um. At 1.7 um the route coupled 0.54 fF to the plate of
+# the switch's CBS (CBB), at 5.7 um 0.18 fF, for the same total load. The
+# bias clears the P switch's TRK riser and supply drops.
 set gap          8.0
 set array_x      [expr {$gap / 2.0 + 79.85}]
 set array_y      54.2
 set switch_x     91.5
-set switch_y     [expr {$top_track + 1.7 + 73.28}]
+set switch_y     [expr {$top_track + 5.7 + 73.28}]
 set comparator_y [expr {$top_track + 2.0 + 154.5}]
 set width        [expr {2 * ($array_x + 79.85)}]
 set in_track     [expr {$switch_y - 62.0}]   ;# VIN and VINX under the switch foot
