@@ -387,8 +387,8 @@ from a copy whose inner cells carry the block's name in front.
 The arrays stand side by side over the bottom edge with an 8 um gap between
 them, xdacn left of the comparator's axis and xdacp right of it, because the
 comparator's INP column is on its right. The comparator stands on the axis
-above the gap. Each switch stands beside the comparator with its foot just
-above its own array's TOP exit, and the bias fills the space above xswitchp.
+above the gap. Each switch stands beside the comparator with its foot
+5.7 um above its own array's TOP route, and the bias fills the space above xswitchp.
 The N half is the P half mirrored about the axis, apart from the bias and
 the crossing of the two input wires.
 
@@ -457,7 +457,7 @@ xswitchp_g and xswitchn_g, for the converter decks' probes.
 -----------
 
 The figures below come from ``signoff run signoff/radel_core.toml -j 2`` at
-commit bf7d72a, in which the lock, drc, lvs, pex, lef and faults checks
+commit ee75bab, in which the lock, drc, lvs, pex, lef and faults checks
 pass. The configuration lists the four blocks for their subcircuits, and
 the core hides their own layouts. The blocks pass the kit's deck and LVS
 again in the same run.
@@ -479,13 +479,13 @@ again in the same run.
    * - LEF
      - 30 pins, no metal outside a PIN or OBS, 327.4 by 297.2 um
    * - Wiring capacitance
-     - 3320 fF, 507 fF more than the six blocks
+     - 3317 fF, 504 fF more than the six blocks
 
-Each top plate carries 9.27 fF (TOPP) and 9.25 fF (TOPN) more in the core
+Each top plate carries 9.25 fF (TOPP) and 9.23 fF (TOPN) more in the core
 than the sum of the array's TOP, the switch's VOUT and the comparator input
-extracted alone. Of it, 8.5 fF is to VSS, 0.51 fF to the switch's CBB (the
-plate of CBS stands 2.6 um above the route and is held at VSS while the
-switch is open), 0.02 fF
+extracted alone. Of it, 8.85 fF is to VSS, 0.18 fF to the switch's CBB (the
+plate of CBS, 6.6 um above the route, which is held at VSS while the switch
+is open), 0.02 fF
 to each input, and 0.04 to 0.08 fF each to TRK, PD and MODE, whose lanes
 cross over the comparator's input pair. TRK couples 0.18 fF to each input
 and CLKC to neither input nor top plate.
@@ -493,7 +493,7 @@ and CLKC to neither input nor top plate.
 The largest couplings of each top plate are listed below, from ``make
 couplings`` (scripts/couplings.tcl on the flat extraction
 build/extracted/radel_core.spice of ``signoff extract signoff/radel_core.toml
-radel_core``) on the extracted layout of commit bf7d72a, summing every
+radel_core``) on the extracted layout of commit ee75bab, summing every
 extracted capacitor between the two nets.
 
 .. list-table::
@@ -513,9 +513,9 @@ extracted capacitor between the two nets.
      - xdacn_bot8d
      - 61.192
    * - vss
-     - 59.639
+     - 59.950
      - vss
-     - 59.413
+     - 59.723
    * - xdacp_bot6
      - 31.276
      - xdacn_bot6
@@ -547,7 +547,7 @@ extracted capacitor between the two nets.
 
 Only the VSS pair differs by more than 0.05 fF. Its 0.227 fF comes from the
 comparator, whose INP couples 0.21 fF more to VSS than INN when extracted
-alone. The core's wiring adds 8.551 fF to TOPP's and 8.535 fF to TOPN's.
+alone. The core's wiring adds 8.861 fF to TOPP's and 8.846 fF to TOPN's.
 
 Each top plate's coupling to its own input and to the other input is given
 below, from the same extraction, switch cells included.
