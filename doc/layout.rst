@@ -432,7 +432,11 @@ their dummy rings.
 The pins are listed below, with x measured from the comparator's axis.
 Every pin is labelled on metal in the top cell, and so are TOPP and TOPN on
 their TopMetal1 routes and the switch gates on their Metal3 columns, as
-xswitchp_g and xswitchn_g, for the converter decks' probes.
+xswitchp_g and xswitchn_g, for the converter decks' probes. Magic's LEF,
+build/layout/radel_core.lef, is written with the GDS. It gives each pin on
+its own metal, with its direction and use (VDDA, VDDD and VREF power, VSS
+ground, TRK and CLKC clock, VINP and VINN analog), and the rest of the cell
+as obstruction.
 
 .. list-table::
    :header-rows: 1

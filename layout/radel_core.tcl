@@ -351,6 +351,14 @@ foreach net {VINP VINN VREF MODE PD TRK CLKC
     layout::paint_box $layer $x1 $y1 $x2 $y2
     label $net c $layer
     port make [incr index]
+    switch -- $net {
+        VSS                 { port class inout;  port use ground }
+        VDDA - VDDD - VREF  { port class inout;  port use power }
+        OUTP - OUTN         { port class output; port use signal }
+        TRK - CLKC          { port class input;  port use clock }
+        VINP - VINN         { port class input;  port use analog }
+        default             { port class input;  port use signal }
+    }
 }
 set layout::labels(order) {}
 
