@@ -122,12 +122,18 @@ prints the figures of the blocks. The decks are listed below.
      - Circuit and method
      - Parameters
    * - dac.sp
-     - Both arrays, both switches off, the comparator deciding. AC at 1 MHz
-       on one bottom plate at a time, then on each top plate. The dummy
-       unit's bottom plate is the array's VSS, so it takes capacitor 0's
-       value (one unit of the same drawing), and its own mismatch stays in
-       Cp, which enters the model only in its sum with the dummy.
-     - cap_SIDE_K_f, the split halves, cap_SIDE_dummy_f, parasitic_SIDE_f
+     - Both arrays with their top plates held at 0.6 V, both switches off, the
+       comparator deciding. AC at 1 MHz on one bottom plate at a time. The
+       dummy unit's bottom plate is the array's VSS, so it takes capacitor
+       0's value (one unit of the same drawing), and its own mismatch stays
+       in Cp, which enters the model only in its sum with the dummy.
+     - cap_SIDE_K_f, the split halves, cap_SIDE_dummy_f
+   * - ../core.sp
+     - The core bench (benches/core.sp, scripts/core.tcl): two
+       full-scale conversions with the switches open and the comparator
+       clocked, and Ct from held steps before them. Each side's Cp/Ct is
+       applied to the sum that dac.sp measured.
+     - parasitic_SIDE_f
    * - droop.sp
      - Switch, array and a 30 fF load at 0.15, 0.6 and 1.05 V, the other
        side's input on VINX, ten slow cycles of hold.
@@ -156,7 +162,8 @@ prints the figures of the blocks. The decks are listed below.
      - input_cap_f
 
 The printed block figures are offset_fast_mv, offset_slow_mv, noise_fast_uv,
-noise_slow_uv, decision_1mv_ns, decision_1mv_slow_ns, cp_over_ct,
+noise_slow_uv, decision_1mv_ns, decision_1mv_slow_ns, parasitic_p_ff,
+parasitic_n_ff, array_p_pf, array_n_pf (each side's Ct), cp_over_ct,
 droop_max_lsb_per_us and input_charge_fc. input_charge_fc is the charge that
 moves between the track state at full-scale input and the decide state at
 0 V, once the outer slope of the track sweep is taken out: the sign-dependent

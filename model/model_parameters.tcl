@@ -4,6 +4,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts core.tcl]
+
 namespace eval model_parameters {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable lsb [expr {1.8 / 1024.0}]
@@ -73,12 +75,13 @@ proc model_parameters::stdcells {} {
 }
 
 # The deck's title line stays first, then the corner, the cells and the lines
-# that the caller adds, then the rest of the deck.
+# that the caller adds, then the rest of the deck, with $ROOT written out.
 proc model_parameters::wrap {deck settings name extra} {
+    variable root
     set channel [open $deck r]
     set text [read $channel]
     close $channel
-    set lines [split $text \n]
+    set lines [split [string map [list {$ROOT} $root] $text] \n]
 
     set wrapped [list [lindex $lines 0] \
         ".include [dict get $settings header]" \
@@ -137,56 +140,49 @@ proc model_parameters::number {value what} {
     return [expr {double($value)}]
 }
 
-# Lines "cap SIDE CASE farads" and "total SIDE farads"; cases 70 and 80 are
-# the VSS halves of capacitors 7 and 8, 71 and 81 their VREF halves.
+# Lines "cap SIDE CASE farads"; cases 70 and 80 are the VSS halves of
+# capacitors 7 and 8, 71 and 81 their VREF halves.
 proc model_parameters::parse_dac {text} {
     set found [dict create]
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
-        switch -- [lindex $fields 0] {
-            cap {
-                if {[llength $fields] != 4} continue
-                lassign $fields - side case value
-                dict set found cap,$side,$case [number $value "dac: cap $side $case"]
-            }
-            total {
-                if {[llength $fields] != 3} continue
-                lassign $fields - side value
-                dict set found total,$side [number $value "dac: total $side"]
-            }
-            bias {
-                if {[llength $fields] != 2} continue
-                dict set found bias [number [lindex $fields 1] "dac: bias"]
-            }
-        }
-    }
-    if {![dict exists $found bias] || [dict get $found bias] < 0.1} {
-        error "dac: the bias is not running, so Cp would miss the comparator input"
+        if {[lindex $fields 0] ne "cap" || [llength $fields] != 4} continue
+        lassign $fields - side case value
+        dict set found $side,$case [number $value "dac: cap $side $case"]
     }
 
     set names {0 0 1 1 2 2 3 3 4 4 5 5 6 6 70 7_up 71 7_dn 80 8_up 81 8_dn dummy dummy}
     set params [dict create]
     foreach side {p n} {
-        set sum 0.0
         foreach {case name} $names {
-            if {![dict exists $found cap,$side,$case]} {
+            if {![dict exists $found $side,$case]} {
                 error "dac: no capacitance for $side $case"
             }
-            set value [dict get $found cap,$side,$case]
+            set value [dict get $found $side,$case]
             if {$value <= 0} {
                 error "dac: capacitance of $side $case is not positive"
             }
             dict set params cap_${side}_${name}_f $value
-            set sum [expr {$sum + $value}]
         }
-        if {![dict exists $found total,$side]} {
-            error "dac: no top-plate total for $side"
+    }
+    return $params
+}
+
+# Cp of each side from the core bench, as its ratio to Ct there applied to
+# the array that the DAC deck measured, so the model's full scale is the
+# core's whatever small difference the two Ct measurements have.
+proc model_parameters::parasitics {params core} {
+    foreach side {p n} {
+        set ct [expr {1e-12 * [dict get $core ct_${side}_pf]}]
+        set cp [expr {1e-15 * [dict get $core cp_${side}_ff]}]
+        if {$ct <= 0 || $cp <= 0} {
+            error "core: Cp or Ct of $side is not positive"
         }
-        set parasitic [expr {[dict get $found total,$side] - $sum}]
-        if {$parasitic <= 0} {
-            error "dac: top plate $side holds less than its capacitors"
+        set array 0.0
+        foreach name {0 1 2 3 4 5 6 7_up 7_dn 8_up 8_dn dummy} {
+            set array [expr {$array + [dict get $params cap_${side}_${name}_f]}]
         }
-        dict set params parasitic_${side}_f $parasitic
+        dict set params parasitic_${side}_f [expr {$array * $cp / $ct}]
     }
     return $params
 }
@@ -524,6 +520,30 @@ proc model_parameters::run_comparator {settings mode} {
     return [list $params $window]
 }
 
+# The core bench on the run's netlist. The deck includes the core's
+# schematic for configurations that list only the leaves; where the netlist
+# holds the core itself, that include is left out.
+proc model_parameters::run_core {settings} {
+    variable root
+    set channel [open [dict get $settings netlist] r]
+    set netlist [read $channel]
+    close $channel
+    set channel [open [file join $root benches core.sp] r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -nocase -line {^\s*\.subckt\s+radel_core\s} $netlist]} {
+        regsub -line {^\.include \$ROOT/netlist/radel_core\.spice\s*$} $text {} text
+    }
+    set source [file join [dict get $settings dir] core_source.sp]
+    set channel [open $source w]
+    puts -nonewline $channel $text
+    close $channel
+
+    wrap $source $settings core {}
+    set cases [core::parse [simulate $settings core]]
+    return [core::figures [lindex [dict values $cases] 0]]
+}
+
 proc model_parameters::run {settings} {
     set folder [dict get $settings dir]
     file mkdir $folder
@@ -533,6 +553,7 @@ proc model_parameters::run {settings} {
 
     wrap [deck dac] $settings dac {}
     set params [dict merge $params [parse_dac [simulate $settings dac]]]
+    set params [parasitics $params [run_core $settings]]
 
     wrap [deck droop] $settings droop {}
     set params [dict merge $params [parse_droop [simulate $settings droop]]]
@@ -588,6 +609,8 @@ proc model_parameters::figures {params} {
         }
         set ratio [expr {[dict get $params parasitic_${side}_f] / $total}]
         set worst [expr {max($worst, $ratio)}]
+        dict set figures parasitic_${side}_ff [expr {1e15 * [dict get $params parasitic_${side}_f]}]
+        dict set figures array_${side}_pf [expr {1e12 * $total}]
     }
     dict set figures cp_over_ct $worst
 

@@ -33,34 +33,41 @@ test log-3 {a clean log passes} -body {
 # DAC
 # ------------------------------------------------------------------------------
 
-proc dac_log {bias} {
-    set text "bias $bias\n"
+proc dac_log {} {
+    set text ""
     foreach side {p n} {
-        set sum 0.0
         foreach case {0 1 2 3 4 5 6 70 71 80 81 dummy} value {
             1e-14 2e-14 4e-14 8e-14 16e-14 32e-14 64e-14 64e-14 64e-14 128e-14 128e-14 1e-14} {
             append text "cap $side $case $value\n"
-            set sum [expr {$sum + $value}]
         }
-        append text "total $side [expr {$sum + 2e-13}]\n"
     }
     return $text
 }
 
-test dac-1 {Cp is the top plate less every capacitor} -body {
-    set params [model_parameters::parse_dac [dac_log 0.31]]
-    list [near [dict get $params parasitic_p_f] 2e-13 1e-20] \
-         [dict get $params cap_n_8_dn_f] [dict get $params cap_p_7_up_f] \
-         [dict get $params cap_p_dummy_f]
-} -result {1 1.28e-12 6.4e-13 1e-14}
-
-test dac-2 {a stopped bias fails} -body {
-    model_parameters::parse_dac [dac_log 0.0]
-} -returnCodes error -match glob -result {*bias*}
+test dac-1 {capacitors by name} -body {
+    set params [model_parameters::parse_dac [dac_log]]
+    list [dict get $params cap_n_8_dn_f] [dict get $params cap_p_7_up_f] \
+         [dict get $params cap_p_dummy_f] [dict exists $params parasitic_p_f]
+} -result {1.28e-12 6.4e-13 1e-14 0}
 
 test dac-3 {a missing capacitor fails} -body {
-    model_parameters::parse_dac [regsub {cap n 71 \S+\n} [dac_log 0.31] ""]
+    model_parameters::parse_dac [regsub {cap n 71 \S+\n} [dac_log] ""]
 } -returnCodes error -match glob -result {*no capacitance for n 71*}
+
+# Cp/Ct of 160 fF over 6.4 pF on P and 200 fF over 6.4 pF on N from the core,
+# applied to the 5.12 pF array of the log
+test dac-2 {Cp follows the core's ratio to Ct, side by side} -body {
+    set params [model_parameters::parse_dac [dac_log]]
+    set core [dict create cp_p_ff 160.0 ct_p_pf 6.4 cp_n_ff 200.0 ct_n_pf 6.4]
+    set params [model_parameters::parasitics $params $core]
+    list [near [dict get $params parasitic_p_f] 128e-15 1e-20] \
+         [near [dict get $params parasitic_n_f] 160e-15 1e-20]
+} -result {1 1}
+
+test dac-4 {a core figure that is not positive fails} -body {
+    set params [model_parameters::parse_dac [dac_log]]
+    model_parameters::parasitics $params [dict create cp_p_ff 0 ct_p_pf 6.4 cp_n_ff 200.0 ct_n_pf 6.4]
+} -returnCodes error -result {core: Cp or Ct of p is not positive}
 
 # ------------------------------------------------------------------------------
 # Droop

@@ -1,14 +1,13 @@
-* model_dac: RADEL DAC capacitors and top-plate parasitic
+* model_dac: RADEL DAC capacitors
 * ==============================================================================
-* dac.sp  bit capacitors and Cp of both arrays
+* dac.sp  bit capacitors of both arrays
 * ==============================================================================
 
 * Each top plate is held at 0.6 V by a source, and the current of that source
 * at 1 MHz gives the capacitance that a 1 V AC signal sees. A bit is measured
-* with its own bottom plate alone on VREF and the AC on that side's VREF. The
-* whole top plate is measured with the AC on the top-plate source, the
-* sampling switch off and the comparator deciding, and Cp is what the bits and
-* the dummy leave of it.
+* with its own bottom plate alone on VREF and the AC on that side's VREF. Cp
+* comes from the core bench (benches/core.sp), where no source holds the top
+* plate.
 
 .param cm = 0.6
 
@@ -82,11 +81,6 @@ rdn7 dn7_src dn7 50
 .csparam logic = {vddd}
 
 .control
-* bias running, so the comparator input is that of a decision
-op
-let bias_level = v(ibias)
-echo "bias $&bias_level"
-
 * One capacitor a case. UP raises a VSS half or a plain bit onto VREF, DN low
 * leaves a VREF half on VREF, so each case leaves one bottom plate on VREF.
 alter vrefp_src ac = 1
@@ -124,22 +118,6 @@ foreach case 0 1 2 3 4 5 6 70 71 80 81
     set unit_n = "$&cap_n"
   end
 end
-
-* whole top plate, every bottom plate at its starting level
-foreach line up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7
-  alter v{$line} dc = 0
-end
-alter vrefp_src ac = 0
-alter vrefn_src ac = 0
-alter vtopp ac = 1
-ac lin 1 1e6 1e6
-let total_p = abs(imag(i(vtopp))) / (2 * pi * 1e6)
-echo "total p $&total_p"
-alter vtopp ac = 0
-alter vtopn ac = 1
-ac lin 1 1e6 1e6
-let total_n = abs(imag(i(vtopn))) / (2 * pi * 1e6)
-echo "total n $&total_n"
 
 * The dummy's bottom plate is the array's own VSS, so it can't be driven
 * alone, and an extracted netlist renumbers its device. It is drawn as a
