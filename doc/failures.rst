@@ -557,3 +557,40 @@ that showed them.
        about 140. The converter decks keep the default solver, on which a
        staircase ran 17 s where KLU took 24 s, and tail_delay, which holds
        the arrays, did not finish in 5 minutes with KLU
+
+1.9 Analog core bench
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first core bench ran on the leaves' schematics although
+       signoff/radel_core.toml gave every leaf its layout
+     - The configuration listed radel_core with its schematic, and a listed
+       parent hides its leaves' layouts
+     - Only the four leaves are listed, and benches/core.sp includes
+       netlist/radel_core.spice until the core's own layout is listed
+   * - Ct from the VREF charge of each conversion step read 7.59 pF against
+       6.50 pF from the array deck (tt, extracted leaves), with a 3.9 %
+       misfit between the steps
+     - Most of a step's VREF charge only circulates between capacitors that
+       are already on VREF, while each bottom plate's own capacitance to VSS
+       and to the other bottom plates (up to a fifth of capacitor 0) draws its
+       full charge from VREF
+     - Ct comes from four steps of every UPN and UPP line with the switches
+       closed, where the inputs hold the top plates and pass exactly the
+       switched capacitors' charge: 6.4987 pF against 6.4981 pF from the array
+       deck's AC run
+   * - core_weight_error reads 0.96 LSB at tt, 0.75 at ff_hot and 0.31 at
+       ss_cold on the leaf-extracted core, against 0.25 (core bench)
+     - Capacitor 8's differential step at full scale is short of its share
+       while 7 and 6 are long. The VREF half that falls from 1.05 V moves its
+       top plate 2.0 % less than the VSS half that rises from 0.15 V, so the
+       plate near 1.05 V carries about 130 fF more. It is the comparator's
+       input: with a fixed 100 fF in its place the same deck reads 0.04 LSB
+       at tt, and the schematic leaves read 0.90 LSB
+     - Not fixed: the row stands on the pending list
