@@ -13,23 +13,17 @@ namespace eval core {
 # ------------------------------------------------------------------------------
 # Method
 # ------------------------------------------------------------------------------
-# With the switch open, a top plate holds its charge, so a bottom plate that
-# moves by dB moves the top by C * dB / S, where S is all the capacitance on
-# that top plate (Ct + Cp). Each capacitor's top-plate step therefore gives
-# a = C / S. Conversion 0 raises every UPN line, so the N plate rises with
-# 8u, 7u and 6 to 0 while the P plate falls with 8d and 7d; conversion 1 does
-# the same with the sides exchanged. Every capacitor of either side moves
-# once, so the sum of a over a side's steps is its full-scale step over VREF.
-# The dummy unit never moves and is taken equal to capacitor 0, as drawn.
-# Then Ct / S = sum(a) + a0 and Cp / S = 1 - Ct / S.
+# With the switch open a top plate keeps its charge, so a bottom plate that
+# moves by dB moves it by C * dB / S, with S = Ct + Cp, and each step gives
+# a = C / S. Across the two conversions every capacitor of a side moves once,
+# so the sum of a side's a is its full-scale step over VREF. The dummy unit
+# never moves and is taken equal to capacitor 0, as drawn. Then
+# Cp / (Ct + Cp) = 1 - sum(a) - a0.
 #
-# Voltages fix ratios only. The scale comes from the held steps before
-# conversion 0: with the switches closed the inputs hold the top plates, so
-# all the charge of the moving capacitors passes through the input sources,
-# and the four steps give each side's eleven switched capacitors in farads.
-# A bottom plate's own parasitics draw their charge from VREF and never reach
-# the input, which is why VREF's charge can't serve. Ct and Cp follow from
-# that sum and the ratios of the same run.
+# Voltages fix only ratios. The farads come from the held steps before
+# conversion 0, where the inputs hold the top plates through the closed
+# switches and take exactly the switched capacitors' charge. VREF's charge
+# can't serve, because each bottom plate's own capacitance draws from it too.
 
 # ------------------------------------------------------------------------------
 # Input
