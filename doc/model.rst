@@ -131,8 +131,11 @@ prints the figures of the blocks. The decks are listed below.
    * - ../core.sp
      - The core bench (benches/core.sp, scripts/core.tcl): two
        full-scale conversions with the switches open and the comparator
-       clocked, and Ct from held steps before them. Each side's Cp/Ct is
-       applied to the sum that dac.sp measured.
+       clocked, and Ct from held steps before them. The core's full-scale
+       steps hold all the charge that the comparator draws, so the part that
+       the model draws on top of Cp (the decide-state charge less half of
+       input_cap_f per volt) over the two conversions' swings is taken out.
+       Each side's Cp/Ct is then applied to the sum that dac.sp measured.
      - parasitic_SIDE_f
    * - droop.sp
      - Switch, array and a 30 fF load at 0.15, 0.6 and 1.05 V, the other

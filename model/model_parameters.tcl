@@ -168,15 +168,58 @@ proc model_parameters::parse_dac {text} {
     return $params
 }
 
-# Cp of each side from the core bench, as its ratio to Ct there applied to
-# the array that the DAC deck measured, so the model's full scale is the
-# core's whatever small difference the two Ct measurements have.
+# The comparator's decide-state charge into INP less the linear part that
+# Cp holds, as the model draws it: interpolated, flat beyond the sweep.
+proc model_parameters::residual_charge {params vd} {
+    set inputs {}
+    set charges {}
+    for {set index 0} {$index <= 8} {incr index} {
+        lappend inputs [dict get $params charge_${index}_in_v]
+        lappend charges [dict get $params charge_decide_${index}_c]
+    }
+    if {$vd <= [lindex $inputs 0]} {
+        set raw [lindex $charges 0]
+    } elseif {$vd >= [lindex $inputs end]} {
+        set raw [lindex $charges end]
+    } else {
+        set index 0
+        while {$vd > [lindex $inputs [expr {$index + 1}]]} {
+            incr index
+        }
+        lassign [lrange $inputs $index [expr {$index + 1}]] x0 x1
+        lassign [lrange $charges $index [expr {$index + 1}]] y0 y1
+        set raw [expr {$y0 + ($y1 - $y0) * ($vd - $x0) / ($x1 - $x0)}]
+    }
+    return [expr {$raw - [dict get $params input_cap_f] / 2.0 * $vd}]
+}
+
+# Cp of each side from the core bench. The core's full-scale steps hold all
+# the charge that the comparator's input draws, while the model draws the
+# nonlinear rest of it (residual_charge) on top of Cp, so that rest, over the
+# differential swing of the two conversions, is taken out of Cp:
+#     S_model = S_core + (dR at the plate's fall - dR at its rise) / sum(a) VREF
+# The result, as a ratio to the core's Ct, is applied to the array that the
+# DAC deck measured, so the model's full scale is the core's whatever small
+# difference the two Ct measurements have.
 proc model_parameters::parasitics {params core} {
-    foreach side {p n} {
+    set vref [dict get $core vref]
+    foreach side {p n} sign {1 -1} {
         set ct [expr {1e-12 * [dict get $core ct_${side}_pf]}]
         set cp [expr {1e-15 * [dict get $core cp_${side}_ff]}]
         if {$ct <= 0 || $cp <= 0} {
             error "core: Cp or Ct of $side is not positive"
+        }
+        foreach conversion {0 1} {
+            set start [expr {$sign * [dict get $core vd_${conversion}_2]}]
+            set end [expr {$sign * [dict get $core vd_${conversion}_11]}]
+            set drawn($conversion) [expr {[residual_charge $params $end] - [residual_charge $params $start]}]
+        }
+        # P falls in conversion 0 and rises in 1, N the reverse
+        set falling [expr {$side eq "p" ? $drawn(0) : $drawn(1)}]
+        set rising [expr {$side eq "p" ? $drawn(1) : $drawn(0)}]
+        set cp [expr {$cp + ($falling - $rising) / ([dict get $core sum_$side] * $vref)}]
+        if {$cp <= 0} {
+            error "core: Cp of $side less the comparator's drawn charge is not positive"
         }
         set array 0.0
         foreach name {0 1 2 3 4 5 6 7_up 7_dn 8_up 8_dn dummy} {
@@ -540,8 +583,8 @@ proc model_parameters::run_core {settings} {
     close $channel
 
     wrap $source $settings core {}
-    set cases [core::parse [simulate $settings core]]
-    return [core::figures [lindex [dict values $cases] 0]]
+    set data [lindex [dict values [core::parse [simulate $settings core]]] 0]
+    return [dict merge [core::figures $data] [core::swings $data]]
 }
 
 proc model_parameters::run {settings} {
@@ -553,7 +596,7 @@ proc model_parameters::run {settings} {
 
     wrap [deck dac] $settings dac {}
     set params [dict merge $params [parse_dac [simulate $settings dac]]]
-    set params [parasitics $params [run_core $settings]]
+    set core [run_core $settings]
 
     wrap [deck droop] $settings droop {}
     set params [dict merge $params [parse_droop [simulate $settings droop]]]
@@ -575,6 +618,7 @@ proc model_parameters::run {settings} {
 
     wrap [deck input_cap] $settings input_cap {}
     set params [dict merge $params [parse_input_cap [simulate $settings input_cap]]]
+    set params [parasitics $params $core]
 
     set ordered [dict create]
     foreach name [names] {

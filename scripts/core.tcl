@@ -299,6 +299,24 @@ proc core::figures {data} {
     return $figures
 }
 
+# Differential input at the first and last decision of each conversion and
+# each side's full-scale step over VREF, for a model that draws the
+# comparator's charge apart from Cp.
+proc core::swings {data} {
+    set ratios [ratios [steps $data]]
+    set swings [dict create sum_p [ratio_sum $ratios p] sum_n [ratio_sum $ratios n]]
+    set levels {}
+    foreach conversion {0 1} {
+        foreach cycle {2 11} {
+            lassign [dict get $data samples $conversion,$cycle] top_p top_n vref
+            dict set swings vd_${conversion}_$cycle [expr {$top_p - $top_n}]
+            lappend levels $vref
+        }
+    }
+    dict set swings vref [expr {[tcl::mathop::+ {*}$levels] / [llength $levels]}]
+    return $swings
+}
+
 # Cp grown by a known capacitor on the P plate: the bare case against the
 # case with the capacitor added. The N plate must not grow.
 proc core::check {cases} {
@@ -323,6 +341,8 @@ proc core::check {cases} {
         [expr {100.0 * ([dict get $figures cp_added_p_ff] / (1e15 * $extra) - 1.0)}]
     dict set figures cp_added_n_pct \
         [expr {100.0 * [dict get $figures cp_added_n_ff] / (1e15 * $extra)}]
+    dict set figures check_err_pct [expr {max(abs([dict get $figures cp_added_err_pct]),
+                                              abs([dict get $figures cp_added_n_pct]))}]
     foreach name {cp_p_ff cp_n_ff ct_p_pf ct_n_pf full_scale_pct} {
         dict set figures bare_$name [dict get $bare $name]
     }

@@ -249,6 +249,17 @@ test core-steps-5 {unequal Cp makes the steps of 6 to 0 sign-dependent} -body {
          [expr {[dict get $figures pn_err_c6] > 0.05}]
 } -result {1 1 1}
 
+test core-swings-1 {swings for the model: sampled inputs and full-scale sums} -body {
+    set data [lindex [dict values [core::parse [synthetic [capacitors] 150e-15 [capacitors] 190e-15]]] 0]
+    set swings [core::swings $data]
+    set sum_p [expr {511 * 12e-15 / (6.144e-12 + 150e-15)}]
+    set sum_n [expr {511 * 12e-15 / (6.144e-12 + 190e-15)}]
+    list [near [dict get $swings vd_0_2] 0.9 1e-6] [near [dict get $swings vd_1_2] -0.9 1e-6] \
+         [expr {abs([dict get $swings vd_0_11]) < 0.05}] \
+         [near [dict get $swings sum_p] $sum_p 1e-6] [near [dict get $swings sum_n] $sum_n 1e-6] \
+         [near [dict get $swings vref] 0.9 1e-9]
+} -result {1 1 1 1 1 1}
+
 # ------------------------------------------------------------------------------
 # Swapped sides and signs
 # ------------------------------------------------------------------------------
@@ -307,15 +318,33 @@ test core-check-1 {50 fF on P is found on P} -body {
     set figures [core::check [core::parse $text]]
     list [near [dict get $figures cp_added_p_ff] 50.0 0.01] \
          [near [dict get $figures cp_added_n_ff] 0.0 0.01] \
-         [near [dict get $figures cp_added_err_pct] 0.0 0.02]
-} -result {1 1 1}
+         [near [dict get $figures cp_added_err_pct] 0.0 0.02] \
+         [near [dict get $figures check_err_pct] 0.0 0.02]
+} -result {1 1 1 1}
 
 test core-check-2 {50 fF found on N reads as missing on P} -body {
     set text "case bare 0\n[synthetic [capacitors] 150e-15 [capacitors] 150e-15]\n"
     append text "case known 50e-15\n[synthetic [capacitors] 150e-15 [capacitors] 200e-15]\n"
     set figures [core::check [core::parse $text]]
     list [near [dict get $figures cp_added_err_pct] -100.0 0.05] \
-         [near [dict get $figures cp_added_n_pct] 100.0 0.05]
+         [near [dict get $figures cp_added_n_pct] 100.0 0.05] \
+         [near [dict get $figures check_err_pct] 100.0 0.05]
+} -result {1 1 1}
+
+test core-check-4 {the larger of the two check errors counts, N larger} -body {
+    set text "case bare 0\n[synthetic [capacitors] 150e-15 [capacitors] 150e-15]\n"
+    append text "case known 50e-15\n[synthetic [capacitors] 199e-15 [capacitors] 152e-15]\n"
+    set figures [core::check [core::parse $text]]
+    list [near [dict get $figures cp_added_err_pct] -2.0 0.05] \
+         [near [dict get $figures check_err_pct] 4.0 0.05]
+} -result {1 1}
+
+test core-check-5 {the larger of the two check errors counts, P larger} -body {
+    set text "case bare 0\n[synthetic [capacitors] 150e-15 [capacitors] 150e-15]\n"
+    append text "case known 50e-15\n[synthetic [capacitors] 196e-15 [capacitors] 151e-15]\n"
+    set figures [core::check [core::parse $text]]
+    list [near [dict get $figures cp_added_n_pct] 2.0 0.05] \
+         [near [dict get $figures check_err_pct] 8.0 0.05]
 } -result {1 1}
 
 test core-check-3 {a check without its bare case fails} -body {

@@ -55,18 +55,53 @@ test dac-3 {a missing capacitor fails} -body {
 } -returnCodes error -match glob -result {*no capacitance for n 71*}
 
 # Cp/Ct of 160 fF over 6.4 pF on P and 200 fF over 6.4 pF on N from the core,
-# applied to the 5.12 pF array of the log
-test dac-2 {Cp follows the core's ratio to Ct, side by side} -body {
+# applied to the 5.12 pF array of the log. The comparator's decide-state
+# charge into INP is slope * vd, and input_cap_f takes out cap / 2 of it.
+proc core_params {slope cap} {
     set params [model_parameters::parse_dac [dac_log]]
-    set core [dict create cp_p_ff 160.0 ct_p_pf 6.4 cp_n_ff 200.0 ct_n_pf 6.4]
-    set params [model_parameters::parasitics $params $core]
+    for {set index 0} {$index <= 8} {incr index} {
+        set input [expr {-0.9 + 0.225 * $index}]
+        dict set params charge_${index}_in_v $input
+        dict set params charge_decide_${index}_c [expr {$slope * $input}]
+    }
+    dict set params input_cap_f $cap
+    return $params
+}
+
+proc core_figures {} {
+    dict create cp_p_ff 160.0 ct_p_pf 6.4 cp_n_ff 200.0 ct_n_pf 6.4 vref 0.9 \
+        sum_p 0.98 sum_n 0.98 vd_0_2 0.9 vd_0_11 0.0 vd_1_2 -0.9 vd_1_11 0.0
+}
+
+test dac-2 {Cp follows the core's ratio to Ct, side by side} -body {
+    set params [model_parameters::parasitics [core_params 0.0 0.0] [core_figures]]
+    list [near [dict get $params parasitic_p_f] 128e-15 1e-20] \
+         [near [dict get $params parasitic_n_f] 160e-15 1e-20]
+} -result {1 1}
+
+# 20 fF/V over 0.9 V each way is 36 fC, 40.82 fF over 0.98 * 0.9 V, taken out
+# of both sides, then scaled by 5.12 / 6.4
+test dac-5 {the comparator's charge beyond its linear part leaves Cp} -body {
+    set params [model_parameters::parasitics [core_params 20e-15 0.0] [core_figures]]
+    list [near [dict get $params parasitic_p_f] [expr {0.8 * (160e-15 - 36e-15 / 0.882)}] 1e-20] \
+         [near [dict get $params parasitic_n_f] [expr {0.8 * (200e-15 - 36e-15 / 0.882)}] 1e-20]
+} -result {1 1}
+
+test dac-6 {a linear comparator charge that input_cap_f holds leaves Cp as it is} -body {
+    set params [model_parameters::parasitics [core_params 20e-15 40e-15] [core_figures]]
+    list [near [dict get $params parasitic_p_f] 128e-15 1e-20] \
+         [near [dict get $params parasitic_n_f] 160e-15 1e-20]
+} -result {1 1}
+
+test dac-7 {equal swings in both conversions take nothing out} -body {
+    set figures [dict replace [core_figures] vd_1_2 0.9 vd_1_11 0.0]
+    set params [model_parameters::parasitics [core_params 20e-15 0.0] $figures]
     list [near [dict get $params parasitic_p_f] 128e-15 1e-20] \
          [near [dict get $params parasitic_n_f] 160e-15 1e-20]
 } -result {1 1}
 
 test dac-4 {a core figure that is not positive fails} -body {
-    set params [model_parameters::parse_dac [dac_log]]
-    model_parameters::parasitics $params [dict create cp_p_ff 0 ct_p_pf 6.4 cp_n_ff 200.0 ct_n_pf 6.4]
+    model_parameters::parasitics [core_params 0.0 0.0] [dict replace [core_figures] cp_p_ff 0]
 } -returnCodes error -result {core: Cp or Ct of p is not positive}
 
 # ------------------------------------------------------------------------------
