@@ -594,3 +594,13 @@ that showed them.
        input: with a fixed 100 fF in its place the same deck reads 0.04 LSB
        at tt, and the schematic leaves read 0.90 LSB
      - Not fixed: the row stands on the pending list
+   * - The agreement bench read 0.71 LSB rms at tt (0.5 with the DAC deck's
+       Cp) when the model took the core's Cp of 154.5 fF as it is
+     - The core's full-scale steps hold all the charge that the comparator's
+       input draws, and the model draws the nonlinear rest of that charge
+       again on top of Cp
+     - That rest, over the swings of the core's two conversions, is taken out
+       of Cp: 149.3 fF at tt and 145.1 fF at ss_cold, against 149.8 and
+       144.2 fF from the DAC deck's AC run. Agreement then read 0.5 LSB rms
+       at tt and 0.79 at ss_cold, as before (0.35 at ss_cold with the raw
+       131.3 fF)
