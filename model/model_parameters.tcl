@@ -4,6 +4,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts core.tcl]
+
 namespace eval model_parameters {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable lsb [expr {1.8 / 1024.0}]
@@ -73,12 +75,13 @@ proc model_parameters::stdcells {} {
 }
 
 # The deck's title line stays first, then the corner, the cells and the lines
-# that the caller adds, then the rest of the deck.
+# that the caller adds, then the rest of the deck, with $ROOT written out.
 proc model_parameters::wrap {deck settings name extra} {
+    variable root
     set channel [open $deck r]
     set text [read $channel]
     close $channel
-    set lines [split $text \n]
+    set lines [split [string map [list {$ROOT} $root] $text] \n]
 
     set wrapped [list [lindex $lines 0] \
         ".include [dict get $settings header]" \
@@ -137,56 +140,92 @@ proc model_parameters::number {value what} {
     return [expr {double($value)}]
 }
 
-# Lines "cap SIDE CASE farads" and "total SIDE farads"; cases 70 and 80 are
-# the VSS halves of capacitors 7 and 8, 71 and 81 their VREF halves.
+# Lines "cap SIDE CASE farads"; cases 70 and 80 are the VSS halves of
+# capacitors 7 and 8, 71 and 81 their VREF halves.
 proc model_parameters::parse_dac {text} {
     set found [dict create]
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
-        switch -- [lindex $fields 0] {
-            cap {
-                if {[llength $fields] != 4} continue
-                lassign $fields - side case value
-                dict set found cap,$side,$case [number $value "dac: cap $side $case"]
-            }
-            total {
-                if {[llength $fields] != 3} continue
-                lassign $fields - side value
-                dict set found total,$side [number $value "dac: total $side"]
-            }
-            bias {
-                if {[llength $fields] != 2} continue
-                dict set found bias [number [lindex $fields 1] "dac: bias"]
-            }
-        }
-    }
-    if {![dict exists $found bias] || [dict get $found bias] < 0.1} {
-        error "dac: the bias is not running, so Cp would miss the comparator input"
+        if {[lindex $fields 0] ne "cap" || [llength $fields] != 4} continue
+        lassign $fields - side case value
+        dict set found $side,$case [number $value "dac: cap $side $case"]
     }
 
     set names {0 0 1 1 2 2 3 3 4 4 5 5 6 6 70 7_up 71 7_dn 80 8_up 81 8_dn dummy dummy}
     set params [dict create]
     foreach side {p n} {
-        set sum 0.0
         foreach {case name} $names {
-            if {![dict exists $found cap,$side,$case]} {
+            if {![dict exists $found $side,$case]} {
                 error "dac: no capacitance for $side $case"
             }
-            set value [dict get $found cap,$side,$case]
+            set value [dict get $found $side,$case]
             if {$value <= 0} {
                 error "dac: capacitance of $side $case is not positive"
             }
             dict set params cap_${side}_${name}_f $value
-            set sum [expr {$sum + $value}]
         }
-        if {![dict exists $found total,$side]} {
-            error "dac: no top-plate total for $side"
+    }
+    return $params
+}
+
+# The comparator's decide-state charge into INP less the linear part that
+# Cp holds, as the model draws it: interpolated, flat beyond the sweep.
+proc model_parameters::residual_charge {params vd} {
+    set inputs {}
+    set charges {}
+    for {set index 0} {$index <= 8} {incr index} {
+        lappend inputs [dict get $params charge_${index}_in_v]
+        lappend charges [dict get $params charge_decide_${index}_c]
+    }
+    if {$vd <= [lindex $inputs 0]} {
+        set raw [lindex $charges 0]
+    } elseif {$vd >= [lindex $inputs end]} {
+        set raw [lindex $charges end]
+    } else {
+        set index 0
+        while {$vd > [lindex $inputs [expr {$index + 1}]]} {
+            incr index
         }
-        set parasitic [expr {[dict get $found total,$side] - $sum}]
-        if {$parasitic <= 0} {
-            error "dac: top plate $side holds less than its capacitors"
+        lassign [lrange $inputs $index [expr {$index + 1}]] x0 x1
+        lassign [lrange $charges $index [expr {$index + 1}]] y0 y1
+        set raw [expr {$y0 + ($y1 - $y0) * ($vd - $x0) / ($x1 - $x0)}]
+    }
+    return [expr {$raw - [dict get $params input_cap_f] / 2.0 * $vd}]
+}
+
+# Cp of each side from the core bench. The core's full-scale steps hold all
+# the charge that the comparator's input draws, while the model draws the
+# nonlinear rest of it (residual_charge) on top of Cp, so that rest, over the
+# differential swing of the two conversions, is taken out of Cp:
+#     S_model = S_core + (dR at the plate's fall - dR at its rise) / sum(a) VREF
+# The result, as a ratio to the core's Ct, is applied to the array that the
+# DAC deck measured, so the model's full scale is the core's whatever small
+# difference the two Ct measurements have.
+proc model_parameters::parasitics {params core} {
+    set vref [dict get $core vref]
+    foreach side {p n} sign {1 -1} {
+        set ct [expr {1e-12 * [dict get $core ct_${side}_pf]}]
+        set cp [expr {1e-15 * [dict get $core cp_${side}_ff]}]
+        if {$ct <= 0 || $cp <= 0} {
+            error "core: Cp or Ct of $side is not positive"
         }
-        dict set params parasitic_${side}_f $parasitic
+        foreach conversion {0 1} {
+            set start [expr {$sign * [dict get $core vd_${conversion}_2]}]
+            set end [expr {$sign * [dict get $core vd_${conversion}_11]}]
+            set drawn($conversion) [expr {[residual_charge $params $end] - [residual_charge $params $start]}]
+        }
+        # P falls in conversion 0 and rises in 1, N the reverse
+        set falling [expr {$side eq "p" ? $drawn(0) : $drawn(1)}]
+        set rising [expr {$side eq "p" ? $drawn(1) : $drawn(0)}]
+        set cp [expr {$cp + ($falling - $rising) / ([dict get $core sum_$side] * $vref)}]
+        if {$cp <= 0} {
+            error "core: Cp of $side less the comparator's drawn charge is not positive"
+        }
+        set array 0.0
+        foreach name {0 1 2 3 4 5 6 7_up 7_dn 8_up 8_dn dummy} {
+            set array [expr {$array + [dict get $params cap_${side}_${name}_f]}]
+        }
+        dict set params parasitic_${side}_f [expr {$array * $cp / $ct}]
     }
     return $params
 }
@@ -524,6 +563,30 @@ proc model_parameters::run_comparator {settings mode} {
     return [list $params $window]
 }
 
+# The core bench on the run's netlist. The deck includes the core's
+# schematic for configurations that list only the leaves; where the netlist
+# holds the core itself, that include is left out.
+proc model_parameters::run_core {settings} {
+    variable root
+    set channel [open [dict get $settings netlist] r]
+    set netlist [read $channel]
+    close $channel
+    set channel [open [file join $root benches core.sp] r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -nocase -line {^\s*\.subckt\s+radel_core\s} $netlist]} {
+        regsub -line {^\.include \$ROOT/netlist/radel_core\.spice\s*$} $text {} text
+    }
+    set source [file join [dict get $settings dir] core_source.sp]
+    set channel [open $source w]
+    puts -nonewline $channel $text
+    close $channel
+
+    wrap $source $settings core {}
+    set data [lindex [dict values [core::parse [simulate $settings core]]] 0]
+    return [dict merge [core::figures $data] [core::swings $data]]
+}
+
 proc model_parameters::run {settings} {
     set folder [dict get $settings dir]
     file mkdir $folder
@@ -533,6 +596,7 @@ proc model_parameters::run {settings} {
 
     wrap [deck dac] $settings dac {}
     set params [dict merge $params [parse_dac [simulate $settings dac]]]
+    set core [run_core $settings]
 
     wrap [deck droop] $settings droop {}
     set params [dict merge $params [parse_droop [simulate $settings droop]]]
@@ -554,6 +618,7 @@ proc model_parameters::run {settings} {
 
     wrap [deck input_cap] $settings input_cap {}
     set params [dict merge $params [parse_input_cap [simulate $settings input_cap]]]
+    set params [parasitics $params $core]
 
     set ordered [dict create]
     foreach name [names] {
@@ -588,6 +653,8 @@ proc model_parameters::figures {params} {
         }
         set ratio [expr {[dict get $params parasitic_${side}_f] / $total}]
         set worst [expr {max($worst, $ratio)}]
+        dict set figures parasitic_${side}_ff [expr {1e15 * [dict get $params parasitic_${side}_f]}]
+        dict set figures array_${side}_pf [expr {1e12 * $total}]
     }
     dict set figures cp_over_ct $worst
 
