@@ -20,13 +20,13 @@ T {MODE high divides the tail by eight and multiplies the loads by seven. The sm
 T {The load drop is 3.6 n Vt ln8 (12 core currents through 190/637 of RB), 0.29 V at 27 C, so it tracks across rppd corners.} -400 -570 0 0 0.3 0.3 {}
 T {TRK, its delayed copy or PD opens the tail, the equalizer holds both outputs at VDDA and M53 holds COMMON there.} -400 -540 0 0 0.3 0.3 {}
 T {The tail turns on 9 to 16 ns after TRK falls, at least 8.6 ns after the sampling switches open.} -400 -510 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4.5u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=3u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=AMP_N}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=COMMON}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {4 units of 4.5u for the quad, 18u/1u: at 0.375 uA a side the narrow, long pair keeps its drain headroom at 0.72 V} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M2 l=1u w=4.5u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {4 units of 3u for the quad, 12u/1u: at 0.375 uA a side the narrow, long pair keeps its drain headroom at 0.72 V, and its gate adds the least to the top plates} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M2 l=1u w=3u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 lab=AMP_P}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l7 lab=COMMON}

@@ -57,8 +57,10 @@ each runs from the cell's outer edge to the axis and back, so the AMP and MID
 ends meet the AMP and MID columns near the axis. The 56 strips set the cell's
 width.
 
-The input pair is a common-centroid quad of 2.25u/1u units, ABBA over BAAB
-with two units a letter and a dummy at each end of both rows. The tail
+The input pair is a common-centroid quad of 1.5u/1u units, ABBA over BAAB
+with two units a letter and a dummy at each end of both rows. The quad rows
+keep the height of the earlier 2.25u units, so the pins and columns below
+them did not move when the pair went from 18u/1u to 12u/1u. The tail
 mirrors are two rows of 1u/2u units with a dummy at each end, both symmetric
 about the axis: one row holds twelve M15 units about one M4 unit, the other
 eight M15 units, two M4 units and the two units of the IBIAS diode M5 about

@@ -13,7 +13,7 @@ source [file join [file dirname [info script]] common.tcl]
 # being segment_strips of them: the slow-mode segments (R3 to R8) from VDDA
 # to MID, then the fast-mode segment (R1) to AMP.
 
-set input_width    18
+set input_width    12
 set input_length   1.0
 set input_fingers  8
 set strip_length   47.5
@@ -233,6 +233,11 @@ set unit_width [expr {double($input_width) / $input_fingers}]
 set quarter    [expr {$input_fingers / 4}]
 set unit       [list w $unit_width l $input_length nf 1]
 set unit_pitch [expr {$input_length + 1.4}]
+
+# The quad rows keep the height of 2.25 um units, so every pin and column
+# below them stays where the core's wiring meets it.
+set quad_height [expr {max($unit_width, 2.25)}]
+
 set nets(A)     {D AMP_N G INP S COMMON}
 set nets(B)     {D AMP_P G INN S COMMON}
 set nets(DUMMY) {D VSS   G VSS S VSS}
@@ -251,7 +256,7 @@ layout::rail_here $above
 foreach order $quad_rows gates $gate_order drains $drain_order {
     incr row_count
     layout::channel_here GQ$row_count $gates
-    set y [layout::row_here $unit_width]
+    set y [layout::row_here $quad_height]
     layout::channel_here SDQ$row_count $drains
     set below [expr {$row_count == 1 ? "Q2" : "S"}]
     layout::rail_here $below
