@@ -5,9 +5,15 @@
 
 * The deck prints the charge that each input gives while the switches hold
 * the top plates and every UPN or UPP line steps, and the top plates just
-* before every decision of two conversions; scripts/core.tcl turns them into
-* figures. A plate is read 3 ns before CLKC rises, with the preamplifier on
-* and the latch in reset, as the comparator sees it.
+* before every decision of four conversions; scripts/core.tcl turns them into
+* figures. The two full-scale conversions give Cp, Ct and the full-scale
+* shortfall. The capacitor weights come from the two conversions that start
+* half an LSB either side of zero, which take the path of the codes at
+* midscale. At full scale a plate near 1.05 V carries about 130 fF more of
+* the comparator's input than one near 0.15 V, which bends the transfer
+* smoothly but moves no code threshold. A plate is read 3 ns before CLKC
+* rises, with the preamplifier on and the latch in reset, as the comparator
+* sees it.
 
 .param t_wake   = 0.5u
 .param t_first  = 2.5u
@@ -26,7 +32,7 @@ xcore VINP VINN VREF MODE PD TRK CLKC
 * ------------------------------------------------------------------------------
 
 .option method=gear reltol=1e-4
-.tran 0.05n {t_finish} 0 2n
+.tran 0.05n {t_end} 0 2n
 .save v(xcore.topp) v(xcore.topn) v(vref) v(heldp) v(heldn)
 
 .control
@@ -59,7 +65,7 @@ foreach step 0 1 2 3
 end
 
 * Lines "sample CONVERSION CYCLE TOPP TOPN VREF"
-foreach conversion 0 1
+foreach conversion 0 1 2 3
   let start = t_first + $conversion * 12 * t_period
   foreach cycle 2 3 4 5 6 7 8 9 10 11
     let instant = start + $cycle * t_period + t_period / 2 - 3n

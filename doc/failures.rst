@@ -618,6 +618,19 @@ that showed them.
        plate near 1.05 V carries about 130 fF more. It is the comparator's
        input: with a fixed 100 fF in its place the same deck reads 0.04 LSB
        at tt, and the schematic leaves read 0.90 LSB
+     - The weights come from two conversions that start half an LSB either
+       side of zero (codes 512 and 511). The full-scale figure is printed as
+       weight_err_full_scale_lsb, 1.00 LSB at tt and 0.79 at ff_hot on the
+       extracted core
+   * - core_weight_error from the conversions half an LSB either side of zero
+       reads 0.31 LSB at tt (capacitor 7) and 0.20 at ff_hot (capacitor 6)
+       on the extracted core, with pn_err_lsb at most 0.011
+     - Capacitor 8's step still takes the plates to 0.38 and 0.82 V, where
+       the comparator's input capacitance differs from that near balance.
+       Once the plates are close, the undriven plate also follows the driven
+       one through the input pair, by 0.13 % of the step for capacitor 6 and
+       0.82 % for capacitor 0 at tt, so the differential steps of capacitors
+       5 to 0 read short
      - Not fixed: the row stands on the pending list
    * - The agreement bench read 0.71 LSB rms at tt (0.5 with the DAC deck's
        Cp) when the model took the core's Cp of 154.5 fF as it is

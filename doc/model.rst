@@ -129,7 +129,7 @@ prints the figures of the blocks. The decks are listed below.
        in Cp, which enters the model only in its sum with the dummy.
      - cap_SIDE_K_f, the split halves, cap_SIDE_dummy_f
    * - ../core.sp
-     - The core bench (benches/core.sp, scripts/core.tcl): two
+     - The core bench (benches/core.sp, scripts/core.tcl): its two
        full-scale conversions with the switches open and the comparator
        clocked, and Ct from held steps before them. The core's full-scale
        steps hold all the charge that the comparator draws, so the part that

@@ -8,6 +8,7 @@ namespace eval core {
     variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
     variable capacitors {8u 8d 7u 7d 6 5 4 3 2 1 0}
     variable units 511
+    variable conversions {0 1 2 3}
 }
 
 # ------------------------------------------------------------------------------
@@ -15,15 +16,22 @@ namespace eval core {
 # ------------------------------------------------------------------------------
 # With the switch open a top plate keeps its charge, so a bottom plate that
 # moves by dB moves it by C * dB / S, with S = Ct + Cp, and each step gives
-# a = C / S. Across the two conversions every capacitor of a side moves once,
-# so the sum of a side's a is its full-scale step over VREF. The dummy unit
-# never moves and is taken equal to capacitor 0, as drawn. Then
+# a = C / S. Across the two full-scale conversions every capacitor of a side
+# moves once, so the sum of a side's a is its full-scale step over VREF. The
+# dummy unit never moves and is taken equal to capacitor 0, as drawn. Then
 # Cp / (Ct + Cp) = 1 - sum(a) - a0.
 #
 # Voltages fix only ratios. The farads come from the held steps before
 # conversion 0, where the inputs hold the top plates through the closed
 # switches and take exactly the switched capacitors' charge. VREF's charge
 # can't serve, because each bottom plate's own capacitance draws from it too.
+#
+# The capacitor weights come from conversions 2 and 3, which start half an
+# LSB either side of zero and take the path of the codes at midscale. At
+# full scale a plate near 1.05 V carries more of the comparator's input
+# capacitance than one near 0.15 V, which bends the transfer smoothly but
+# moves no code threshold, so the full-scale step error is printed for
+# reference only.
 
 # ------------------------------------------------------------------------------
 # Input
@@ -50,8 +58,12 @@ proc core::value {field what} {
 # Lines "case NAME EXTRA", "held STEP P N VREF" and "sample CONVERSION CYCLE
 # TOPP TOPN VREF". Returns a dictionary of cases, each with its extra
 # capacitance, held charges and samples; a log with no case line is one case
-# named core.
-proc core::parse {text} {
+# named core. Every cycle of every listed conversion must be present, and no
+# other.
+proc core::parse {text {conversions {}}} {
+    if {$conversions eq ""} {
+        set conversions $core::conversions
+    }
     set cases [dict create]
     set name core
     set extra 0.0
@@ -85,7 +97,7 @@ proc core::parse {text} {
             set table held
             set first 2
         } else {
-            if {[llength $fields] != 6 || [lindex $fields 1] ni {0 1}
+            if {[llength $fields] != 6 || [lindex $fields 1] ni $conversions
                 || ![string is integer -strict [lindex $fields 2]]} {
                 error "core: unparsed line '$line'"
             }
@@ -111,14 +123,14 @@ proc core::parse {text} {
                 error "core: case $name has no held step $step"
             }
         }
-        foreach conversion {0 1} {
+        foreach conversion $conversions {
             for {set cycle 2} {$cycle <= 11} {incr cycle} {
                 if {![dict exists $data samples $conversion,$cycle]} {
                     error "core: case $name has no sample $conversion $cycle"
                 }
             }
         }
-        if {[dict size [dict get $data samples]] != 20} {
+        if {[dict size [dict get $data samples]] != 10 * [llength $conversions]} {
             error "core: case $name holds samples of other cycles"
         }
     }
@@ -140,9 +152,9 @@ proc core::moving {cycle} {
 }
 
 # Top-plate steps of every cycle: dict conversion,cycle -> {dP dN vref}
-proc core::steps {data} {
+proc core::steps {data {conversions {0 1}}} {
     set steps [dict create]
-    foreach conversion {0 1} {
+    foreach conversion $conversions {
         for {set cycle 3} {$cycle <= 11} {incr cycle} {
             lassign [dict get $data samples $conversion,[expr {$cycle - 1}]] p0 n0 v0
             lassign [dict get $data samples $conversion,$cycle] p1 n1 v1
@@ -237,17 +249,24 @@ proc core::switched {data} {
 # Figures
 # ------------------------------------------------------------------------------
 
+# Weights and full-scale figures of a bench log. The full-scale pair is
+# checked first, so an error names the first conversion that fails.
 proc core::figures {data} {
+    set full_scale [full_scale $data]
+    dict merge [weights $data] $full_scale
+}
+
+# Cp, Ct, the full-scale shortfall and the step error at full scale
+proc core::full_scale {data} {
     variable units
     set steps [steps $data]
     set ratios [ratios $steps]
     lassign [switched $data] sum_p sum_n misfit
     set figures [dict create]
 
-    # differential step of each capacitor against its binary share
+    # differential step against its binary share, for reference
     set worst 0.0
-    set full [dict create]
-    foreach conversion {0 1} sign {pos neg} {
+    foreach conversion {0 1} {
         set total 0.0
         for {set cycle 3} {$cycle <= 11} {incr cycle} {
             lassign [dict get $steps $conversion,$cycle] dp dn
@@ -256,31 +275,16 @@ proc core::figures {data} {
         if {($conversion == 0 && $total >= 0) || ($conversion == 1 && $total <= 0)} {
             error "core: conversion $conversion steps the wrong way"
         }
-        dict set full $sign $total
         for {set cycle 3} {$cycle <= 11} {incr cycle} {
             lassign [dict get $steps $conversion,$cycle] dp dn
             set bit [expr {11 - $cycle}]
             set error [expr {($dp - $dn) / ($total / $units) - (1 << $bit)}]
-            dict set figures weight_err_c${bit}_$sign $error
             set worst [expr {max($worst, abs($error))}]
         }
     }
+    dict set figures weight_err_full_scale_lsb $worst
 
-    # P-driven step (conversion 1) against N-driven step (conversion 0)
-    set lsb [expr {(abs([dict get $full pos]) + abs([dict get $full neg])) / (2.0 * $units)}]
-    set pn_worst 0.0
-    for {set cycle 3} {$cycle <= 11} {incr cycle} {
-        set bit [expr {11 - $cycle}]
-        lassign [dict get $steps 0,$cycle] dp0 dn0
-        lassign [dict get $steps 1,$cycle] dp1 dn1
-        set difference [expr {(abs($dp1 - $dn1) - abs($dp0 - $dn0)) / $lsb}]
-        dict set figures pn_err_c$bit $difference
-        set pn_worst [expr {max($pn_worst, abs($difference))}]
-    }
-    dict set figures weight_err_lsb $worst
-    dict set figures pn_err_lsb $pn_worst
-
-    # full-scale shortfall, Cp and Ct of each side
+    # shortfall, Cp and Ct of each side
     set shortfall 0.0
     foreach side {p n} sum [list $sum_p $sum_n] {
         set ct_ratio [ratio_sum $ratios $side 1]
@@ -296,6 +300,86 @@ proc core::figures {data} {
     }
     dict set figures full_scale_pct $shortfall
     dict set figures held_misfit_pct $misfit
+    return $figures
+}
+
+# The side whose UP line rises for capacitor bit in a near-zero conversion
+proc core::driven {conversion bit} {
+    switch -- $conversion {
+        2 { return [expr {$bit == 8 ? "n" : "p"}] }
+        3 { return [expr {$bit == 8 ? "p" : "n"}] }
+    }
+    error "core: no drive for conversion $conversion"
+}
+
+# Steps of the near-zero conversions. The drive must match the decision
+# that the top plates give before each step, or the conversion is not the
+# one the sequencer would make.
+proc core::near_steps {data} {
+    set steps [steps $data {2 3}]
+    foreach conversion {2 3} {
+        for {set cycle 3} {$cycle <= 11} {incr cycle} {
+            set bit [expr {11 - $cycle}]
+            set side [driven $conversion $bit]
+            set other [expr {$side eq "p" ? "n" : "p"}]
+            lassign [dict get $data samples $conversion,[expr {$cycle - 1}]] top_p top_n
+            set higher [expr {$top_p > $top_n ? "p" : "n"}]
+            if {$top_p == $top_n || $higher ne $other} {
+                error "core: conversion $conversion, capacitor $bit: the drive raises\
+                    UP[string toupper $side]$bit, but the [string toupper $other] plate is not higher"
+            }
+            lassign [dict get $steps $conversion,$cycle] dp dn
+            set up [expr {$side eq "p" ? $dp : $dn}]
+            set down [expr {$side eq "p" ? $dn : $dp}]
+            if {$up <= 0} {
+                error "core: conversion $conversion, capacitor $bit: the [string toupper $side] plate did not rise"
+            }
+            if {$bit >= 7 && $down >= 0} {
+                error "core: conversion $conversion, capacitor $bit: the [string toupper $other] plate did not fall"
+            }
+        }
+    }
+    return $steps
+}
+
+# Capacitor weights from the conversions that start half an LSB either side
+# of zero: each differential step against its binary share of the sum of the
+# conversion's steps, and each capacitor's P-driven step against its N-driven
+# step.
+proc core::weights {data} {
+    variable units
+    set steps [near_steps $data]
+    set figures [dict create]
+
+    set worst 0.0
+    foreach conversion {2 3} sign {pos neg} {
+        set total 0.0
+        for {set cycle 3} {$cycle <= 11} {incr cycle} {
+            lassign [dict get $steps $conversion,$cycle] dp dn
+            set total [expr {$total + abs($dp - $dn)}]
+        }
+        set full($conversion) $total
+        for {set cycle 3} {$cycle <= 11} {incr cycle} {
+            lassign [dict get $steps $conversion,$cycle] dp dn
+            set bit [expr {11 - $cycle}]
+            set step($conversion,$bit) [expr {abs($dp - $dn)}]
+            set error [expr {$step($conversion,$bit) / ($total / $units) - (1 << $bit)}]
+            dict set figures weight_err_c${bit}_$sign $error
+            set worst [expr {max($worst, abs($error))}]
+        }
+    }
+
+    set lsb [expr {($full(2) + $full(3)) / (2.0 * $units)}]
+    set pn_worst 0.0
+    for {set bit 8} {$bit >= 0} {incr bit -1} {
+        set by_p [expr {[driven 2 $bit] eq "p" ? 2 : 3}]
+        set by_n [expr {5 - $by_p}]
+        set difference [expr {($step($by_p,$bit) - $step($by_n,$bit)) / $lsb}]
+        dict set figures pn_err_c$bit $difference
+        set pn_worst [expr {max($pn_worst, abs($difference))}]
+    }
+    dict set figures weight_err_lsb $worst
+    dict set figures pn_err_lsb $pn_worst
     return $figures
 }
 
@@ -329,8 +413,8 @@ proc core::check {cases} {
     if {$extra <= 0 || [dict get $cases bare extra] != 0} {
         error "core: the known case must add a capacitor and the bare case none"
     }
-    set bare [figures [dict get $cases bare]]
-    set known [figures [dict get $cases known]]
+    set bare [full_scale [dict get $cases bare]]
+    set known [full_scale [dict get $cases known]]
     set figures [dict create]
     foreach side {p n} {
         dict set figures cp_added_${side}_ff \
@@ -363,10 +447,12 @@ proc core::main {arguments} {
     } else {
         error "usage: core.tcl ?check? ?run.log?"
     }
-    set cases [parse [read_text $path]]
+
+    # the check deck runs the full-scale pair alone
     if {$mode eq "check"} {
-        set figures [check $cases]
+        set figures [check [parse [read_text $path] {0 1}]]
     } else {
+        set cases [parse [read_text $path]]
         if {[dict size $cases] != 1} {
             error "core: [dict size $cases] cases in a bench log"
         }

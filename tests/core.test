@@ -1,5 +1,5 @@
 # ==============================================================================
-# core.test  Core bench arithmetic: steps, full scale, Cp and Ct
+# core.test  Core bench arithmetic: weights, full scale, Cp and Ct
 # ==============================================================================
 
 package require tcltest
@@ -18,9 +18,9 @@ proc near {value expected tolerance} {
 # ------------------------------------------------------------------------------
 # Synthetic core
 # ------------------------------------------------------------------------------
-# Ideal charge sharing on two floating top plates with a linear Cp each. The
-# held steps give the charge that a source holding the top plate delivers,
-# and the conversions the top-plate voltages, as the deck prints them.
+# Ideal charge sharing on two floating top plates with a Cp each. The held
+# steps give the charge that a source holding the top plate delivers, and
+# the four conversions the top-plate voltages, as the deck prints them.
 
 proc capacitors {{scales {}}} {
     global unit
@@ -50,12 +50,33 @@ proc start_levels {} {
     return $levels
 }
 
-proc top {caps cp charge levels} {
-    set sum $charge
+# Top-plate voltage for a held charge. The plate may carry an extra
+# capacitance above the knee, as the comparator's input does near the top of
+# the range.
+set knee 0.85
+
+proc top {caps cp charge levels {extra 0.0}} {
+    global knee
+    set held $charge
     dict for {name value} $caps {
-        set sum [expr {$sum + $value * [dict get $levels $name]}]
+        set held [expr {$held + $value * [dict get $levels $name]}]
     }
-    return [expr {$sum / [total $caps $cp]}]
+    set linear [total $caps $cp]
+    set voltage [expr {$held / $linear}]
+    if {$voltage > $knee} {
+        set voltage [expr {($held + $extra * $knee) / ($linear + $extra)}]
+    }
+    return $voltage
+}
+
+# Charge held by a plate at a voltage, the inverse of top
+proc held {caps cp voltage levels {extra 0.0}} {
+    global knee
+    set charge [expr {[total $caps $cp] * $voltage + $extra * max(0.0, $voltage - $knee)}]
+    dict for {name value} $caps {
+        set charge [expr {$charge - $value * [dict get $levels $name]}]
+    }
+    return $charge
 }
 
 # Charge that a source holding the plate gives when the bottoms move
@@ -82,8 +103,19 @@ proc lowered {levels names} {
     return $levels
 }
 
-proc synthetic {caps_p cp_p caps_n cp_n} {
-    global vref
+# Side whose UP line rises for each capacitor, per conversion
+set drives {
+    0 {8 n 7 n 6 n 5 n 4 n 3 n 2 n 1 n 0 n}
+    1 {8 p 7 p 6 p 5 p 4 p 3 p 2 p 1 p 0 p}
+    2 {8 n 7 p 6 p 5 p 4 p 3 p 2 p 1 p 0 p}
+    3 {8 p 7 n 6 n 5 n 4 n 3 n 2 n 1 n 0 n}
+}
+set half [expr {0.9 / 2048}]
+set inputs [list 0 {1.05 0.15} 1 {0.15 1.05} 2 [list [expr {0.6 + $half}] [expr {0.6 - $half}]] \
+    3 [list [expr {0.6 - $half}] [expr {0.6 + $half}]]]
+
+proc synthetic {caps_p cp_p caps_n cp_n {conversions {0 1 2 3}} {extra 0.0}} {
+    global vref drives inputs
     set lines {}
     set ups {8u 7u 6 5 4 3 2 1 0}
 
@@ -100,54 +132,66 @@ proc synthetic {caps_p cp_p caps_n cp_n} {
     lappend lines [format "held 3 %.9e %.9e %g" [held_charge $caps_p $up_n $rest] \
         [held_charge $caps_n $down_p $rest] $vref]
 
-    # conversion 0 raises N, conversion 1 raises P
-    foreach conversion {0 1} input_p {1.05 0.15} input_n {0.15 1.05} {
-        set levels_p [start_levels]
-        set levels_n [start_levels]
-        set charge_p [expr {[total $caps_p $cp_p] * $input_p - [top $caps_p $cp_p 0.0 $levels_p] * [total $caps_p $cp_p]}]
-        set charge_n [expr {[total $caps_n $cp_n] * $input_n - [top $caps_n $cp_n 0.0 $levels_n] * [total $caps_n $cp_n]}]
+    # conversions as the drive runs them
+    foreach conversion $conversions {
+        lassign [dict get $inputs $conversion] input_p input_n
+        set levels(p) [start_levels]
+        set levels(n) [start_levels]
+        set charge(p) [held $caps_p $cp_p $input_p $levels(p) $extra]
+        set charge(n) [held $caps_n $cp_n $input_n $levels(n) $extra]
         for {set cycle 2} {$cycle <= 11} {incr cycle} {
             if {$cycle > 2} {
                 set bit [expr {11 - $cycle}]
-                set rising [expr {$bit >= 7 ? "${bit}u" : $bit}]
-                if {$conversion == 0} {
-                    set levels_n [raised $levels_n $rising]
-                    if {$bit >= 7} {
-                        set levels_p [lowered $levels_p ${bit}d]
-                    }
-                } else {
-                    set levels_p [raised $levels_p $rising]
-                    if {$bit >= 7} {
-                        set levels_n [lowered $levels_n ${bit}d]
-                    }
+                set side [dict get $drives $conversion $bit]
+                set other [expr {$side eq "p" ? "n" : "p"}]
+                set levels($side) [raised $levels($side) [expr {$bit >= 7 ? "${bit}u" : $bit}]]
+                if {$bit >= 7} {
+                    set levels($other) [lowered $levels($other) ${bit}d]
                 }
             }
-            lappend lines [format "sample %d %d %.9f %.9f %g" $conversion $cycle \
-                [top $caps_p $cp_p $charge_p $levels_p] [top $caps_n $cp_n $charge_n $levels_n] $vref]
+            lappend lines [format "sample %d %d %.12f %.12f %g" $conversion $cycle \
+                [top $caps_p $cp_p $charge(p) $levels(p) $extra] \
+                [top $caps_n $cp_n $charge(n) $levels(n) $extra] $vref]
         }
     }
     return [join $lines \n]
 }
 
-# Expected step error of a capacitor in LSB of that sign's full scale
-proc expected_error {caps_p cp_p caps_n cp_n conversion bit} {
-    global vref
-    set total_p [total $caps_p $cp_p]
-    set total_n [total $caps_n $cp_n]
+# Magnitudes of a conversion's differential steps for linear plates, and
+# their sum, as {steps full}
+proc expected_steps {caps_p cp_p caps_n cp_n conversion} {
+    global vref drives
+    set caps(p) $caps_p
+    set caps(n) $caps_n
+    set totals(p) [total $caps_p $cp_p]
+    set totals(n) [total $caps_n $cp_n]
+    set steps [dict create]
     set full 0.0
     foreach index {8 7 6 5 4 3 2 1 0} {
-        if {$conversion == 0} {
-            set lower [expr {$index >= 7 ? [dict get $caps_n ${index}u] : [dict get $caps_n $index]}]
-            set upper [expr {$index >= 7 ? [dict get $caps_p ${index}d] : 0.0}]
-            set step($index) [expr {$vref * ($lower / $total_n + $upper / $total_p)}]
-        } else {
-            set lower [expr {$index >= 7 ? [dict get $caps_p ${index}u] : [dict get $caps_p $index]}]
-            set upper [expr {$index >= 7 ? [dict get $caps_n ${index}d] : 0.0}]
-            set step($index) [expr {$vref * ($lower / $total_p + $upper / $total_n)}]
-        }
-        set full [expr {$full + $step($index)}]
+        set side [dict get $drives $conversion $index]
+        set other [expr {$side eq "p" ? "n" : "p"}]
+        set rising [dict get $caps($side) [expr {$index >= 7 ? "${index}u" : $index}]]
+        set falling [expr {$index >= 7 ? [dict get $caps($other) ${index}d] : 0.0}]
+        set step [expr {$vref * ($rising / $totals($side) + $falling / $totals($other))}]
+        dict set steps $index $step
+        set full [expr {$full + $step}]
     }
-    return [expr {$step($bit) / ($full / 511.0) - (1 << $bit)}]
+    return [list $steps $full]
+}
+
+# Expected step error of a capacitor in LSB of that conversion's steps
+proc expected_error {caps_p cp_p caps_n cp_n conversion bit} {
+    lassign [expected_steps $caps_p $cp_p $caps_n $cp_n $conversion] steps full
+    return [expr {[dict get $steps $bit] / ($full / 511.0) - (1 << $bit)}]
+}
+
+# Expected P-driven step less N-driven step of the near-zero conversions
+proc expected_pn {caps_p cp_p caps_n cp_n bit} {
+    lassign [expected_steps $caps_p $cp_p $caps_n $cp_n 2] steps_2 full_2
+    lassign [expected_steps $caps_p $cp_p $caps_n $cp_n 3] steps_3 full_3
+    set lsb [expr {($full_2 + $full_3) / (2.0 * 511)}]
+    set difference [expr {([dict get $steps_2 $bit] - [dict get $steps_3 $bit]) / $lsb}]
+    return [expr {$bit == 8 ? -$difference : $difference}]
 }
 
 proc figures_of {text} {
@@ -208,13 +252,13 @@ test core-steps-1 {ideal arrays with equal Cp give no step error} -body {
          [near [dict get $figures pn_err_lsb] 0.0 1e-4]
 } -result {1 1}
 
-test core-steps-2 {a large capacitor 5 on P shows in the P-driven sign only} -body {
+test core-steps-2 {a large capacitor 5 on P shows in the sign that drives it} -body {
     set caps_p [capacitors [dict create 5 1.01]]
     set figures [figures_of [synthetic $caps_p 170e-15 [capacitors] 170e-15]]
-    set expected [expected_error $caps_p 170e-15 [capacitors] 170e-15 1 5]
-    set other [expected_error $caps_p 170e-15 [capacitors] 170e-15 0 5]
-    list [near [dict get $figures weight_err_c5_neg] $expected 1e-3] \
-         [near [dict get $figures weight_err_c5_pos] $other 1e-3] \
+    set expected [expected_error $caps_p 170e-15 [capacitors] 170e-15 2 5]
+    set other [expected_error $caps_p 170e-15 [capacitors] 170e-15 3 5]
+    list [near [dict get $figures weight_err_c5_pos] $expected 1e-3] \
+         [near [dict get $figures weight_err_c5_neg] $other 1e-3] \
          [near [dict get $figures weight_err_lsb] $expected 1e-3] \
          [expr {[dict get $figures pn_err_c5] > 0.25}] \
          [expr {$expected > 0.25}]
@@ -223,27 +267,28 @@ test core-steps-2 {a large capacitor 5 on P shows in the P-driven sign only} -bo
 test core-steps-3 {the same on N shows in the other sign} -body {
     set caps_n [capacitors [dict create 5 1.01]]
     set figures [figures_of [synthetic [capacitors] 170e-15 $caps_n 170e-15]]
-    set expected [expected_error [capacitors] 170e-15 $caps_n 170e-15 0 5]
-    set other [expected_error [capacitors] 170e-15 $caps_n 170e-15 1 5]
-    list [near [dict get $figures weight_err_c5_pos] $expected 1e-3] \
-         [near [dict get $figures weight_err_c5_neg] $other 1e-3] \
+    set expected [expected_error [capacitors] 170e-15 $caps_n 170e-15 3 5]
+    set other [expected_error [capacitors] 170e-15 $caps_n 170e-15 2 5]
+    list [near [dict get $figures weight_err_c5_neg] $expected 1e-3] \
+         [near [dict get $figures weight_err_c5_pos] $other 1e-3] \
          [near [dict get $figures weight_err_lsb] $expected 1e-3] \
          [expr {[dict get $figures pn_err_c5] < -0.25}]
 } -result {1 1 1 1}
 
-test core-steps-4 {a small VREF half of capacitor 8 shows in both signs} -body {
+test core-steps-4 {a small VREF half of capacitor 8 on P shows where it falls} -body {
     set caps_p [capacitors [dict create 8d 0.995]]
     set figures [figures_of [synthetic $caps_p 170e-15 [capacitors] 170e-15]]
-    set pos [expected_error $caps_p 170e-15 [capacitors] 170e-15 0 8]
-    set neg [expected_error $caps_p 170e-15 [capacitors] 170e-15 1 8]
+    set pos [expected_error $caps_p 170e-15 [capacitors] 170e-15 2 8]
+    set neg [expected_error $caps_p 170e-15 [capacitors] 170e-15 3 8]
     list [near [dict get $figures weight_err_c8_pos] $pos 1e-3] \
          [near [dict get $figures weight_err_c8_neg] $neg 1e-3] \
-         [expr {$pos < -0.2}]
-} -result {1 1 1}
+         [expr {$pos < -0.2}] \
+         [expr {abs($neg) < 0.05}]
+} -result {1 1 1 1}
 
 test core-steps-5 {unequal Cp makes the steps of 6 to 0 sign-dependent} -body {
     set figures [figures_of [synthetic [capacitors] 150e-15 [capacitors] 190e-15]]
-    set expected [expected_error [capacitors] 150e-15 [capacitors] 190e-15 0 6]
+    set expected [expected_error [capacitors] 150e-15 [capacitors] 190e-15 2 6]
     list [near [dict get $figures weight_err_c6_pos] $expected 1e-3] \
          [expr {abs($expected) > 0.05}] \
          [expr {[dict get $figures pn_err_c6] > 0.05}]
@@ -259,6 +304,120 @@ test core-swings-1 {swings for the model: sampled inputs and full-scale sums} -b
          [near [dict get $swings sum_p] $sum_p 1e-6] [near [dict get $swings sum_n] $sum_n 1e-6] \
          [near [dict get $swings vref] 0.9 1e-9]
 } -result {1 1 1 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Weights near zero
+# ------------------------------------------------------------------------------
+
+test core-near-1 {known weights come back in both signs, with P against N} -body {
+    set caps_p [capacitors [dict create 7u 1.004 5 1.01 2 0.97]]
+    set caps_n [capacitors [dict create 8u 0.998 6 1.006 1 1.05]]
+    set figures [figures_of [synthetic $caps_p 150e-15 $caps_n 190e-15]]
+    set misses {}
+    foreach bit {8 7 6 5 4 3 2 1 0} {
+        foreach conversion {2 3} sign {pos neg} {
+            set expected [expected_error $caps_p 150e-15 $caps_n 190e-15 $conversion $bit]
+            if {![near [dict get $figures weight_err_c${bit}_$sign] $expected 1e-4]} {
+                lappend misses weight_err_c${bit}_$sign
+            }
+        }
+        set expected [expected_pn $caps_p 150e-15 $caps_n 190e-15 $bit]
+        if {![near [dict get $figures pn_err_c$bit] $expected 1e-4]} {
+            lappend misses pn_err_c$bit
+        }
+    }
+    set misses
+} -result {}
+
+test core-near-2 {capacitor 5 of P at half its size} -body {
+    set caps_p [capacitors [dict create 5 0.5]]
+    set figures [figures_of [synthetic $caps_p 170e-15 [capacitors] 170e-15]]
+    set expected [expected_error $caps_p 170e-15 [capacitors] 170e-15 2 5]
+    list [near $expected -15.5 0.25] \
+         [near [dict get $figures weight_err_c5_pos] $expected 1e-3] \
+         [near [dict get $figures weight_err_lsb] [expr {abs($expected)}] 1e-3] \
+         [near [dict get $figures pn_err_c5] -15.5 0.25]
+} -result {1 1 1 1}
+
+test core-near-3 {capacitor 0 of N at twice its size} -body {
+    set caps_n [capacitors [dict create 0 2.0]]
+    set figures [figures_of [synthetic [capacitors] 170e-15 $caps_n 170e-15]]
+    list [near [dict get $figures weight_err_c0_neg] [expr {2.0 * 511 / 512 - 1}] 0.01] \
+         [near [dict get $figures weight_err_c0_pos] 0.0 0.01] \
+         [near [dict get $figures weight_err_lsb] [dict get $figures weight_err_c0_neg] 1e-9] \
+         [near [dict get $figures pn_err_c0] -1.0 0.01]
+} -result {1 1 1 1}
+
+test core-near-4 {worst weight picked with the N-driven sign worse} -body {
+    set caps_p [capacitors [dict create 4 1.02]]
+    set caps_n [capacitors [dict create 3 0.94]]
+    set figures [figures_of [synthetic $caps_p 170e-15 $caps_n 170e-15]]
+    set pos [dict get $figures weight_err_c4_pos]
+    set neg [dict get $figures weight_err_c3_neg]
+    list [expr {abs($neg) > abs($pos) + 0.1}] \
+         [near [dict get $figures weight_err_lsb] [expr {abs($neg)}] 1e-9] \
+         [near [dict get $figures pn_err_lsb] [expr {abs([dict get $figures pn_err_c3])}] 1e-9] \
+         [expr {abs([dict get $figures pn_err_c3]) > abs([dict get $figures pn_err_c4]) + 0.1}]
+} -result {1 1 1 1}
+
+test core-near-5 {worst weight picked with the P-driven sign worse} -body {
+    set caps_p [capacitors [dict create 4 1.03]]
+    set caps_n [capacitors [dict create 3 0.98]]
+    set figures [figures_of [synthetic $caps_p 170e-15 $caps_n 170e-15]]
+    set pos [dict get $figures weight_err_c4_pos]
+    set neg [dict get $figures weight_err_c3_neg]
+    list [expr {abs($pos) > abs($neg) + 0.1}] \
+         [near [dict get $figures weight_err_lsb] [expr {abs($pos)}] 1e-9] \
+         [near [dict get $figures pn_err_lsb] [expr {abs([dict get $figures pn_err_c4])}] 1e-9] \
+         [expr {abs([dict get $figures pn_err_c4]) > abs([dict get $figures pn_err_c3]) + 0.1}]
+} -result {1 1 1 1}
+
+test core-near-6 {plate capacitance above the knee bends full scale only} -body {
+    set figures [figures_of [synthetic [capacitors] 150e-15 [capacitors] 150e-15 {0 1 2 3} 130e-15]]
+    list [expr {[dict get $figures weight_err_full_scale_lsb] > 0.5}] \
+         [near [dict get $figures weight_err_lsb] 0.0 1e-4] \
+         [near [dict get $figures pn_err_lsb] 0.0 1e-4]
+} -result {1 1 1}
+
+test core-near-7 {a drive that the top plates contradict} -body {
+    set saved $inputs
+    dict set inputs 2 [list [expr {0.6 + 7 * $half}] [expr {0.6 - 7 * $half}]]
+    set text [synthetic [capacitors] 170e-15 [capacitors] 170e-15]
+    set inputs $saved
+    error_of {figures_of $text}
+} -result {core: conversion 2, capacitor 0: the drive raises UPP0, but the N plate is not higher}
+
+test core-near-8 {near-zero conversions exchanged} -body {
+    set text [string map {"sample 2 " "sample x " "sample 3 " "sample 2 "} \
+        [synthetic [capacitors] 150e-15 [capacitors] 190e-15]]
+    set text [string map {"sample x " "sample 3 "} $text]
+    error_of {figures_of $text}
+} -result {core: conversion 2, capacitor 8: the drive raises UPN8, but the P plate is not higher}
+
+test core-near-9 {near-zero top-plate columns exchanged} -body {
+    set swapped {}
+    foreach line [split [synthetic [capacitors] 150e-15 [capacitors] 190e-15] \n] {
+        if {[lindex $line 0] eq "sample" && [lindex $line 1] in {2 3}} {
+            lassign $line key conversion cycle p n v
+            set line "sample $conversion $cycle $n $p $v"
+        }
+        lappend swapped $line
+    }
+    error_of {figures_of [join $swapped \n]}
+} -result {core: conversion 2, capacitor 8: the drive raises UPN8, but the P plate is not higher}
+
+test core-near-10 {an UPP line that moves the N array} -body {
+    set saved $drives
+    dict set drives 2 5 n
+    set text [synthetic [capacitors] 150e-15 [capacitors] 190e-15]
+    set drives $saved
+    error_of {figures_of $text}
+} -result {core: conversion 2, capacitor 5: the P plate did not rise}
+
+test core-near-11 {a VREF half that does not fall, its capacitance kept as Cp} -body {
+    set text [synthetic [capacitors [dict create 7d 0.0]] 918e-15 [capacitors] 150e-15]
+    error_of {core::weights [lindex [dict values [core::parse $text]] 0]}
+} -result {core: conversion 3, capacitor 7: the P plate did not fall}
 
 # ------------------------------------------------------------------------------
 # Swapped sides and signs
@@ -396,6 +555,38 @@ test core-input-8 {ngspice's own measure lines are passed over} -body {
     set figures [figures_of $text]
     near [dict get $figures cp_p_ff] 150.0 0.01
 } -result 1
+
+test core-input-10 {a missing near-zero conversion} -body {
+    set text [synthetic [capacitors] 150e-15 [capacitors] 190e-15 {0 1 2}]
+    error_of {core::parse $text}
+} -result {core: case core has no sample 3 2}
+
+test core-input-11 {a garbled near-zero sample} -body {
+    set text [string map {"sample 3 9 " "sample 3 9 0.6e"} [synthetic [capacitors] 150e-15 [capacitors] 190e-15]]
+    error_of {core::parse $text}
+} -match glob -result {core: sample '0.6e*' is not a number}
+
+test core-input-12 {a conversion the deck does not run} -body {
+    set text "[synthetic [capacitors] 150e-15 [capacitors] 190e-15]\nsample 4 3 0.5 0.5 0.9"
+    error_of {core::parse $text}
+} -result {core: unparsed line 'sample 4 3 0.5 0.5 0.9'}
+
+test core-input-13 {the check log holds the full-scale pair alone} -body {
+    set text "case bare 0\n[synthetic [capacitors] 150e-15 [capacitors] 150e-15 {0 1}]\n"
+    append text "case known 50e-15\n[synthetic [capacitors] 200e-15 [capacitors] 150e-15 {0 1}]\n"
+    set figures [core::check [core::parse $text {0 1}]]
+    list [near [dict get $figures cp_added_p_ff] 50.0 0.01] \
+         [error_of {core::parse $text}] \
+         [error_of {core::parse "$text\nsample 2 2 0.6 0.6 0.9" {0 1}}]
+} -result {1 {core: case bare has no sample 2 2} {core: unparsed line 'sample 2 2 0.6 0.6 0.9'}}
+
+test core-input-14 {the script reads a whole bench log} -body {
+    set path [makeFile [synthetic [capacitors] 150e-15 [capacitors] 190e-15] core_bench.log]
+    set output [exec [info nameofexecutable] [file join $::root scripts core.tcl] $path]
+    list [regexp -line {^weight_err_lsb = } $output] \
+         [regexp -line {^weight_err_full_scale_lsb = } $output] \
+         [regexp -line {^cp_p_ff = 150} $output]
+} -result {1 1 1}
 
 test core-input-9 {the script fails on a garbled log} -body {
     set path [makeFile "held 0 1 2\n" core_garbled.log]
