@@ -1,6 +1,6 @@
 * RADEL power, slow mode
 * ==============================================================================
-* power_slow.sp  block and supply power at 40 kS/s
+* power_slow.sp  Core supply power at 40 kS/s
 * ==============================================================================
 
 .param mode         = 1
@@ -13,19 +13,28 @@
 .param t_end        = {t_to + t_clock}
 .param level        = 0.2345
 
-.include $ROOT/netlist/radel_adc_blocks.spice
+.include $ROOT/netlist/radel_core.spice
 .include $ROOT/netlist/sar_logic_cosim.spice
 .include $ROOT/benches/include/harness.spice
 .include $ROOT/benches/include/loads.spice
-.include $ROOT/benches/include/block_supplies.spice
+.include $ROOT/benches/include/core_supplies.spice
 
 vinp input_p 0 pwl(0 0 {t_ramp} {0.6 + level / 2})
 rinp input_p VINP 1k
 vinn input_n 0 pwl(0 0 {t_ramp} {0.6 - level / 2})
 rinn input_n VINN 1k
 
-xadc VINP VINN VREF CLK MODE PD D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE
-+ VDDA_SWITCH VDDA_COMPARATOR VDDA_BIAS VDDD_DAC VDDD 0 radel_adc_blocks
+* The core and the sequencer are placed here, not through an assembly,
+* because the arrays' drivers take the core's VDDD pin on a source of its own.
+xcore VINP VINN VREF MODE PD TRK CLKC
++ UPP8 UPP7 UPP6 UPP5 UPP4 UPP3 UPP2 UPP1 UPP0
++ UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0
++ OUTP OUTN VDDA VDDD_DAC 0 radel_core
+
+xlogic CLK PD OUTP OUTN TRK CLKC
++ UPP8 UPP7 UPP6 UPP5 UPP4 UPP3 UPP2 UPP1 UPP0
++ UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDDD 0 sar_logic_cosim
 
 .csparam supply       = {vdd}
 .csparam reference    = {vref}
