@@ -79,8 +79,6 @@ xsp    inp  inpx  topp  trk  vdda  0  sample_switch
 xsn    inn  innx  topn  trk  vdda  0  sample_switch
 xdp    topp  0 0 0 0 0 0 0 0 0  upn8 upn7  vref  vddd  0  cdac
 xdn    topn  upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0  0 0  vref  vddd  0  cdac
-xcp    topp  0  cparasitic c=30f
-xcn    topn  0  cparasitic c=30f
 
 * ------------------------------------------------------------------------------
 * VREF leakage of both arrays in power-down
@@ -177,7 +175,9 @@ foreach node topp topn
 end
 
 * Differential full-scale step of the conversion against 511/512 of VREF.
-* It falls short by Cp, the dummy unit and the loads on the top plates.
+* It falls short by the array's own Cp, the dummy unit and the switches. The
+* comparator and the top-plate wiring are left to the core's bench, which
+* holds the drawn ones.
 let full_step = (p0 - n0) - (p2 - n2)
 let gain_error = 100 * (1 - full_step / (vref_dc * 511 / 512))
 
