@@ -10,7 +10,7 @@ LAYOUTS  := bias comparator cdac sample_switch
 CORNER   ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists logic layout plots curves test conversion model agreement logic_bench flow signoff crossings clean
+.PHONY: all netlists logic layout plots curves test conversion model agreement logic_bench flow signoff crossings couplings clean
 
 all: netlists logic layout
 
@@ -45,7 +45,11 @@ build/sar_logic.spice: rtl/sar_logic.sv flow/synth.tcl
 # Drawn blocks: Magic scripts to GDS, and the plots in doc/
 # ------------------------------------------------------------------------------
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/radel_core.gds
+
+# The analog core places the blocks' GDS and writes its LEF beside its own
+build/layout/radel_core.gds: $(LAYOUTS:%=build/layout/%.gds)
+build/layout/radel_core.lef: build/layout/radel_core.gds
 
 # Magic reports a script error and carries on, so the old GDS goes first and
 # a missing one fails the rule.
@@ -58,7 +62,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 
 FLOW_GDS := build/flow/results/ihp-sg13g2/sar_logic/base/6_final.gds
 
-plots: $(LAYOUTS:%=doc/layout_%.png) doc/layout_sar_logic.png curves
+plots: $(LAYOUTS:%=doc/layout_%.png) doc/layout_radel_core.png doc/layout_sar_logic.png curves
 
 # Datasheet curves from the model, agreement and comparator figures of the
 # last whole sign-off run
@@ -74,6 +78,11 @@ doc/layout_sar_logic.png: layout/png.py
 
 doc/layout_%.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
+
+# Top-plate couplings of the extracted core, for doc/layout.rst
+couplings: netlists layout
+	signoff extract signoff/radel_core.toml radel_core
+	tclsh scripts/couplings.tcl build/extracted/radel_core.spice
 
 # ------------------------------------------------------------------------------
 # Tests and runs
