@@ -1,383 +1,93 @@
 * RADEL sampling switch
 * ==============================================================================
-* sample_switch.sp  Sampling switch pair on its DAC arrays
+* sample_switch.sp  Sampling switches on their arrays and in the core
 * ==============================================================================
 
+* The on-resistance, tracking and device-voltage figures come from the leaf
+* switches. The droop comes from the analog core, so that it sees the core's
+* own wiring between each top plate and both inputs.
+
+.include $ROOT/netlist/radel_core.spice
 .include $ROOT/build/cells/sample_switch.spice
 .include $ROOT/build/cells/cdac.spice
+.include $ROOT/benches/include/switch_pairs.spice
 
 * ------------------------------------------------------------------------------
-* Timing
+* Cores, held input and next channel
 * ------------------------------------------------------------------------------
 
-* Two fast-mode track windows, then a ten-cycle slow-mode hold in which the
-* arrays step as in a full-scale conversion, a fast-mode window onto the other
-* end of the range and a second slow hold.
-.param t_slow = {1 / 480e3}
-.param t_h1   = 1520n
-.param t_r1   = {t_h1 + 10 * t_slow}
-.param t_t3   = {t_r1 + 5n}
-.param t_h2   = {t_t3 + 518n}
-.param t_r2   = {t_h2 + 10 * t_slow}
-.param t_end  = {t_r2 + 60n}
-.param lsb    = {1.8 / 1024}
+* Each core tracks and holds as its pair does, in slow mode, and its arrays
+* step on the pairs' UP lines. PD stays high, so the bias and comparator are
+* off. With them on, the preamplifier's tail turned on after the window had
+* opened and took the steered input pair's channel charge from one top plate
+* (6.7 mV at ff_hot), which returned in part as the plates converged. That is
+* the comparator's input charge, which the converter benches hold, and not the
+* leakage that this figure budgets.
+vmode  mode_in  0  pwl(0 0 10n {vddd})
+rmode  mode_in  mode  50
 
-* ------------------------------------------------------------------------------
-* Supplies and track clock
-* ------------------------------------------------------------------------------
+rheldp     src_hp  held_p  1k
+rheldn     src_hn  held_n  1k
+xcoreheld  held_p held_n vref mode vddd trk 0
++ upp8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0
++ upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0
++ held_outp held_outn vdda vddd 0 radel_core
 
-* Supplies ramp up from zero, so the run starts from a power-up and not
-* from one of the operating points that the bootstrap loop allows.
-vdda  vdda    0  pwl(0 0 10n {vdd})
-vddd  vddd    0  pwl(0 0 10n {vddd})
-vref  vrefin  0  pwl(0 0 10n {vref})
-rref  vrefin  vref  10
+rnextp     src_xp  next_p  1k
+rnextn     src_xn  next_n  1k
+xcorenext  next_p next_n vref mode vddd trk 0
++ upp8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0
++ upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0
++ next_outp next_outn vdda vddd 0 radel_core
 
-vtrk  trkin  0  pwl(0 0 20n 0 21n {vddd} 519n {vddd} 520n 0
-+                  1002n 0 1003n {vddd} {t_h1 - 1n} {vddd} {t_h1} 0
-+                  {t_t3} 0 {t_t3 + 1n} {vddd} {t_h2 - 1n} {vddd} {t_h2} 0)
-rtrk  trkin  trk  50
-
-* ------------------------------------------------------------------------------
-* Decisions of a full-scale conversion
-* ------------------------------------------------------------------------------
-
-* The first hold holds VINP at the top of the range, so every decision raises
-* the N side (code 1023); the second holds it at the bottom (code 0). Each
-* array's DN[8:7] is the other side's UP[8:7], as in the assembly.
-vupn8  upn8in  0  pwl(0 0 {t_h1 + 1 * t_slow} 0 {t_h1 + 1 * t_slow + 1n} {vddd}
-+                   {t_r1} {vddd} {t_r1 + 1n} 0)
-rupn8  upn8in  upn8  50
-vupn7  upn7in  0  pwl(0 0 {t_h1 + 2 * t_slow} 0 {t_h1 + 2 * t_slow + 1n} {vddd}
-+                   {t_r1} {vddd} {t_r1 + 1n} 0)
-rupn7  upn7in  upn7  50
-vupn6  upn6in  0  pwl(0 0 {t_h1 + 3 * t_slow} 0 {t_h1 + 3 * t_slow + 1n} {vddd}
-+                   {t_r1} {vddd} {t_r1 + 1n} 0)
-rupn6  upn6in  upn6  50
-vupn5  upn5in  0  pwl(0 0 {t_h1 + 4 * t_slow} 0 {t_h1 + 4 * t_slow + 1n} {vddd}
-+                   {t_r1} {vddd} {t_r1 + 1n} 0)
-rupn5  upn5in  upn5  50
-vupn4  upn4in  0  pwl(0 0 {t_h1 + 5 * t_slow} 0 {t_h1 + 5 * t_slow + 1n} {vddd}
-+                   {t_r1} {vddd} {t_r1 + 1n} 0)
-rupn4  upn4in  upn4  50
-vupn3  upn3in  0  pwl(0 0 {t_h1 + 6 * t_slow} 0 {t_h1 + 6 * t_slow + 1n} {vddd}
-+                   {t_r1} {vddd} {t_r1 + 1n} 0)
-rupn3  upn3in  upn3  50
-vupn2  upn2in  0  pwl(0 0 {t_h1 + 7 * t_slow} 0 {t_h1 + 7 * t_slow + 1n} {vddd}
-+                   {t_r1} {vddd} {t_r1 + 1n} 0)
-rupn2  upn2in  upn2  50
-vupn1  upn1in  0  pwl(0 0 {t_h1 + 8 * t_slow} 0 {t_h1 + 8 * t_slow + 1n} {vddd}
-+                   {t_r1} {vddd} {t_r1 + 1n} 0)
-rupn1  upn1in  upn1  50
-vupn0  upn0in  0  pwl(0 0 {t_h1 + 9 * t_slow} 0 {t_h1 + 9 * t_slow + 1n} {vddd}
-+                   {t_r1} {vddd} {t_r1 + 1n} 0)
-rupn0  upn0in  upn0  50
-vupp8  upp8in  0  pwl(0 0 {t_h2 + 1 * t_slow} 0 {t_h2 + 1 * t_slow + 1n} {vddd}
-+                   {t_r2} {vddd} {t_r2 + 1n} 0)
-rupp8  upp8in  upp8  50
-vupp7  upp7in  0  pwl(0 0 {t_h2 + 2 * t_slow} 0 {t_h2 + 2 * t_slow + 1n} {vddd}
-+                   {t_r2} {vddd} {t_r2 + 1n} 0)
-rupp7  upp7in  upp7  50
-vupp6  upp6in  0  pwl(0 0 {t_h2 + 3 * t_slow} 0 {t_h2 + 3 * t_slow + 1n} {vddd}
-+                   {t_r2} {vddd} {t_r2 + 1n} 0)
-rupp6  upp6in  upp6  50
-vupp5  upp5in  0  pwl(0 0 {t_h2 + 4 * t_slow} 0 {t_h2 + 4 * t_slow + 1n} {vddd}
-+                   {t_r2} {vddd} {t_r2 + 1n} 0)
-rupp5  upp5in  upp5  50
-vupp4  upp4in  0  pwl(0 0 {t_h2 + 5 * t_slow} 0 {t_h2 + 5 * t_slow + 1n} {vddd}
-+                   {t_r2} {vddd} {t_r2 + 1n} 0)
-rupp4  upp4in  upp4  50
-vupp3  upp3in  0  pwl(0 0 {t_h2 + 6 * t_slow} 0 {t_h2 + 6 * t_slow + 1n} {vddd}
-+                   {t_r2} {vddd} {t_r2 + 1n} 0)
-rupp3  upp3in  upp3  50
-vupp2  upp2in  0  pwl(0 0 {t_h2 + 7 * t_slow} 0 {t_h2 + 7 * t_slow + 1n} {vddd}
-+                   {t_r2} {vddd} {t_r2 + 1n} 0)
-rupp2  upp2in  upp2  50
-vupp1  upp1in  0  pwl(0 0 {t_h2 + 8 * t_slow} 0 {t_h2 + 8 * t_slow + 1n} {vddd}
-+                   {t_r2} {vddd} {t_r2 + 1n} 0)
-rupp1  upp1in  upp1  50
-vupp0  upp0in  0  pwl(0 0 {t_h2 + 9 * t_slow} 0 {t_h2 + 9 * t_slow + 1n} {vddd}
-+                   {t_r2} {vddd} {t_r2 + 1n} 0)
-rupp0  upp0in  upp0  50
-
-* ------------------------------------------------------------------------------
-* Pair H, input held through each hold
-* ------------------------------------------------------------------------------
-
-vhp   src_hp  0  pwl(0 0.15 600n 0.15 601n 1.05 {t_r1} 1.05 {t_r1 + 1n} 0.15)
-vhn   src_hn  0  pwl(0 1.05 600n 1.05 601n 0.15 {t_r1} 0.15 {t_r1 + 1n} 1.05)
-rhp   src_hp  in_hp   1k
-rhn   src_hn  in_hn   1k
-rhpx  src_hn  inx_hp  1k
-rhnx  src_hp  inx_hn  1k
-xhp   in_hp  inx_hp  top_hp  trk  vdda  0  sample_switch
-xhn   in_hn  inx_hn  top_hn  trk  vdda  0  sample_switch
-xdhp  top_hp  upp8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0  upn8 upn7  vref  vddd  0  cdac
-xdhn  top_hn  upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0  upp8 upp7  vref  vddd  0  cdac
-xchp  top_hp  0  cparasitic c=30f
-xchn  top_hn  0  cparasitic c=30f
-
-* ------------------------------------------------------------------------------
-* Pair X, next channel at the other end of the range during each hold
-* ------------------------------------------------------------------------------
-
-vxp   src_xp  0  pwl(0 0.15 600n 0.15 601n 1.05 {t_h1 + 10n} 1.05 {t_h1 + 12n} 0.15
-+                  {t_h2 + 10n} 0.15 {t_h2 + 12n} 1.05)
-vxn   src_xn  0  pwl(0 1.05 600n 1.05 601n 0.15 {t_h1 + 10n} 0.15 {t_h1 + 12n} 1.05
-+                  {t_h2 + 10n} 1.05 {t_h2 + 12n} 0.15)
-rxp   src_xp  in_xp   1k
-rxn   src_xn  in_xn   1k
-rxpx  src_xn  inx_xp  1k
-rxnx  src_xp  inx_xn  1k
-xxp   in_xp  inx_xp  top_xp  trk  vdda  0  sample_switch
-xxn   in_xn  inx_xn  top_xn  trk  vdda  0  sample_switch
-xdxp  top_xp  upp8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0  upn8 upn7  vref  vddd  0  cdac
-xdxn  top_xn  upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0  upp8 upp7  vref  vddd  0  cdac
-xcxp  top_xp  0  cparasitic c=30f
-xcxn  top_xn  0  cparasitic c=30f
-
-* ------------------------------------------------------------------------------
-* On-resistance, 20 uA step at seven input levels
-* ------------------------------------------------------------------------------
-
-vr0   src_r0   0  0.15
-vrx0  srcx_r0  0  1.05
-rr0   src_r0   in_r0   1k
-rrx0  srcx_r0  inx_r0  1k
-xr0   in_r0  inx_r0  top_r0  trk  vdda  0  sample_switch
-xcr0  top_r0  0  cparasitic c=30f
-ir0   top_r0  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
-vr1   src_r1   0  0.30
-vrx1  srcx_r1  0  0.90
-rr1   src_r1   in_r1   1k
-rrx1  srcx_r1  inx_r1  1k
-xr1   in_r1  inx_r1  top_r1  trk  vdda  0  sample_switch
-xcr1  top_r1  0  cparasitic c=30f
-ir1   top_r1  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
-vr2   src_r2   0  0.45
-vrx2  srcx_r2  0  0.75
-rr2   src_r2   in_r2   1k
-rrx2  srcx_r2  inx_r2  1k
-xr2   in_r2  inx_r2  top_r2  trk  vdda  0  sample_switch
-xcr2  top_r2  0  cparasitic c=30f
-ir2   top_r2  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
-vr3   src_r3   0  0.60
-vrx3  srcx_r3  0  0.60
-rr3   src_r3   in_r3   1k
-rrx3  srcx_r3  inx_r3  1k
-xr3   in_r3  inx_r3  top_r3  trk  vdda  0  sample_switch
-xcr3  top_r3  0  cparasitic c=30f
-ir3   top_r3  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
-vr4   src_r4   0  0.75
-vrx4  srcx_r4  0  0.45
-rr4   src_r4   in_r4   1k
-rrx4  srcx_r4  inx_r4  1k
-xr4   in_r4  inx_r4  top_r4  trk  vdda  0  sample_switch
-xcr4  top_r4  0  cparasitic c=30f
-ir4   top_r4  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
-vr5   src_r5   0  0.90
-vrx5  srcx_r5  0  0.30
-rr5   src_r5   in_r5   1k
-rrx5  srcx_r5  inx_r5  1k
-xr5   in_r5  inx_r5  top_r5  trk  vdda  0  sample_switch
-xcr5  top_r5  0  cparasitic c=30f
-ir5   top_r5  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
-vr6   src_r6   0  1.05
-vrx6  srcx_r6  0  0.15
-rr6   src_r6   in_r6   1k
-rrx6  srcx_r6  inx_r6  1k
-xr6   in_r6  inx_r6  top_r6  trk  vdda  0  sample_switch
-xcr6  top_r6  0  cparasitic c=30f
-ir6   top_r6  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
-
-* ------------------------------------------------------------------------------
-* Analysis
-* ------------------------------------------------------------------------------
-
-.csparam t_h1 = {t_h1}
-.csparam t_r1 = {t_r1}
-.csparam t_t3 = {t_t3}
-.csparam t_h2 = {t_h2}
-.csparam t_r2 = {t_r2}
-.csparam t_slow = {t_slow}
-.csparam lsb = {lsb}
-.csparam vdda_level = {vdd}
-
-* The default gmin of 1e-12 stopped the run with timestep too small at the
-* first TRK edge at ss_cold with VDDA at 1.32 V.
-.option method=gear reltol=1e-4 gmin=1e-15
-.tran 0.05n {t_end} 0 10n
+.save v(xcoreheld.topp) v(xcoreheld.topn) v(xcorenext.topp) v(xcorenext.topn)
 
 .control
-run
-
-* on-resistance across the switch, with the input behind its 1 kohm
-let ron = vector(7)
-let drop0 = v(in_r0) - v(top_r0)
-meas tran ra0 find drop0 at=1295n
-meas tran rb0 find drop0 at=1515n
-let ron[0] = (rb0 - ra0) / 20u
-let drop1 = v(in_r1) - v(top_r1)
-meas tran ra1 find drop1 at=1295n
-meas tran rb1 find drop1 at=1515n
-let ron[1] = (rb1 - ra1) / 20u
-let drop2 = v(in_r2) - v(top_r2)
-meas tran ra2 find drop2 at=1295n
-meas tran rb2 find drop2 at=1515n
-let ron[2] = (rb2 - ra2) / 20u
-let drop3 = v(in_r3) - v(top_r3)
-meas tran ra3 find drop3 at=1295n
-meas tran rb3 find drop3 at=1515n
-let ron[3] = (rb3 - ra3) / 20u
-let drop4 = v(in_r4) - v(top_r4)
-meas tran ra4 find drop4 at=1295n
-meas tran rb4 find drop4 at=1515n
-let ron[4] = (rb4 - ra4) / 20u
-let drop5 = v(in_r5) - v(top_r5)
-meas tran ra5 find drop5 at=1295n
-meas tran rb5 find drop5 at=1515n
-let ron[5] = (rb5 - ra5) / 20u
-let drop6 = v(in_r6) - v(top_r6)
-meas tran ra6 find drop6 at=1295n
-meas tran rb6 find drop6 at=1515n
-let ron[6] = (rb6 - ra6) / 20u
-let ron_max = vecmax(ron)
-let ron_spread = vecmax(ron) - vecmin(ron)
-
-* differential tracking error just before TRK falls
-let t_track1 = t_h1 - 1e-9
-let t_track2 = t_h2 - 1e-9
-let track = v(top_hp) - v(top_hn) - v(src_hp) + v(src_hn)
-meas tran track_up find track at=$&t_track1
-meas tran track_down find track at=$&t_track2
-let track_err = max(abs(track_up), abs(track_down)) / lsb
-
 * Differential droop over each hold, with the nine array steps taken out.
 * A step is read 10 ns before and 30 ns after its edge, where leakage adds
 * under 2 % of the droop.
-foreach pair h x
-  let top_diff = v(top_{$pair}p) - v(top_{$pair}n)
+let failures = 0
+foreach core held next
+  let top_diff = v(xcore{$core}.topp) - v(xcore{$core}.topn)
   let worst = 0
   foreach hold 1 2
     let t_begin = t_h{$hold} + 50e-9
     let t_finish = t_r{$hold} - 10e-9
+    let d_begin = 99
+    let d_finish = 99
     meas tran d_begin find top_diff at=$&t_begin
     meas tran d_finish find top_diff at=$&t_finish
+    if d_begin eq 99 or d_finish eq 99
+      let failures = failures + 1
+    end
     let steps = 0
     let bit = 1
-    while bit <= 9
+    while bit le 9
       let t_before = t_h{$hold} + bit * t_slow - 10e-9
       let t_after = t_h{$hold} + bit * t_slow + 30e-9
+      let d_before = 99
+      let d_after = 99
       meas tran d_before find top_diff at=$&t_before
       meas tran d_after find top_diff at=$&t_after
+      if d_before eq 99 or d_after eq 99
+        let failures = failures + 1
+      end
       let steps = steps + d_after - d_before
       let bit = bit + 1
     end
     let worst = max(worst, abs(d_finish - d_begin - steps) / lsb)
   end
-  let droop_{$pair} = worst
+  let droop_{$core} = worst
 end
-let droop_held = droop_h
-let droop_next = droop_x
 let droop = max(droop_held, droop_next)
 
-* terminal voltages of every device, and junctions, in both pairs
-let vdev = 0
-let vjunction = 0
-foreach s hp hn xp xn
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.g)-v(top_{$s}))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.g)-v(in_{$s}))))
-  let vdev = max(vdev, vecmax(abs(v(in_{$s})-v(top_{$s}))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb)-v(x{$s}.g))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb)-v(in_{$s}))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.g)-v(vdda))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbt)-v(x{$s}.g))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbt)-v(vdda))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbt)-v(x{$s}.x))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.g)-v(x{$s}.x))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb)-v(x{$s}.x))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.n1)-v(vdda))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.g)-v(x{$s}.n1))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.keep))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.keep)-v(x{$s}.n1))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.n1))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.keep)-v(vdda))))
-  let vdev = max(vdev, vecmax(abs(v(vdda)-v(x{$s}.xn))))
-  let vdev = max(vdev, vecmax(abs(v(vdda)-v(x{$s}.x))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.x)-v(x{$s}.xn))))
-  let vdev = max(vdev, vecmax(abs(v(trk)-v(vdda))))
-  let vdev = max(vdev, vecmax(abs(v(trk)-v(x{$s}.xn))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb)-v(trk))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb)-v(x{$s}.xn))))
-  let vdev = max(vdev, vecmax(abs(v(trk)-v(x{$s}.trkb))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkb)-v(vdda))))
-  let vdev = max(vdev, vecmax(abs(v(trk))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkb))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkb)-v(x{$s}.trkd))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkd)-v(vdda))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkd))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkbd)-v(x{$s}.trkd))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkbd)-v(vdda))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkbd))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkb)-v(x{$s}.trkds))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkds)-v(vdda))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkds))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkbs)-v(x{$s}.trkds))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkbs)-v(vdda))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.trkbs))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.kp)-v(trk))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.kp)-v(vdda))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.kp)-v(x{$s}.trkds))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.keep)-v(x{$s}.trkds))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.keep)-v(x{$s}.kp))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.keep)-v(trk))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb)-v(x{$s}.trkbs))))
-  let vdev = max(vdev, vecmax(abs(v(x{$s}.cbb))))
-  let vdev = max(vdev, vecmax(abs(v(top_{$s}))))
-  let vdev = max(vdev, vecmax(abs(v(inx_{$s}))))
-  let vdev = max(vdev, vecmax(abs(v(inx_{$s})-v(top_{$s}))))
-  let vjunction = max(vjunction, vecmax(abs(v(in_{$s}))))
-  let vjunction = max(vjunction, vecmax(abs(v(top_{$s}))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.cbb))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.cbt)-v(vdda))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.cbt))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.cbt)-v(x{$s}.g))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.g))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.n1))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.n1)-v(vdda))))
-  let vjunction = max(vjunction, vecmax(abs(v(vdda))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.cbt)-v(x{$s}.x))))
-  let vjunction = max(vjunction, vecmax(abs(-v(x{$s}.x))))
-  let vjunction = max(vjunction, vecmax(abs(-v(x{$s}.xn))))
-  let vjunction = max(vjunction, vecmax(abs(v(vdda)-v(x{$s}.xn))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkb)-v(vdda))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkb))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkd)-v(vdda))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkd))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkbd)-v(vdda))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkbd))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkds)-v(vdda))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkds))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkbs)-v(vdda))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.trkbs))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.kp)-v(vdda))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.keep)-v(vdda))))
-  let vjunction = max(vjunction, vecmax(abs(v(x{$s}.keep))))
-  let vjunction = max(vjunction, vecmax(abs(v(inx_{$s}))))
+if failures gt 0
+  echo "sample_switch: $&failures droop measures failed"
+else
+  echo "droop_held_lsb = $&droop_held"
+  echo "droop_next_lsb = $&droop_next"
+  echo "droop_lsb = $&droop"
 end
-let vdev_ratio = vdev / vdda_level
-let vjunction_ratio = vjunction / (2 * vdda_level)
-
-echo "ron_max_ohm = $&ron_max"
-echo "ron_spread_ohm = $&ron_spread"
-echo "track_err_lsb = $&track_err"
-echo "droop_held_lsb = $&droop_held"
-echo "droop_next_lsb = $&droop_next"
-echo "droop_lsb = $&droop"
-echo "vdev_max_v = $&vdev"
-echo "vdev_ratio = $&vdev_ratio"
-echo "vjunction_max_v = $&vjunction"
-echo "vjunction_ratio = $&vjunction_ratio"
 .endc
 
 .end
