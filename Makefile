@@ -118,7 +118,7 @@ signoff: all
 
 # Block benches, and the slow staircase at ss_cold with 1.32 V, at the range
 # crossings that the locked corners leave out
-CROSSING_BENCHES := comparator_delay comparator_noise comparator_settling_fast comparator_settling_slow bias_startup sample_switch cdac tail_delay
+CROSSING_BENCHES := comparator_delay comparator_noise comparator_settling_fast comparator_settling_slow bias_startup sample_switch sample_switch_leaf cdac tail_delay
 
 # Every run goes ahead after a miss, so the whole sweep is recorded, and the
 # target fails at the end if any run did.

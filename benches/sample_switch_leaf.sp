@@ -5,6 +5,7 @@
 
 .include $ROOT/build/cells/sample_switch.spice
 .include $ROOT/build/cells/cdac.spice
+.include $ROOT/benches/include/switch_timing.spice
 .include $ROOT/benches/include/switch_pairs.spice
 
 .end

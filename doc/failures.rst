@@ -253,6 +253,31 @@ that showed them.
        KLU in place of the default solver made staircase_fast slower (558
        against about 300 CPU-seconds at tt, one run each on a loaded
        machine) and was not kept
+   * - The hold droop on the analog core read 2.37 LSB at ff_hot (held
+       input and next channel alike) against 0.228 LSB on the leaf pairs,
+       with the bias and comparator running (schematic core, extracted
+       blocks)
+     - In slow mode the preamplifier's tail turns on after the droop window
+       opens and takes the steered input pair's channel charge from one top
+       plate (6.7 mV in the first cycle), which returns only in part as the
+       plates converge
+     - The droop cores hold PD high. The comparator's input charge stays
+       with the converter benches and the model's charge deck. From the
+       second cycle on, the droop rate is the same with PD high or low
+   * - With PD high the droop on the drawn core still reads 0.283 LSB at
+       ff_hot and 0.254 LSB at ff_hot with 1.08 V (0.25 max)
+     - The comparator on each top plate adds a leakage that the leaf pairs
+       lacked. The core built from the same extracted blocks without the
+       drawn wiring gives 0.282 LSB, so the wiring adds none.
+       The drift is linear in time within each cycle, so it is leakage and
+       not settling
+     - Not mended. switch_droop and switch_droop_low_supply stand on
+       signoff/pending
+   * - The sampling switch deck with two cores found its first operating
+       point only through ngspice's transient fallback
+     - The held inputs stood at 0.15 and 1.05 V at time zero with every
+       supply at 0 V
+     - The inputs ramp up with the supplies over the first 10 ns
 
 1.4 Logic
 ---------
