@@ -7,10 +7,13 @@
 
 * Only the nodes below are kept. Saving every node of the extracted arrays
 * held about 2 GB by the end of a sine record.
+* The switch gates are read by the names that the drawn core labels in its
+* top cell (xswitchp_g), because sign-off renames no net of a flat cell that
+* is reached through an included assembly.
 .save v(VDDA) v(VINP) v(VINN) v(DONE)
 + v(D9) v(D8) v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
 + v(xadc.xcore.topp) v(xadc.xcore.topn)
-+ v(xadc.xcore.xswitchp.g) v(xadc.xcore.xswitchn.g)
++ v(xadc.xcore.xswitchp_g) v(xadc.xcore.xswitchn_g)
 
 .control
 run
@@ -29,11 +32,11 @@ echo "top_max_v = $&top_max"
 echo "top_headroom_v = $&top_headroom"
 
 * Main sampling switch terminal voltages, both sides
-let switch_gs_p = vecmax(abs(v(xadc.xcore.xswitchp.g) - v(xadc.xcore.topp)))
-let switch_gd_p = vecmax(abs(v(xadc.xcore.xswitchp.g) - v(vinp)))
+let switch_gs_p = vecmax(abs(v(xadc.xcore.xswitchp_g) - v(xadc.xcore.topp)))
+let switch_gd_p = vecmax(abs(v(xadc.xcore.xswitchp_g) - v(vinp)))
 let switch_ds_p = vecmax(abs(v(vinp) - v(xadc.xcore.topp)))
-let switch_gs_n = vecmax(abs(v(xadc.xcore.xswitchn.g) - v(xadc.xcore.topn)))
-let switch_gd_n = vecmax(abs(v(xadc.xcore.xswitchn.g) - v(vinn)))
+let switch_gs_n = vecmax(abs(v(xadc.xcore.xswitchn_g) - v(xadc.xcore.topn)))
+let switch_gd_n = vecmax(abs(v(xadc.xcore.xswitchn_g) - v(vinn)))
 let switch_ds_n = vecmax(abs(v(vinn) - v(xadc.xcore.topn)))
 let switch_gate = max(max(switch_gs_p, switch_gd_p), max(switch_gs_n, switch_gd_n))
 let switch_drain = max(switch_ds_p, switch_ds_n)
