@@ -547,6 +547,15 @@ other Liberty corner was run. The limits apply to VDDA and VREF at tt.
      - 3.55
      - 5.97
 
+With the analog core drawn as one cell, VDDA is one pin of the core. The
+power benches now read the core's VDDA, VREF and VDDD pins at every corner,
+and the VDDA share of each block comes from the leaf blocks on pins of their
+own at tt alone (power_blocks_fast, power_blocks_slow), so the block shares at
+ss_cold and ff_hot above come from the run of commit 035e215 only. One
+``signoff sim`` run of each on the drawn core at tt gave 10.61 uW in fast
+mode (VDDA 8.90 uW, VREF 1.71 uW) and 2.73 uW in slow mode (VDDA 2.52 uW,
+VREF 0.21 uW).
+
 The breakdown at tt is plotted below. The sequencer is the largest share in
 fast mode, mostly the clock power of its 35 flip-flops. The bias is the
 largest in slow mode, because it runs at one level in both modes.

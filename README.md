@@ -147,6 +147,47 @@ signoff/pending. Design failures and their fixes are in doc/failures.rst, the
 design-review table in doc/design_review.rst, range crossings in
 doc/crossings.rst and CPU times in doc/cpu_time.rst.
 
+### 2.1 Drawn analog core
+
+signoff/radel.toml lists radel_core with its layout, so every converter deck
+simulates the core's flat extraction, blocks and wiring together, and the
+decks read the top plates and switch gates by the names labelled in its top
+cell. The figures below come from one `signoff sim` run a bench on the
+extracted core at the corner named, with no mismatch samples. The whole CI
+run has not been repeated on the drawn core.
+
+| Row                       | Corner         | Drawn core    | CI run of bc1d694 |
+|---------------------------|----------------|---------------|-------------------|
+| conversion_tt             | tt             | 60.86 dB      | 60.03 dB          |
+| staircase_fast            | tt             | 0.488 LSB     | 0.464 LSB         |
+| staircase_fast            | ss_cold        | 0.405 LSB     | 0.464 LSB         |
+| staircase_slow            | ss_cold        | 0.405 LSB     | 0.464 LSB         |
+| monotonic (both)          | those runs     | 0             | 0                 |
+| top_plate_headroom        | ss_cold        | 0.077 V       | 0.076 V           |
+| wake                      | ss_cold        | 0 LSB         | 0 LSB             |
+| crosstalk_ff_hot          | ff_hot         | 0.019 LSB     | 0.022 LSB         |
+| crosstalk_ff_hot_low_supply | ff_hot, 1.08 V | 0.015 LSB   | 0.019 LSB         |
+| power_fast                | tt             | 10.61 uW      | 10.57 uW          |
+| power_slow (stretch)      | tt             | 2.73 uW       | 2.72 uW           |
+| pd_current                | ff_hot         | 0.127 uA      | 0.126 uA          |
+| switch_track              | ff_hot         | 0.0053 LSB    | 0.005 LSB (leaf)  |
+| switch_droop              | ff_hot         | 0.283 LSB, missed | 0.228 LSB (leaf) |
+| switch_droop_low_supply   | ff_hot, 1.08 V | 0.253 LSB, missed | not run       |
+
+The droop runs on the core with PD high, so the preamplifier's tail charge
+is left to the converter benches. It reads 0.016 LSB at tt and 0.028 LSB at
+ss_cold, and misses the plan's 0.25 LSB at ff_hot, with and without 1.08 V,
+because the comparator on each top plate adds a leakage that the leaf pairs
+lacked (doc/failures.rst). Both rows stand on signoff/pending. The array
+bench lost its 30 fF top-plate stand-in, so dac_gain_error now holds the
+array's own parasitic and the switches (1.01 % at ff_hot, 1.45 % with the
+stand-in). On the flat core
+VDDA is one pin: power_fast and power_slow read VDDA, VREF and the arrays'
+VDDD of the core at every corner, and the block shares come from the leaf
+blocks on pins of their own at tt alone (power_blocks_fast and
+power_blocks_slow). At tt the core's VDDA draws 8.90 uW in fast mode and
+2.52 uW in slow mode, against 8.86 and 2.51 uW summed over the leaf blocks.
+
 ## 3. Use
 
 The pins are listed below.
