@@ -152,23 +152,27 @@ doc/crossings.rst and CPU times in doc/cpu_time.rst.
 signoff/radel.toml lists radel_core with its layout, so every converter deck
 simulates the core's flat extraction, blocks and wiring together, and the
 decks read the top plates and switch gates by the names labelled in its top
-cell. The figures below come from one `signoff sim` run a bench on the
-extracted core at the corner named, with no mismatch samples. The whole CI
-run has not been repeated on the drawn core.
+cell. The figures below come from one `signoff sim` run a bench and corner on
+the extracted core, with no mismatch samples, and give the worst over the
+corners named. The whole CI run has not been repeated on the drawn core, and
+staircase_mismatch and offset were not run.
 
 | Row                       | Corner         | Drawn core    | CI run of bc1d694 |
 |---------------------------|----------------|---------------|-------------------|
 | conversion_tt             | tt             | 60.86 dB      | 60.03 dB          |
 | staircase_fast            | tt             | 0.488 LSB     | 0.464 LSB         |
-| staircase_fast            | ss_cold        | 0.405 LSB     | 0.464 LSB         |
-| staircase_slow            | ss_cold        | 0.405 LSB     | 0.464 LSB         |
-| monotonic (both)          | those runs     | 0             | 0                 |
+| staircase_fast            | ss_cold, ff_hot | 0.405 LSB    | 0.464 LSB         |
+| staircase_slow            | every corner   | 0.488 LSB     | 0.464 LSB         |
+| staircase (both, low supply) | ff_hot, 1.08 V | 0.310 LSB  | 0.488 LSB         |
+| monotonic (all four)      | those runs     | 0             | 0                 |
 | top_plate_headroom        | ss_cold        | 0.077 V       | 0.076 V           |
-| wake                      | ss_cold        | 0 LSB         | 0 LSB             |
+| wake                      | every corner   | 0 LSB         | 0 LSB             |
 | crosstalk_ff_hot          | ff_hot         | 0.019 LSB     | 0.022 LSB         |
 | crosstalk_ff_hot_low_supply | ff_hot, 1.08 V | 0.015 LSB   | 0.019 LSB         |
 | power_fast                | tt             | 10.61 uW      | 10.57 uW          |
 | power_slow (stretch)      | tt             | 2.73 uW       | 2.72 uW           |
+| power_fast_total          | ss_cold, ff_hot | 7.32, 15.75 uW | 7.28, 15.69 uW |
+| power_slow_total          | ss_cold, ff_hot | 1.81, 4.19 uW | 1.80, 4.19 uW   |
 | pd_current                | ff_hot         | 0.127 uA      | 0.126 uA          |
 | switch_track              | ff_hot         | 0.0053 LSB    | 0.005 LSB (leaf)  |
 | switch_droop              | ff_hot         | 0.283 LSB, missed | 0.228 LSB (leaf) |
