@@ -153,9 +153,8 @@ signoff/radel.toml lists radel_core with its layout, so every converter deck
 simulates the core's flat extraction, blocks and wiring together, and the
 decks read the top plates and switch gates by the names labelled in its top
 cell. The figures below come from one `signoff sim` run a bench and corner on
-the extracted core, with no mismatch samples, and give the worst over the
-corners named. The whole CI run has not been repeated on the drawn core, and
-staircase_mismatch and offset were not run.
+the extracted core, and give the worst over the corners named. The whole CI
+run has not been repeated on the drawn core.
 
 | Row                       | Corner         | Drawn core    | CI run of bc1d694 |
 |---------------------------|----------------|---------------|-------------------|
@@ -163,6 +162,8 @@ staircase_mismatch and offset were not run.
 | staircase_fast            | tt             | 0.488 LSB     | 0.464 LSB         |
 | staircase_fast            | ss_cold, ff_hot | 0.405 LSB    | 0.464 LSB         |
 | staircase_slow            | every corner   | 0.488 LSB     | 0.464 LSB         |
+| staircase_mismatch        | tt, 5 samples  | 0.488 LSB     | 0.583 LSB         |
+| offset (reported)         | tt, 5 samples  | 0.916 LSB sigma | 1.14 LSB sigma  |
 | staircase (both, low supply) | ff_hot, 1.08 V | 0.310 LSB  | 0.488 LSB         |
 | monotonic (all four)      | those runs     | 0             | 0                 |
 | top_plate_headroom        | ss_cold        | 0.077 V       | 0.076 V           |
