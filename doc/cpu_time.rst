@@ -364,3 +364,104 @@ factorisation, and 19.5 s with KLU. The converter decks keep the default: a
 KLU, and tail_delay, which holds both arrays, did not finish within its
 5-minute time-out with KLU. The noise decks keep the default solver, since
 KLU breaks ``.noise``.
+
+6. Drawn analog core
+====================
+
+With radel_core listed with its layout, each converter deck simulates the
+core's flat extraction. Each bench was run once a corner with ``signoff sim
+-j 1`` on the machine of section 2, beside up to two other decks of the same
+kind and the decks of other work, so the times compare only roughly with the
+whole run of section 2. The table gives the CPU time of each bench's runs on
+the drawn core against section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 26 14 14 14
+
+   * - Bench
+     - Runs
+     - Longest run, CPU-s (where)
+     - All runs, CPU-s
+     - Section 2, CPU-s
+     - Time-out (min)
+   * - sine
+     - 1
+     - 1825 (tt)
+     - 1825
+     - 1396
+     - 95
+   * - staircase_fast
+     - 9
+     - 300 (ff_hot)
+     - 2285
+     - 1953
+     - 20
+   * - staircase_slow
+     - 4
+     - 431 (tt)
+     - 1563
+     - 1201
+     - 25
+   * - crosstalk
+     - 2
+     - 500 (ff_hot)
+     - 992
+     - 661
+     - 30
+   * - wake
+     - 3
+     - 144 (tt)
+     - 380
+     - 288
+     - 10
+   * - power_fast
+     - 3
+     - 116 (ss_cold)
+     - 281
+     - 212
+     - 10
+   * - power_slow
+     - 3
+     - 113 (ff_hot)
+     - 291
+     - 189
+     - 10
+   * - power_blocks_fast
+     - 1
+     - 82 (tt)
+     - 82
+     - none
+     - 10
+   * - power_blocks_slow
+     - 1
+     - 93 (tt)
+     - 93
+     - none
+     - 10
+   * - pd_current
+     - 1
+     - 56 (ff_hot)
+     - 56
+     - 45
+     - 5
+   * - sample_switch (core)
+     - 4
+     - 119 (ss_cold)
+     - 289
+     - none
+     - 10
+   * - sample_switch_leaf
+     - 3
+     - 105 (ss_cold)
+     - about 315, three times ss_cold
+     - 304
+     - 10
+
+Together these benches took about 8,450 CPU-seconds against 6,250 for the
+same rows in section 2, about 37 CPU-minutes more, before the model and
+agreement benches take the core too. The block shares add two runs at tt
+(175 s), the droop on the core four (289 s), and the sine record 429 s. A
+second core in the droop deck, with its input held, made that deck 202
+CPU-seconds at ff_hot against 55 and read the same droop within 0.2 %, so it
+was left out.
