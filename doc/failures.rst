@@ -656,7 +656,36 @@ that showed them.
        one through the input pair, by 0.13 % of the step for capacitor 6 and
        0.82 % for capacitor 0 at tt, so the differential steps of capacitors
        5 to 0 read short
-     - Not fixed: the row stands on the pending list
+     - The input pair went from 18u/1u to 12u/1u (see below), after which
+       the extracted core reads 0.243 LSB at tt, 0.141 at ff_hot and 0.165
+       at ss_cold
+   * - core_full_scale read 3.105 % at ff_hot on the extracted core (2.47 %
+       at tt), against 3 %
+     - Cp at ff_hot was about 190 fF, most of it the comparator's 18u/1u
+       input pair, whose gate capacitance grows as a top plate rises
+       towards 1.05 V, and 9.3 fF of TOP route
+     - Input pair 12u/1u (eight 1.5u units in the quad). The extracted core
+       reads 2.56 % at ff_hot, 2.08 % at tt and 1.69 % at ss_cold. The
+       preamplifier gain at ff_hot with 1.08 V falls from 5.63 to 5.41
+       (fast mode, 0.72 V), still over 5
+   * - The narrower quad moved every pin of the comparator 1.5 um up, and
+       the core's LVS lost CLKC, OUTP, OUTN and both inputs
+     - The core's wiring meets the comparator's pins and columns at fixed
+       offsets from its top edge
+     - The quad rows keep the height of the 2.25u units, so the cell keeps
+       its 83.0 x 154.65 um outline and its pins
+   * - switch_droop read 0.283 LSB at ff_hot on the drawn core with PD high
+       (0.254 LSB with 1.08 V), against 0.228 on the leaf pairs
+     - Gate leakage of the comparator's input pair on each top plate. With
+       PD high the pair's source and drains are parked at VDDA, so the gate
+       on the lower top plate leaks the most. A DC operating point of one
+       12u/1u device at ff and 85 C gives 149 pA with the gate at 0.15 V and
+       2 pA at 1.05 V, the drains and source at 1.32 V. With the pair running
+       (source 0.6 V, drain 1.0 V) the two gates leak 27 pA and -97 pA, so
+       powering the comparator does not remove it
+     - First attempt: the 12u/1u pair above, one third less gate. The drawn
+       core reads 0.266 LSB at ff_hot and 0.247 with 1.08 V. switch_droop
+       stays on the pending list
    * - The agreement bench read 0.71 LSB rms at tt (0.5 with the DAC deck's
        Cp) when the model took the core's Cp of 154.5 fF as it is
      - The core's full-scale steps hold all the charge that the comparator's
