@@ -495,10 +495,11 @@ proc layout::reach {channel net x} {
 }
 
 # Stair of vias from metal level upper down to level lower, starting under
-# upper at x y and stepping step um in x at each level (level 6 is
-# TopMetal1). Returns the x of the last via.
-proc layout::descend {x y upper lower step} {
-    set sign [expr {$step < 0 ? -1 : 1}]
+# upper at x y and stepping dx and dy um at each level (level 6 is
+# TopMetal1). Returns the position of the last via.
+proc layout::via_stair {x y upper lower dx dy} {
+    set sign_x [expr {$dx < 0 ? -1 : ($dx > 0 ? 1 : 0)}]
+    set sign_y [expr {$dy < 0 ? -1 : ($dy > 0 ? 1 : 0)}]
     for {set level $upper} {$level > $lower} {incr level -1} {
         if {$level == 6} {
             paint_box via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
@@ -507,32 +508,25 @@ proc layout::descend {x y upper lower step} {
             via via[expr {$level - 1}] $x $y
         }
         if {$level - 1 > $lower} {
-            set next [expr {$x + $step}]
-            segment metal[expr {$level - 1}] [expr {$x - 0.15 * $sign}] $y [expr {$next + 0.15 * $sign}] $y 0.3
-            set x $next
+            set next_x [expr {$x + $dx}]
+            set next_y [expr {$y + $dy}]
+            segment metal[expr {$level - 1}] [expr {$x - 0.15 * $sign_x}] [expr {$y - 0.15 * $sign_y}] \
+                [expr {$next_x + 0.15 * $sign_x}] [expr {$next_y + 0.15 * $sign_y}] 0.3
+            set x $next_x
+            set y $next_y
         }
     }
-    return $x
+    return [list $x $y]
 }
 
-# Stair of vias from metal level upper down to level lower at x, starting
-# at y and stepping step um in y at each level. Returns the y of the last via.
+# The same stair stepping in x alone; returns the x of the last via
+proc layout::descend {x y upper lower step} {
+    return [lindex [via_stair $x $y $upper $lower $step 0] 0]
+}
+
+# The same stair stepping in y alone; returns the y of the last via
 proc layout::stair {x y upper lower step} {
-    set sign [expr {$step < 0 ? -1 : 1}]
-    for {set level $upper} {$level > $lower} {incr level -1} {
-        if {$level == 6} {
-            paint_box via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-            paint_box metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-        } else {
-            via via[expr {$level - 1}] $x $y
-        }
-        if {$level - 1 > $lower} {
-            set next [expr {$y + $step}]
-            segment metal[expr {$level - 1}] $x [expr {$y - 0.15 * $sign}] $x [expr {$next + 0.15 * $sign}] 0.3
-            set y $next
-        }
-    }
-    return $y
+    return [lindex [via_stair $x $y $upper $lower 0 $step] 1]
 }
 
 # ------------------------------------------------------------------------------

@@ -37,6 +37,7 @@ The blocks are listed below.
 | comparator    | cells/comparator.sch, layout/comparator.tcl | Preamplifier, StrongARM latch, NAND SR latch, drawn |
 | bias          | cells/bias.sch, layout/bias.tcl | Beta multiplier with rppd, start-up leg, PD, drawn |
 | sar_logic     | rtl/sar_logic.sv              | Sequencer, synthesised to sg13g2_stdcell            |
+| radel_core    | netlist/radel_core.spice, layout/radel_core.tcl | Analog core: both switches, both arrays, comparator and bias with the wiring between them, drawn as one cell with a LEF |
 | radel_adc     | netlist/radel_adc.spice       | Assembly with gate-level logic                      |
 | radel_adc_rtl | netlist/radel_adc_rtl.spice   | Assembly with the RTL in Icarus through d_cosim     |
 
@@ -249,8 +250,9 @@ nothing while ngspice runs.
 
 `make signoff` runs `signoff run signoff/radel.toml` on every bench at every
 corner, as CI does, and CI also runs signoff/comparator.toml,
-signoff/bias.toml, signoff/cdac.toml and signoff/sample_switch.toml, which
-check the drawn blocks (DRC, LVS and their rows on the extracted netlists).
+signoff/bias.toml, signoff/cdac.toml, signoff/sample_switch.toml and
+signoff/radel_core.toml, which check the drawn blocks and the drawn core
+(DRC, LVS, the core's LEF and their rows on the extracted netlists).
 CI starts the converter's run first and gives the runs jobs (`signoff run -j`)
 that add up to the machine's physical cores, never more than `nproc` and two
 where it gives two or more. Each bench of signoff/radel.toml has a time-out of
@@ -260,9 +262,11 @@ on signoff/pending, the list of what is not met or not built yet, which CI
 prints.
 
 The layouts are written to build/layout/ by `make layout`, which `make all`
-runs, and `make plots` redraws doc/layout_bias.png, doc/layout_comparator.png,
-doc/layout_cdac.png, doc/layout_sample_switch.png and doc/layout_sar_logic.png
-from them with layout/png.py, and the datasheet's curves from the last
-`signoff run` with scripts/plots.py. `make crossings` runs the block benches
+runs, together with the core's LEF (build/layout/radel_core.lef). `make
+plots` redraws doc/layout_bias.png, doc/layout_comparator.png,
+doc/layout_cdac.png, doc/layout_sample_switch.png, doc/layout_radel_core.png
+and doc/layout_sar_logic.png from them with layout/png.py, and the datasheet's curves from the last
+`signoff run` with scripts/plots.py. `make couplings` extracts the core and lists each top plate's largest
+couplings and its couplings to both inputs (doc/layout.rst). `make crossings` runs the block benches
 and the slow staircase at the range crossings that the locked corners leave
 out (doc/crossings.rst).
