@@ -266,7 +266,8 @@ runs, together with the core's LEF (build/layout/radel_core.lef). `make
 plots` redraws doc/layout_bias.png, doc/layout_comparator.png,
 doc/layout_cdac.png, doc/layout_sample_switch.png, doc/layout_radel_core.png
 and doc/layout_sar_logic.png from them with layout/png.py, and the datasheet's curves from the last
-`signoff run` with scripts/plots.py. `make couplings` extracts the core and lists each top plate's largest
-couplings and its couplings to both inputs (doc/layout.rst). `make crossings` runs the block benches
-and the slow staircase at the range crossings that the locked corners leave
-out (doc/crossings.rst).
+`signoff run` with scripts/plots.py. `make couplings` extracts the core and
+lists each top plate's largest couplings and its couplings to both inputs
+(doc/layout.rst). `make crossings` runs the block benches and the slow
+staircase at the range crossings that the locked corners leave out
+(doc/crossings.rst).
