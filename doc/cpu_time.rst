@@ -323,6 +323,14 @@ with the times that ``time bash .ci/run`` printed.
      - 32.5
      - 201.5 (1.5 system)
      - as for 035e215, with every figure the same
+   * - 044cf71
+     - section 2
+     - 8
+     - 42.2
+     - 258.2 (1.5 system)
+     - radel SIGNOFF FAIL (four of the model bench's twelve runs stopped
+       with timestep too small); bias, cdac, comparator, radel_core and
+       sample_switch SIGNOFF PASS
 
 The run of 1b7522f used 182.4 CPU-minutes against the budget of 180, which
 keeps a 2-core machine within 120 minutes. The run of 308dfc6, which changed
@@ -465,3 +473,14 @@ agreement benches take the core too. The block shares add two runs at tt
 second core in the droop deck, with its input held, made that deck 202
 CPU-seconds at ff_hot against 55 and read the same droop within 0.2 %, so it
 was left out.
+
+The clean-clone run of commit 044cf71, the first with every converter row on
+the drawn core, used 258.2 CPU-minutes and 42.2 minutes. The per-process
+readings of that run, summed by run folder as in section 2, give 236.9
+CPU-minutes in all. The sine record took 1583 CPU-seconds, the model bench's
+twelve runs 2988 (each now runs the core bench on the extracted core, about
+100 s of it at full scale and as much again for the near-zero conversions that
+the model does not read), the agreement bench 1387, and signoff/radel_core.toml
+645. On a machine of two cores this is about 129 minutes, over the 120 that
+the budget of 180 CPU-minutes keeps, and ci_cpu_time stays on the pending
+list.

@@ -16,6 +16,12 @@ run, and their figures come from the same commands run at the same commit
 crossings/passives.toml that lists them). ``make crossings`` repeats every
 run below.
 
+These runs predate the drawn core and the comparator's 12u/1u input pair
+(doc/design_review.rst, U4), and ``make crossings`` has not been run since.
+The preamplifier gain at ff_hot with 1.08 V, the crossing nearest its limit,
+is a row of signoff/radel.toml and was run on the 12u/1u pair in the CI run
+named in the README (5.41 in fast mode at 0.72 V).
+
 The crossings are listed below.
 
 .. list-table::

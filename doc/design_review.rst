@@ -443,3 +443,98 @@ blocks.
      - INP and INN couple 0 fF to TRK, MODE and CLKC. Their totals are
        16.62 and 16.58 fF, and AMP_P and AMP_N 19.70 and 19.57 fF.
        Offset 1.70 mV sigma over five samples at tt (2.01 mV before).
+
+5. Fourth review
+================
+
+The plan for drawing the analog core as one cell was reviewed against the
+specification, the built blocks and the sign-off tool's documentation. The
+findings are listed below with the figures of the ``.ci/run`` of commit
+044cf71 on a clean clone, in which signoff/radel_core.toml ends SIGNOFF PASS
+and every converter row simulates the core's flat extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - U1
+     - The converter decks read v(xadc.xcore.xswitchp.g) and the top plates
+       through an include. In the flat extraction these nets are
+       xswitchp_g and topp, and sign-off renames inner nets only for an
+       instance written in the deck itself, so every converter row would
+       stop with "no such vector". Under a layout fault only top-cell
+       labels survive.
+     - serious
+     - TOPP, TOPN, xswitchp_g and xswitchn_g are labelled on metal in the
+       core's top cell, the decks probe the flat names, and each converter
+       bench was run once with ``signoff sim`` on the extracted core before
+       the core was listed in signoff/radel.toml.
+     - every converter row; the core's planted fault
+     - Every converter row runs on the extracted core. The cells.spice of a
+       converter run holds the flat radel_core once. The planted fault
+       (DN[8:7] lines not crossed) is caught by the core's LVS.
+   * - U2
+     - The droop depends on each top plate's coupling to its own input
+       against the other input, which mirror symmetry does not equalize,
+       and switch_droop ran on the leaf switches alone.
+     - serious
+     - Each input reaches its switch on one Metal2 track, VIN from the
+       outer side and VINX from the corridor, 3.2 um either side of the
+       VOUT riser, with VSS between the corridors and TOP. switch_droop runs
+       on the extracted core at ff_hot, with and without 1.08 V, and the
+       crosstalk rows judge crosstalk_fine_lsb.
+     - coupling table in doc/layout.rst; switch_droop,
+       switch_droop_low_supply, crosstalk rows
+     - C(TOPP, VINP) = C(TOPP, VINN) = C(TOPN, VINN) = C(TOPN, VINP) =
+       2.6529 fF. switch_droop reads 0.266 LSB at ff_hot, not met, and
+       stands on signoff/pending. The extra droop over the leaf pairs
+       (0.228 LSB) is the gate leakage of the comparator's input pair.
+   * - U3
+     - The model's DAC deck held each top plate with a source, which the
+       core's inner TOP can't take, and summing extracted capacitors
+       misses the devices.
+     - serious
+     - The core bench takes Ct from the charge that the inputs give while
+       every UP line steps with the switches closed, and Cp from each
+       side's full-scale step with the switch open, the bias running and
+       the comparator clocked. The model and agreement benches run the
+       same deck on the extracted core. A tcltest checks the arithmetic on
+       a known Cp, and core_method_check adds 50 fF on TOPP.
+     - core_method_check; agreement and model rows at every corner
+     - The added 50 fF is found within 0.21 % on P, and N moves by
+       -0.11 fF. Cp is 138.0 fF at tt, 122.2 fF at ss_cold and 155.1 fF at
+       ff_hot.
+   * - U4
+     - dac_gain_error read 1.45 % only because the array bench loaded each
+       top plate with a 30 fF stand-in, while the model's own Cp/Ct was
+       already 3.0 % at tt.
+     - serious
+     - The stand-ins are gone, the core bench prints each side's
+       shortfall, and the row core_full_scale holds it to 3 %. On the
+       extracted core it read 3.105 % at ff_hot with the 18u/1u input
+       pair, so the pair went to 12u/1u.
+     - core_full_scale at every corner
+     - 2.08 % at tt, 1.69 % at ss_cold and 2.56 % at ff_hot.
+   * - U5
+     - The array bench converted with P always higher, so UPP[6:0] never
+       stepped, and a TOPP-to-TOPN Cp difference is sign-dependent.
+     - serious
+     - The core bench converts in both signs and prints each capacitor's
+       P-driven step against its N-driven step. At full scale the
+       comparator's input capacitance, which grows as a plate nears
+       1.05 V, made capacitor 8 read 1.0 LSB short, a smooth bend of the
+       transfer that the sine and staircase rows judge. The weights are
+       therefore taken from conversions that start half an LSB either side
+       of zero, whose plates stay near the common mode, as they are at
+       every code threshold, and the full-scale figure is printed beside
+       them.
+     - core_weight_error at every corner
+     - 0.243 LSB at tt (capacitor 7), 0.165 at ss_cold and 0.141 at
+       ff_hot. P against N differs by at most 0.010 LSB. The full-scale
+       conversions read 0.63 LSB at tt.

@@ -546,6 +546,17 @@ that showed them.
      - The dummy is drawn as a copy of capacitor 0 and takes its measured
        value. Only the dummy's sum with Cp enters the model, so its own
        mismatch stays in Cp
+   * - In the CI run of commit 044cf71 four of the model bench's twelve runs
+       stopped with "timestep too small": the decision decks at ss_cold
+       samples 2 and 4 and ff_hot sample 2, and the droop deck at ff_hot
+       sample 1, so the model rows had no value
+     - The decision decks ran with a 20 ns step limit on the 12u/1u input
+       pair. The droop deck had lost the 30 fF that stood for the
+       comparator input, and without it the switch's TRK edge stopped the
+       solver
+     - A 10 ns step limit in the decision decks, and the 30 fF back in the
+       droop deck. The three corners then ran every sample through
+       (``signoff sim`` of the model bench at each corner)
 
 1.8 Continuous integration
 --------------------------

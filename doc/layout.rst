@@ -462,10 +462,11 @@ as obstruction.
 8.3 Results
 -----------
 
-The figures below come from ``signoff run signoff/radel_core.toml -j 2`` at
-commit ee75bab, in which the lock, drc, lvs, pex, lef and faults checks
-pass. The configuration lists the four blocks for their subcircuits, and
-the core hides their own layouts. The blocks pass the kit's deck and LVS
+The figures below come from ``signoff run signoff/radel_core.toml`` in the
+``.ci/run`` of commit 044cf71 on a clean clone, in which the lock, drc, lvs,
+pex, lef, spec and faults checks pass and the run ends SIGNOFF PASS. The
+configuration lists the four blocks for their subcircuits, and the core
+hides their own layouts. The blocks pass the kit's deck and LVS
 again in the same run.
 
 .. list-table::
@@ -485,11 +486,12 @@ again in the same run.
    * - LEF
      - 30 pins, no metal outside a PIN or OBS, 327.4 by 297.2 um
    * - Wiring capacitance
-     - 3317 fF, 504 fF more than the six blocks
+     - 3316 fF, 504 fF more than the six blocks
 
-Each top plate carries 9.25 fF (TOPP) and 9.23 fF (TOPN) more in the core
-than the sum of the array's TOP, the switch's VOUT and the comparator input
-extracted alone. Of it, 8.85 fF is to VSS, 0.18 fF to the switch's CBB (the
+In the extraction of commit ee75bab, with the 18u/1u input pair, each top
+plate carried 9.25 fF (TOPP) and 9.23 fF (TOPN) more in the core than the
+sum of the array's TOP, the switch's VOUT and the comparator input extracted
+alone. Of it, 8.85 fF is to VSS, 0.18 fF to the switch's CBB (the
 plate of CBS, 6.6 um above the route, which is held at VSS while the switch
 is open), 0.02 fF
 to each input, and 0.04 to 0.08 fF each to TRK, PD and MODE, whose lanes
@@ -499,7 +501,7 @@ and CLKC to neither input nor top plate.
 The largest couplings of each top plate are listed below, from ``make
 couplings`` (scripts/couplings.tcl on the flat extraction
 build/extracted/radel_core.spice of ``signoff extract signoff/radel_core.toml
-radel_core``) on the extracted layout of commit ee75bab, summing every
+radel_core``) on the extracted layout of commit 044cf71, summing every
 extracted capacitor between the two nets.
 
 .. list-table::
@@ -519,9 +521,9 @@ extracted capacitor between the two nets.
      - xdacn_bot8d
      - 61.192
    * - vss
-     - 59.950
+     - 59.661
      - vss
-     - 59.723
+     - 59.434
    * - xdacp_bot6
      - 31.276
      - xdacn_bot6
@@ -553,7 +555,7 @@ extracted capacitor between the two nets.
 
 Only the VSS pair differs by more than 0.05 fF. Its 0.227 fF comes from the
 comparator, whose INP couples 0.21 fF more to VSS than INN when extracted
-alone. The core's wiring adds 8.861 fF to TOPP's and 8.846 fF to TOPN's.
+alone.
 
 Each top plate's coupling to its own input and to the other input is given
 below, from the same extraction, switch cells included.
@@ -587,11 +589,51 @@ entry of signoff/radel_core.toml rebuilds the copy with ``make netlists
 layout`` and names the core's LVS, which finds the arrays' DN[8] and DN[7]
 drivers on the wrong nets and fails, in the same run as above.
 
-8.5 Not yet covered
--------------------
+8.5 Core bench
+--------------
 
-The core has no bench of its own yet. Its rows core_weight_error and
-core_full_scale, and the switch_droop and converter rows on the extracted
-core, have not been run, so the configuration's spec check stops with "the
-configuration has no [[spec]] row" and the run ends SIGNOFF FAIL on that
-check alone.
+benches/core.sp drives the core's UP lines through four conversions with
+the switches open, the bias running and CLKC clocked as in fast mode, and
+scripts/core.tcl reads each capacitor's top-plate steps. Two full-scale
+conversions give each side's full-scale step and so Cp/(Ct+Cp), and two
+conversions that start half an LSB either side of zero give the capacitor
+weights in both signs. Ct comes from the charge that the inputs give while
+every UP line steps with the switches closed. The figures below come from
+the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core_weight_error (0.25 LSB max)
+     - 0.243 LSB
+     - 0.165 LSB
+     - 0.141 LSB
+   * - P-driven against N-driven step, worst
+     - 0.010 LSB
+     - 0.009 LSB
+     - 0.007 LSB
+   * - Step error of the full-scale conversions (reported)
+     - 0.628 LSB
+     - 0.205 LSB
+     - 0.535 LSB
+   * - core_full_scale (3 % max)
+     - 2.08 %
+     - 1.69 %
+     - 2.56 %
+   * - Cp of TOPP and TOPN
+     - 138.0, 138.0 fF
+     - 122.2, 122.2 fF
+     - 155.1, 154.9 fF
+   * - Ct
+     - 6.499 pF
+     - 7.100 pF
+     - 5.898 pF
+
+The bench's method is checked at tt on the leaves wired as in the core,
+bare and with 50 fF added on TOPP (core_method_check): the P side's Cp grows
+by 50.10 fF and the N side's moves by -0.11 fF.

@@ -14,11 +14,12 @@
 .param t_end   = {t_track + t_hold}
 
 * ------------------------------------------------------------------------------
-* Switch and array at each level
+* Switch, array and comparator input at each level
 * ------------------------------------------------------------------------------
 
-* The comparator input and the core's wiring are left out, so the rate reads
-* high by their share of the top-plate load, under 3 %.
+* The comparator input and the core's wiring stand in as 30 fF. Without them
+* one mismatch sample at ff_hot stopped at the TRK edge with "timestep too
+* small".
 .subckt droop_case trk vref vdda vddd vss level=0.6
 vin  src  vss pwl(0 0 10n {level})
 vinx srcx vss pwl(0 0 10n {1.2 - level})
@@ -26,6 +27,7 @@ rin  src  in  1k
 rinx srcx inx 1k
 xswitch in inx top trk vdda vss sample_switch
 xdac top vss vss vss vss vss vss vss vss vss vss vss vref vddd vss cdac
+xinput top vss cparasitic c=30f
 .ends
 
 xlow  trk vref vdda vddd 0 droop_case level=0.15
