@@ -557,6 +557,16 @@ that showed them.
      - A 10 ns step limit in the decision decks, and the 30 fF back in the
        droop deck. The three corners then ran every sample through
        (``signoff sim`` of the model bench at each corner)
+   * - The leaf switch deck's operating point converges only through
+       ngspice's transient fallback, because its on-resistance sources stand
+       at 0.15 to 1.05 V while every supply starts at 0 V. Ramping them with
+       the supplies cleared that at ss_cold, but the CI run of commit 539e725
+       then stopped at ff_hot with "timestep too small" at the TRK edge
+     - The ramped sources start the bootstrap loops from another state, from
+       which the solver could not pass the TRK edge at ff_hot
+     - The fixed sources are kept, as in the CI run of commit 044cf71, where
+       every corner ran through. Sign-off notes the fallback for
+       sample_switch_leaf
 
 1.8 Continuous integration
 --------------------------

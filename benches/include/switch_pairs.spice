@@ -34,44 +34,44 @@ xdxn  top_xn  upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0  upp8 upp7  vref  vdd
 * On-resistance, 20 uA step at seven input levels
 * ------------------------------------------------------------------------------
 
-vr0   src_r0   0  pwl(0 0 10n 0.15)
-vrx0  srcx_r0  0  pwl(0 0 10n 1.05)
+vr0   src_r0   0  0.15
+vrx0  srcx_r0  0  1.05
 rr0   src_r0   in_r0   1k
 rrx0  srcx_r0  inx_r0  1k
 xr0   in_r0  inx_r0  top_r0  trk  vdda  0  sample_switch
 ir0   top_r0  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
-vr1   src_r1   0  pwl(0 0 10n 0.30)
-vrx1  srcx_r1  0  pwl(0 0 10n 0.90)
+vr1   src_r1   0  0.30
+vrx1  srcx_r1  0  0.90
 rr1   src_r1   in_r1   1k
 rrx1  srcx_r1  inx_r1  1k
 xr1   in_r1  inx_r1  top_r1  trk  vdda  0  sample_switch
 ir1   top_r1  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
-vr2   src_r2   0  pwl(0 0 10n 0.45)
-vrx2  srcx_r2  0  pwl(0 0 10n 0.75)
+vr2   src_r2   0  0.45
+vrx2  srcx_r2  0  0.75
 rr2   src_r2   in_r2   1k
 rrx2  srcx_r2  inx_r2  1k
 xr2   in_r2  inx_r2  top_r2  trk  vdda  0  sample_switch
 ir2   top_r2  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
-vr3   src_r3   0  pwl(0 0 10n 0.60)
-vrx3  srcx_r3  0  pwl(0 0 10n 0.60)
+vr3   src_r3   0  0.60
+vrx3  srcx_r3  0  0.60
 rr3   src_r3   in_r3   1k
 rrx3  srcx_r3  inx_r3  1k
 xr3   in_r3  inx_r3  top_r3  trk  vdda  0  sample_switch
 ir3   top_r3  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
-vr4   src_r4   0  pwl(0 0 10n 0.75)
-vrx4  srcx_r4  0  pwl(0 0 10n 0.45)
+vr4   src_r4   0  0.75
+vrx4  srcx_r4  0  0.45
 rr4   src_r4   in_r4   1k
 rrx4  srcx_r4  inx_r4  1k
 xr4   in_r4  inx_r4  top_r4  trk  vdda  0  sample_switch
 ir4   top_r4  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
-vr5   src_r5   0  pwl(0 0 10n 0.90)
-vrx5  srcx_r5  0  pwl(0 0 10n 0.30)
+vr5   src_r5   0  0.90
+vrx5  srcx_r5  0  0.30
 rr5   src_r5   in_r5   1k
 rrx5  srcx_r5  inx_r5  1k
 xr5   in_r5  inx_r5  top_r5  trk  vdda  0  sample_switch
 ir5   top_r5  0  pwl(0 0 1300n 0 1301n 20u 1516n 20u 1517n 0)
-vr6   src_r6   0  pwl(0 0 10n 1.05)
-vrx6  srcx_r6  0  pwl(0 0 10n 0.15)
+vr6   src_r6   0  1.05
+vrx6  srcx_r6  0  0.15
 rr6   src_r6   in_r6   1k
 rrx6  srcx_r6  inx_r6  1k
 xr6   in_r6  inx_r6  top_r6  trk  vdda  0  sample_switch
