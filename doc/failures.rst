@@ -557,6 +557,13 @@ that showed them.
      - A 10 ns step limit in the decision decks, and the 30 fF back in the
        droop deck. The three corners then ran every sample through
        (``signoff sim`` of the model bench at each corner)
+   * - In the CI run of commit 708a196 the agreement bench's fast decision
+       deck at ss_cold stopped with "timestep too small" under the 10 ns
+       limit, though every model run went through
+     - The decision decks' input steps are sensitive to the step limit: the
+       same deck ran through with 20 ns and 5 ns
+     - A 5 ns step limit. All 29 decision decks of that run's model and
+       agreement folders ran through with it by hand
    * - The leaf switch deck's operating point converges only through
        ngspice's transient fallback, because its on-resistance sources stand
        at 0.15 to 1.05 V while every supply starts at 0 V. Ramping them with

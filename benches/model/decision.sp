@@ -49,10 +49,10 @@ rclkc clkc_src clkc 50
 .csparam decisions  = {decisions}
 .csparam window_decision = {window_decision}
 
-* A 20 ns step limit let the slow deck stop with "timestep too small" at
-* ss_cold in one mismatch sample, so the limit is 10 ns.
+* With a 20 ns or a 10 ns step limit single runs at ss_cold and ff_hot
+* stopped with "timestep too small" at an input step, so the limit is 5 ns.
 .option method=gear reltol=1e-4 klu
-.tran 1n {start + (decisions + 3) * period} 0 10n
+.tran 1n {start + (decisions + 3) * period} 0 5n
 .save v(clkc) v(outp) v(outn) v(xdut.latch_tail) v(xdut.latch_p) v(xdut.latch_n)
 
 .control
