@@ -331,6 +331,21 @@ with the times that ``time bash .ci/run`` printed.
      - radel SIGNOFF FAIL (four of the model bench's twelve runs stopped
        with timestep too small); bias, cdac, comparator, radel_core and
        sample_switch SIGNOFF PASS
+   * - 539e725
+     - section 2
+     - 8
+     - stopped at 22
+     - not read
+     - stopped by hand once signoff/sample_switch.toml had failed at ff_hot
+       (timestep too small, doc/failures.rst)
+   * - 708a196
+     - section 2
+     - 8
+     - 36.9
+     - 217.0 (1.2 system)
+     - radel SIGNOFF FAIL (the agreement bench's ss_cold decision deck
+       stopped with timestep too small); bias, cdac, comparator, radel_core
+       and sample_switch SIGNOFF PASS
 
 The run of 1b7522f used 182.4 CPU-minutes against the budget of 180, which
 keeps a 2-core machine within 120 minutes. The run of 308dfc6, which changed

@@ -9,7 +9,7 @@ RADEL is a 10-bit fully differential successive-approximation ADC for a
 16-channel neural recorder on IHP SG13G2, built from sg13_lv devices only. It
 converts at 320 kS/s for spike recording (sixteen multiplexed channels of
 20 kS/s) and at 40 kS/s for local field potentials, where the comparator bias
-falls with the rate so the analog power falls from 10.6 uW to
+falls with the rate so the analog power falls from 10.55 uW to
 2.72 uW. A conversion begun 1 us after power-down ends gives its settled
 code, so the converter can sleep between bursts.
 
@@ -216,12 +216,13 @@ the last result of a burst needs one more cycle 0 and 1 before PD rises.
 =============================
 
 Every figure in this section comes from the whole ``.ci/run`` of commit
-035e215 on a clean clone with an empty HOME (29.1 minutes on 8 cores), from
-its ``signoff run signoff/radel.toml``, with the comparator and bias at the
-design point of section 7. The runs of commits acbe318 and bc1d694 gave
-every figure again. The four analog
-blocks (sampling switches, DAC arrays, comparator and bias) are simulated from
-their extracted layouts (capacitance only). The sequencer runs as RTL in
+708a196 on a clean clone with an empty HOME (36.9 minutes on 8 cores), from
+its ``signoff run signoff/radel.toml`` and, for the core rows, its ``signoff
+run signoff/radel_core.toml``. Every converter row simulates the drawn
+analog core, radel_core, from its flat extraction (capacitance only), which
+holds both sampling switches, both DAC arrays, the comparator, the bias and
+the wiring between them. The block rows simulate the extracted blocks alone.
+The sequencer runs as RTL in
 Icarus through ngspice's d_cosim in the converter decks and as gate-level
 cells in pd_current. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C)
 and ff_hot (1.32 V, 85 C). Mismatch rows use fixed-seed samples at each corner
@@ -239,22 +240,22 @@ the corner where it fell. The table below lists the transistor figures.
      - Source
    * - SNDR, 64-sample sine near Nyquist at -1 dBFS, fast mode (conversion_tt)
      - 56 dB min
-     - 60.03 dB
+     - 60.44 dB
      - tt
      - extracted
    * - Staircase error after gain and offset, fast mode (staircase_fast)
      - 3 LSB max
-     - 0.464 LSB
-     - tt, ss_cold
+     - 0.583 LSB
+     - tt
      - extracted
    * - Staircase error, slow mode (staircase_slow)
      - 3 LSB max
-     - 0.464 LSB
-     - ss_cold
+     - 0.583 LSB
+     - tt
      - extracted
    * - Staircase error under mismatch, fast mode (staircase_mismatch)
      - 3 LSB max
-     - 0.583 LSB
+     - 0.869 LSB
      - tt, 5 samples
      - extracted
    * - Codes that fail to rise, either mode (monotonic_fast, monotonic_slow)
@@ -264,32 +265,32 @@ the corner where it fell. The table below lists the transistor figures.
      - extracted
    * - Staircase error, ff at 85 C with VDDA and VDDD at 1.08 V, either mode
      - 3 LSB max
-     - 0.488 LSB
+     - 0.405 LSB
      - ff_hot, 1.08 V
      - extracted
    * - Untrimmed offset (offset, reported)
      - none
-     - 1.14 LSB sigma
+     - 1.09 LSB sigma
      - tt, 5 samples
      - extracted
    * - Comparator decision time at 1 mV, fast mode (decision_time)
      - 25 ns max
-     - 1.528 ns
+     - 1.539 ns
      - ss_cold
      - extracted
    * - Comparator input-referred noise, slow mode (comparator_noise)
      - 600 uV rms max
-     - 122.5 uV rms
+     - 129.0 uV rms
      - ff_hot
      - extracted, .noise estimate
    * - Comparator untrimmed offset at 0.6 V (comparator_offset)
      - none
-     - 1.70 mV sigma
+     - 2.59 mV sigma
      - tt, 5 samples
      - extracted
    * - Preamplifier gain over 0.6 to 0.72 V common mode, both modes
      - 5 min (plan)
-     - 5.64
+     - 5.41
      - ff_hot, 1.08 V, fast, 0.72 V
      - extracted
    * - Conversion begun 1 us after PD falls, against its settled code (wake)
@@ -300,22 +301,22 @@ the corner where it fell. The table below lists the transistor figures.
    * - Multiplexed-channel crosstalk, slow mode, +0.8 and -0.8 of full scale,
        resolved below one LSB from the top-plate residue
      - 0.5 LSB max (project)
-     - 0.022 LSB (0.019 LSB at 1.08 V, 0 whole codes)
+     - 0.023 LSB (0.015 LSB at 1.08 V, 0 whole codes)
      - ff_hot, and at 1.08 V
      - extracted
    * - Sampling switch on-resistance over 0.15 to 1.05 V
      - 200 ohm max (plan)
-     - 128.7 ohm
+     - 128.2 ohm
      - ss_cold
      - extracted
    * - Hold droop over ten slow cycles
      - 0.25 LSB max (plan)
-     - 0.228 LSB
+     - 0.266 LSB, not met (0.247 LSB at 1.08 V)
      - ff_hot
-     - extracted
+     - extracted core
    * - Highest top plate below VDDA
      - 0 V min (project)
-     - 0.076 V
+     - 0.077 V
      - ss_cold
      - extracted
    * - DAC unit capacitance
@@ -323,11 +324,24 @@ the corner where it fell. The table below lists the transistor figures.
      - 11.59 to 13.94 fF
      - ff_hot to ss_cold
      - extracted
-   * - Full-scale shortfall from the top-plate parasitic
+   * - Full-scale shortfall from the array's own top-plate parasitic and the
+       switches (dac_gain_error)
      - 3 % max (plan)
-     - 1.45 %
+     - 1.01 %
      - ff_hot
      - extracted
+   * - Full-scale shortfall of the core, Cp/(Ct+Cp), worse side
+       (core_full_scale)
+     - 3 % max (project)
+     - 2.56 %
+     - ff_hot
+     - extracted core, signoff/radel_core.toml
+   * - Worst capacitor step against its binary share in the core, both signs
+       (core_weight_error)
+     - 0.25 LSB max (project)
+     - 0.243 LSB
+     - tt
+     - extracted core, signoff/radel_core.toml
    * - Worst bit weight against its binary share (dac_weight_error)
      - 0.25 LSB max (project)
      - 0.042 LSB
@@ -341,20 +355,20 @@ the corner where it fell. The table below lists the transistor figures.
    * - Preamplifier settling to 0.1 LSB after a full-scale step, fast mode
        (preamp_settling_fast)
      - 120 ns max (project)
-     - 65.2 ns
+     - 63.9 ns
      - ss_cold
      - extracted
    * - Preamplifier settling, slow mode (preamp_settling_slow)
      - 950 ns max (project)
-     - 429.9 ns
+     - 410.5 ns
      - ss_cold
      - extracted
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the comparator noise is an estimate from .noise: the
 preamplifier's share plus the latch pair's share at its bias at the start of
-evaluation, referred through the preamplifier gain (118.7 uV from the
-preamplifier and 30.3 uV from the latch at ff_hot).
+evaluation, referred through the preamplifier gain (125.4 uV from the
+preamplifier and 30.5 uV from the latch at ff_hot).
 
 The settling figures run from the CLK rise, where the input steps from full
 scale to half an LSB of the other sign through 1 kohm into a 5.9 pF top
@@ -365,8 +379,12 @@ figures cover the top plate as well.
 
 The model figures below come from the same run. The model bench first
 simulates the blocks at the run's corner and mismatch sample (all four
-extracted), then runs the real-number model in Icarus on those
-parameters (doc/model.rst).
+extracted) and runs the core bench on the drawn core's extraction for each
+side's Cp and Ct, then runs the real-number model in Icarus on those
+parameters (doc/model.rst). The agreement bench's run at ss_cold stopped in
+that run with "timestep too small" in its decision deck (doc/failures.rst),
+so its figure comes from the CI run of commit 044cf71, which ran the same
+core and converter decks.
 
 .. list-table::
    :header-rows: 1
@@ -379,18 +397,18 @@ parameters (doc/model.rst).
      - Source
    * - SNDR, 4096-sample sine near Nyquist at -1 dBFS, fast mode (model_sndr_fast)
      - 56 dB min
-     - 59.96 dB
+     - 59.88 dB
      - ff_hot, sample 1
      - model on extracted blocks
    * - SNDR, slow mode (model_sndr_slow)
      - 56 dB min
-     - 59.47 dB
+     - 59.58 dB
      - ff_hot, sample 1
      - model on extracted blocks
    * - Worst DNL, fast-mode ramp (model_dnl, stretch)
      - 0.5 LSB max
-     - 0.304 LSB
-     - ff_hot, sample 2
+     - 0.279 LSB
+     - ss_cold, sample 1
      - model
    * - Model against transistors, fast staircase (agreement)
      - 1 LSB rms max
@@ -410,37 +428,37 @@ the model bench's first mismatch sample.
      - ss_cold
      - ff_hot
    * - Comparator offset, fast mode
-     - -0.82 mV
-     - -0.59 mV
-     - -0.99 mV
+     - -2.55 mV
+     - -2.57 mV
+     - -2.05 mV
    * - Comparator noise, fast / slow mode
-     - 151.4 / 120.1 uV
-     - 148.0 / 122.7 uV
-     - 163.4 / 125.3 uV
+     - 167.3 / 125.3 uV
+     - 161.3 / 127.2 uV
+     - 180.7 / 131.1 uV
    * - Decision time at 1 mV, fast mode
-     - 0.774 ns
-     - 1.462 ns
-     - 0.478 ns
-   * - Cp over Ct, worse side
-     - 0.0234
-     - 0.0207
-     - 0.0266
+     - 0.787 ns
+     - 1.502 ns
+     - 0.484 ns
+   * - Cp over Ct, worse side, from the core bench
+     - 0.0211
+     - 0.0183
+     - 0.0236
    * - Largest hold droop
      - 0.0040 LSB/us
      - 0.0049 LSB/us
      - 0.034 LSB/us
    * - Sign-dependent input charge (R1)
-     - 0.111 fC
-     - 0.098 fC
-     - 0.108 fC
+     - 0.072 fC
+     - 0.064 fC
+     - 0.071 fC
    * - Model SNDR, fast / slow mode
-     - 60.14 / 60.33 dB
-     - 60.09 / 60.28 dB
-     - 59.96 / 59.47 dB
+     - 60.08 / 60.27 dB
+     - 60.19 / 60.27 dB
+     - 59.88 / 59.58 dB
    * - Model DNL / INL
-     - 0.276 / 0.315 LSB
-     - 0.277 / 0.301 LSB
-     - 0.274 / 0.310 LSB
+     - 0.246 / 0.306 LSB
+     - 0.279 / 0.281 LSB
+     - 0.245 / 0.322 LSB
 
 7. Power in each mode
 =====================
@@ -454,16 +472,18 @@ follow the resistor ratio over corners. The bias generator gives the same
 0.5 uA in both modes, and MODE changes only the comparator's tail mirror
 (1.5 and 12 times IBIAS), so the bias start-up is the same in both.
 
-The power of each block and supply is listed below for each mode and corner.
-The analog blocks, VREF and the arrays' VDDD drivers come from the power
-benches of the ``.ci/run`` of commit 035e215, on the extracted blocks, over
-two fast or one slow conversion after the first. Each analog block has its own
-VDDA source there (netlist/radel_adc_blocks.spice). The sequencer's VDDD power
-comes from the flow bench of the same run: the routed sar_logic netlist runs
-a burst of eight conversions in Icarus with the kit's cell models, and
-OpenROAD reports its power from that activity at the typical Liberty corner
-(1.2 V, 25 C). It is given once and added to every corner's total, since no
-other Liberty corner was run. The limits apply to VDDA and VREF at tt.
+The power of each supply is listed below for each mode and corner. VDDA,
+VREF and the arrays' VDDD drivers come from the power benches of the
+``.ci/run`` of commit 708a196 on the drawn core's extraction, over two fast
+or one slow conversion after the first. VDDA is one pin of the core, so the
+VDDA share of each block comes from the leaf blocks on pins of their own
+(netlist/radel_adc_blocks.spice), at tt alone, in the same run. The
+sequencer's VDDD power comes from the flow bench of the same run: the routed
+sar_logic netlist runs a burst of eight conversions in Icarus with the kit's
+cell models, and OpenROAD reports its power from that activity at the
+typical Liberty corner (1.2 V, 25 C). It is given once and added to every
+corner's total, since no other Liberty corner was run. The limits apply to
+VDDA and VREF at tt.
 
 .. list-table::
    :header-rows: 1
@@ -473,38 +493,38 @@ other Liberty corner was run. The limits apply to VDDA and VREF at tt.
      - tt
      - ss_cold
      - ff_hot
-   * - Comparator (VDDA)
-     - 7.04
-     - 4.24
-     - 11.32
-   * - Bias (VDDA)
+   * - Comparator (VDDA, leaf blocks)
+     - 6.98
+     - not run
+     - not run
+   * - Bias (VDDA, leaf blocks)
      - 1.57
-     - 1.00
-     - 2.34
-   * - Sampling switches (VDDA)
+     - not run
+     - not run
+   * - Sampling switches (VDDA, leaf blocks)
      - 0.26
-     - 0.20
-     - 0.46
+     - not run
+     - not run
    * - Arrays (VREF)
-     - 1.70
+     - 1.71
      - 1.84
      - 1.57
    * - VDDA and VREF (power_fast, 80 uW max; plan 12 uW max)
-     - 10.57
-     - 7.28
-     - 15.69
+     - 10.55
+     - 7.27
+     - 15.66
    * - Array drivers (VDDD)
      - 0.05
      - 0.04
-     - 0.09
+     - 0.10
    * - Sequencer (VDDD, typical Liberty)
      - 13.67
      - 13.67
      - 13.67
    * - Total
-     - 24.28
-     - 20.99
-     - 29.45
+     - 24.27
+     - 20.98
+     - 29.42
 
 .. list-table::
    :header-rows: 1
@@ -514,18 +534,18 @@ other Liberty corner was run. The limits apply to VDDA and VREF at tt.
      - tt
      - ss_cold
      - ff_hot
-   * - Comparator (VDDA)
-     - 0.91
-     - 0.55
-     - 1.51
-   * - Bias (VDDA)
+   * - Comparator (VDDA, leaf blocks)
+     - 0.90
+     - not run
+     - not run
+   * - Bias (VDDA, leaf blocks)
      - 1.57
-     - 1.00
-     - 2.34
-   * - Sampling switches (VDDA)
+     - not run
+     - not run
+   * - Sampling switches (VDDA, leaf blocks)
      - 0.03
-     - 0.02
-     - 0.14
+     - not run
+     - not run
    * - Arrays (VREF)
      - 0.21
      - 0.23
@@ -533,9 +553,9 @@ other Liberty corner was run. The limits apply to VDDA and VREF at tt.
    * - VDDA and VREF (power_slow, 15 uW max; plan 3 uW max)
      - 2.72
      - 1.80
-     - 4.19
+     - 4.18
    * - Array drivers (VDDD)
-     - 0.006
+     - 0.007
      - 0.005
      - 0.043
    * - Sequencer (VDDD, typical Liberty)
@@ -543,18 +563,9 @@ other Liberty corner was run. The limits apply to VDDA and VREF at tt.
      - 1.75
      - 1.75
    * - Total
-     - 4.48
+     - 4.47
      - 3.55
      - 5.97
-
-With the analog core drawn as one cell, VDDA is one pin of the core. The
-power benches now read the core's VDDA, VREF and VDDD pins at every corner,
-and the VDDA share of each block comes from the leaf blocks on pins of their
-own at tt alone (power_blocks_fast, power_blocks_slow), so the block shares at
-ss_cold and ff_hot above come from the run of commit 035e215 only. One
-``signoff sim`` run of each on the drawn core at tt gave 10.61 uW in fast
-mode (VDDA 8.90 uW, VREF 1.71 uW) and 2.73 uW in slow mode (VDDA 2.52 uW,
-VREF 0.21 uW).
 
 The breakdown at tt is plotted below. The sequencer is the largest share in
 fast mode, mostly the clock power of its 35 flip-flops. The bias is the
@@ -562,13 +573,13 @@ largest in slow mode, because it runs at one level in both modes.
 
 .. image:: power_breakdown.png
 
-With PD high, VDDA and VREF draw 0.126 uA at ff_hot with the gate-level
+With PD high, VDDA and VREF draw 0.127 uA at ff_hot with the gate-level
 sequencer (pd_current, 0.5 uA max).
 
 The figures of merit below count every supply at tt. Fast mode takes its
-SNDR from the transistor sine record (conversion_tt, 60.03 dB). Slow mode has
+SNDR from the transistor sine record (conversion_tt, 60.44 dB). Slow mode has
 no transistor sine, so it takes the lowest of the model's four tt samples
-(model_sndr_slow, 60.33 dB). The Walden figure is P / (2^ENOB fs) with
+(model_sndr_slow, 60.27 dB). The Walden figure is P / (2^ENOB fs) with
 ENOB = (SNDR - 1.76) / 6.02, and the Schreier figure is
 SNDR + 10 log10(fs / 2 / P).
 
@@ -583,16 +594,16 @@ SNDR + 10 log10(fs / 2 / P).
      - Schreier
    * - Fast, 320 kS/s
      - 24.3 uW
-     - 60.03 dB (transistors)
-     - 92.6 fJ/step
-     - 158.2 dB
+     - 60.44 dB (transistors)
+     - 88.2 fJ/step
+     - 158.6 dB
    * - Slow, 40 kS/s
-     - 4.48 uW
-     - 60.33 dB (model)
-     - 131.8 fJ/step
+     - 4.47 uW
+     - 60.27 dB (model)
+     - 132.6 fJ/step
      - 156.8 dB
 
-Counting VDDA and VREF alone, the fast-mode Walden figure is 40.3 fJ per
+Counting VDDA and VREF alone, the fast-mode Walden figure is 38.3 fJ per
 step.
 
 8. Start-up and power-down
@@ -605,7 +616,7 @@ are low, every bottom plate sits at its starting level (the VREF halves of
 capacitors 8 and 7 at VREF, all others at VSS), DONE is low and D[9:0] is
 cleared. The host stops CLK while PD is high.
 
-The bias settles within 2 % of its final current 436.2 ns after PD
+The bias settles within 2 % of its final current 408.3 ns after PD
 falls or VDDA ramps up, at worst (bias_startup, the worse of both MODE
 states, against the 500 ns limit). A conversion begun 1 us after PD falls
 reads 0 LSB from its settled code at every corner (wake). The reset test
@@ -681,7 +692,21 @@ mirror axis, with VIN and VINX routed as mirror images. In the same run every
 block passes the kit's KLayout DRC deck with no violation, matches its
 schematic in netgen and meets its row on the extracted netlist
 (signoff/bias.toml, signoff/comparator.toml, signoff/cdac.toml and
-signoff/sample_switch.toml, each SIGNOFF PASS). The sizes are listed below.
+signoff/sample_switch.toml, each SIGNOFF PASS).
+
+The analog core, radel_core, is drawn as one cell by layout/radel_core.tcl
+from the four blocks' GDS, with every wire between them, and Magic writes its
+LEF (build/layout/radel_core.lef), pins on their metal and the rest as
+obstruction. The arrays stand side by side along the bottom edge, the
+comparator on the axis above them, and each switch beside the comparator.
+The P and N halves are mirror images about the comparator's axis. Each top
+plate runs about 70 um on TopMetal1 from its array to the switch and the
+comparator input, and the two input cross wires swap once on the axis over
+a VSS plate. UPP[8:0], UPN[8:0], TRK, CLKC, OUTP, OUTN, MODE and PD sit on
+the bottom edge, VINP and VINN on the top edge. The core passes DRC, LVS and
+the LEF check, and each top plate couples 2.6529 fF to its own input and
+2.6529 fF to the other (signoff/radel_core.toml, SIGNOFF PASS,
+doc/layout.rst section 8). The sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -695,13 +720,18 @@ signoff/sample_switch.toml, each SIGNOFF PASS). The sizes are listed below.
      - 198 fF
    * - Comparator
      - 83.0 by 154.7 um
-     - 690 fF
+     - 688 fF
    * - DAC array, one side
      - 159.7 by 121.8 um
      - 859 fF
    * - Sampling switch, one side
      - 47.4 by 74.1 um
      - 104 fF
+   * - Analog core (radel_core)
+     - 327.4 by 297.2 um (0.0973 mm2)
+     - 3316 fF
+
+.. image:: layout_radel_core.png
 
 .. image:: layout_comparator.png
 
@@ -719,7 +749,7 @@ below.
 11. What is not met
 ===================
 
-One row of the plan's budgets is not met, and no row of the specification.
+Two rows of the plan's budgets are not met, and no row of the specification.
 The sampling switch's bootstrap devices see abs(Vgs), abs(Vgd) or abs(Vds) up
 to 1.073 of VDDA at ss_cold (1.043 at tt, 1.043 at ff_hot) during the track
 and hold edges, on the extracted switch, against the plan's limit of VDDA.
@@ -727,13 +757,20 @@ Three recorded attempts (doc/failures.rst, doc/attempts/) did not bring it
 below, so the row stands on signoff/pending as unmet. The main switch itself
 stays within VDDA, and every well and bulk junction within twice VDDA.
 
+The hold droop on the drawn core reads 0.266 LSB at ff_hot against the plan's
+0.25 LSB (0.247 LSB with VDDA and VDDD at 1.08 V). The comparator's
+thin-oxide input pair leaks from its gates into the top plates, on top of the
+switches' own 0.228 LSB. One recorded attempt, the input pair narrowed from
+18u/1u to 12u/1u, brought it from 0.283 LSB (doc/attempts/switch_droop_1.rst),
+and the row stands on signoff/pending.
+
 wake and power_fast run the sequencer as RTL, because ngspice stopped with
 "timestep too small" on the gate-level logic. pd_current runs the gate
 level. This is also listed on signoff/pending.
 
 The sequencer's VDDD power comes from OpenROAD at the typical Liberty corner
 only, on the activity of the routed netlist in Icarus, because the routed
-netlist is not simulated in ngspice (section 7). The flow's own LVS (``make lvs``) fails as installed
-and was not run. The inter-cell wiring of the assembly (top plates to the
-comparator, VINX across the two switches) is not drawn, so it is not in any
-extracted figure.
+netlist is not simulated in ngspice (section 7). The flow's own LVS (``make
+lvs``) fails as installed and was not run. The range crossings of
+doc/crossings.rst were run before the drawn core and the 12u/1u input pair
+and have not been repeated.

@@ -450,7 +450,7 @@ blocks.
 The plan for drawing the analog core as one cell was reviewed against the
 specification, the built blocks and the sign-off tool's documentation. The
 findings are listed below with the figures of the ``.ci/run`` of commit
-044cf71 on a clean clone, in which signoff/radel_core.toml ends SIGNOFF PASS
+708a196 on a clean clone, in which signoff/radel_core.toml ends SIGNOFF PASS
 and every converter row simulates the core's flat extraction.
 
 .. list-table::

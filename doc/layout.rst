@@ -463,7 +463,7 @@ as obstruction.
 -----------
 
 The figures below come from ``signoff run signoff/radel_core.toml`` in the
-``.ci/run`` of commit 044cf71 on a clean clone, in which the lock, drc, lvs,
+``.ci/run`` of commit 708a196 on a clean clone, in which the lock, drc, lvs,
 pex, lef, spec and faults checks pass and the run ends SIGNOFF PASS. The
 configuration lists the four blocks for their subcircuits, and the core
 hides their own layouts. The blocks pass the kit's deck and LVS

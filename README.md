@@ -43,39 +43,40 @@ The blocks are listed below.
 
 ## 2. Results
 
-Every figure below comes from the whole `.ci/run` of commit 035e215 on a
-clean clone with an empty HOME (29.1 minutes on 8 cores with eight jobs),
-from its `signoff run signoff/radel.toml`. The four analog blocks (sampling
-switches, DAC arrays, comparator and bias) are simulated from their extracted
-layouts (capacitance only) in every row that holds them. The worst value over
-the corners that a row names is given, with the corner where it fell. The
-corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V,
-85 C), with five mismatch samples where a row asks for them. This run is the
-first with the comparator and bias at the power-cut design point of
-doc/design_review.rst (T1 to T3). The same runs of commits acbe318 and
-bc1d694, which changed only how the settling and flow scripts read their
-files, a plot, the crossings target and documents, gave every figure again.
+Every figure below comes from the whole `.ci/run` of commit 708a196 on a
+clean clone with an empty HOME (36.9 minutes on 8 cores with eight jobs),
+from its `signoff run signoff/radel.toml`. Every converter row simulates the
+drawn analog core, radel_core, from its flat extraction (capacitance only),
+which holds both sampling switches, both DAC arrays, the comparator, the bias
+and the wiring between them. The block rows simulate the extracted blocks
+alone. The worst value over the corners that a row names is given, with the
+corner where it fell. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+-20 C) and ff_hot (1.32 V, 85 C), with five mismatch samples where a row asks
+for them. The agreement bench's ss_cold run stopped in that run with
+"timestep too small" in a decision deck, so its figure comes from the run of
+commit 044cf71 with the same decks. This run is the first with the drawn core and with the
+comparator's 12u/1u input pair (doc/design_review.rst, U1 to U5).
 
 | Row                | Limit        | Worst figure | Where         | Source    |
 |--------------------|--------------|--------------|---------------|-----------|
-| conversion_tt      | 56 dB min    | 60.03 dB     | tt            | extracted |
-| staircase_fast     | 3 LSB max    | 0.464 LSB    | tt, ss_cold   | extracted |
-| staircase_slow     | 3 LSB max    | 0.464 LSB    | ss_cold       | extracted |
-| staircase_mismatch | 3 LSB max    | 0.583 LSB    | tt, 5 samples | extracted |
-| monotonic_fast     | 0 max        | 0            | every corner  | extracted |
-| monotonic_slow     | 0 max        | 0            | every corner  | extracted |
-| decision_time      | 25 ns max    | 1.528 ns     | ss_cold       | extracted |
-| comparator_noise   | 600 uV max   | 122.5 uV     | ff_hot        | extracted, .noise estimate |
-| wake               | 3 LSB max    | 0 LSB        | every corner  | extracted |
-| power_fast         | 80 uW max    | 10.57 uW     | tt            | extracted |
-| pd_current         | 0.5 uA max   | 0.126 uA     | ff_hot        | extracted |
-| bias_startup       | 500 ns max   | 436.2 ns     | ss_cold       | extracted |
-| power_slow (stretch) | 15 uW max  | 2.72 uW      | tt            | extracted |
-| offset (reported)  | none         | 1.14 LSB sigma | tt, 5 samples | extracted |
-| model_sndr_fast    | 56 dB min    | 59.96 dB     | ff_hot, 4 samples a corner | model on extracted block runs |
-| model_sndr_slow    | 56 dB min    | 59.47 dB     | ff_hot, 4 samples a corner | model on extracted block runs |
-| model_dnl (stretch) | 0.5 LSB max | 0.304 LSB    | ff_hot, 4 samples a corner | model on extracted block runs |
-| agreement          | 1 LSB rms max | 0.79 LSB rms | ss_cold      | model against extracted |
+| conversion_tt      | 56 dB min    | 60.44 dB     | tt            | extracted core |
+| staircase_fast     | 3 LSB max    | 0.583 LSB    | tt            | extracted core |
+| staircase_slow     | 3 LSB max    | 0.583 LSB    | tt            | extracted core |
+| staircase_mismatch | 3 LSB max    | 0.869 LSB    | tt, 5 samples | extracted core |
+| monotonic_fast     | 0 max        | 0            | every corner  | extracted core |
+| monotonic_slow     | 0 max        | 0            | every corner  | extracted core |
+| decision_time      | 25 ns max    | 1.539 ns     | ss_cold       | extracted comparator |
+| comparator_noise   | 600 uV max   | 129.0 uV     | ff_hot        | extracted comparator, .noise estimate |
+| wake               | 3 LSB max    | 0 LSB        | every corner  | extracted core |
+| power_fast         | 80 uW max    | 10.55 uW     | tt            | extracted core |
+| pd_current         | 0.5 uA max   | 0.127 uA     | ff_hot        | extracted core |
+| bias_startup       | 500 ns max   | 408.3 ns     | ss_cold       | extracted bias and comparator |
+| power_slow (stretch) | 15 uW max  | 2.72 uW      | tt            | extracted core |
+| offset (reported)  | none         | 1.09 LSB sigma | tt, 5 samples | extracted core |
+| model_sndr_fast    | 56 dB min    | 59.88 dB     | ff_hot, 4 samples a corner | model on extracted block runs |
+| model_sndr_slow    | 56 dB min    | 59.58 dB     | ff_hot, 4 samples a corner | model on extracted block runs |
+| model_dnl (stretch) | 0.5 LSB max | 0.279 LSB    | ss_cold, 4 samples a corner | model on extracted block runs |
+| agreement          | 1 LSB rms max | 0.79 LSB rms | ss_cold, run of 044cf71 | model against extracted core |
 | logic_bench        | 0 max        | 0            | RTL around the model | Icarus |
 | logic_reset        | 0 max        | 0            | RTL          | Icarus |
 | flow_violations    | 0 max        | 0            | stock OpenROAD flow | routed sar_logic, 211 cells |
@@ -87,112 +88,92 @@ with VDDA and VDDD at 1.08 V, the preamplifier gain and settling, the
 top-plate headroom, the multiplexed-channel crosstalk, the tail-enable delay,
 the plan's power, switch and DAC budgets, and the power of each block and of
 the sequencer, reported without a limit. Their figures from the same run are
-given below.
+given below. The switch and droop rows run on the extracted core, on-resistance
+and device voltages on the extracted switch pairs.
 
 | Row                       | Limit        | Worst figure | Where             |
 |---------------------------|--------------|--------------|-------------------|
-| staircase_fast_low_supply | 3 LSB max    | 0.393 LSB    | ff_hot, 1.08 V    |
-| staircase_slow_low_supply | 3 LSB max    | 0.488 LSB    | ff_hot, 1.08 V    |
+| staircase_fast_low_supply | 3 LSB max    | 0.405 LSB    | ff_hot, 1.08 V    |
+| staircase_slow_low_supply | 3 LSB max    | 0.405 LSB    | ff_hot, 1.08 V    |
 | monotonic (both, low supply) | 0 max     | 0            | ff_hot, 1.08 V    |
-| preamp_gain (four rows)   | 5 min        | 5.96         | ss_cold, fast, 0.6 V |
-| preamp_gain, low supply   | 5 min        | 5.64         | ff_hot, 1.08 V, fast, 0.72 V |
-| preamp_settling_fast      | 120 ns max   | 65.2 ns      | ss_cold           |
-| preamp_settling_slow      | 950 ns max   | 429.9 ns     | ss_cold           |
-| power_fast_budget         | 12 uW max    | 10.57 uW     | tt                |
+| preamp_gain (four rows)   | 5 min        | 5.64         | ss_cold, fast, 0.6 V |
+| preamp_gain, low supply   | 5 min        | 5.41         | ff_hot, 1.08 V, fast, 0.72 V |
+| preamp_settling_fast      | 120 ns max   | 63.9 ns      | ss_cold           |
+| preamp_settling_slow      | 950 ns max   | 410.5 ns     | ss_cold           |
+| power_fast_budget         | 12 uW max    | 10.55 uW     | tt                |
 | power_slow_budget         | 3 uW max     | 2.72 uW      | tt                |
-| top_plate_headroom        | 0 V min      | 0.076 V      | ss_cold           |
+| top_plate_headroom        | 0 V min      | 0.077 V      | ss_cold           |
 | tail_delay                | 0 ns min     | 8.57 ns      | ff_hot            |
-| crosstalk_ff_hot          | 0.5 LSB max  | 0.022 LSB    | ff_hot            |
-| crosstalk_ff_hot_low_supply | 0.5 LSB max | 0.019 LSB   | ff_hot, 1.08 V    |
-| switch_ron                | 200 ohm max  | 128.7 ohm    | ss_cold           |
-| switch_ron_spread         | 50 ohm max   | 42.3 ohm     | ss_cold           |
+| crosstalk_ff_hot          | 0.5 LSB max  | 0.023 LSB    | ff_hot            |
+| crosstalk_ff_hot_low_supply | 0.5 LSB max | 0.015 LSB   | ff_hot, 1.08 V    |
+| switch_ron                | 200 ohm max  | 128.2 ohm    | ss_cold           |
+| switch_ron_spread         | 50 ohm max   | 41.8 ohm     | ss_cold           |
 | switch_track              | 0.25 LSB max | 0.005 LSB    | ff_hot            |
-| switch_droop              | 0.25 LSB max | 0.228 LSB    | ff_hot            |
+| switch_droop              | 0.25 LSB max | 0.266 LSB    | ff_hot, not met   |
+| switch_droop_low_supply   | 0.25 LSB max | 0.247 LSB    | ff_hot, 1.08 V    |
 | switch_device_voltage     | 1 max (of VDDA) | 1.073     | ss_cold, not met  |
-| switch_junction_voltage   | 1 max (of 2 VDDA) | 0.985   | ss_cold           |
+| switch_junction_voltage   | 1 max (of 2 VDDA) | 0.986   | ss_cold           |
 | dac_unit                  | 10 to 14 fF  | 11.59 to 13.94 fF | ff_hot, ss_cold |
 | dac_ct                    | 8 pF max     | 7.10 pF      | ss_cold           |
-| dac_gain_error            | 3 % max      | 1.45 %       | ff_hot            |
-| dac_tau                   | 3 ns max     | 1.79 ns      | ss_cold           |
+| dac_gain_error            | 3 % max      | 1.01 %       | ff_hot            |
+| dac_tau                   | 3 ns max     | 1.80 ns      | ss_cold           |
 | dac_leak                  | 0.3 uA max   | 0.0044 uA    | ff_hot            |
-| comparator_offset (reported) | none      | 1.70 mV sigma | tt, 5 samples    |
+| comparator_offset (reported) | none      | 2.59 mV sigma | tt, 5 samples    |
 | sequencer_power (reported) | none        | 13.67 uW fast, 1.75 uW slow | typical Liberty |
 
+The drawn core has a configuration of its own, signoff/radel_core.toml,
+whose rows run the core bench on the core's extraction at every corner
+(doc/layout.rst, section 8).
+
+| Row               | Limit        | Worst figure | Where   |
+|-------------------|--------------|--------------|---------|
+| core_weight_error | 0.25 LSB max | 0.243 LSB    | tt      |
+| core_full_scale   | 3 % max      | 2.56 %       | ff_hot  |
+| core_method_check | 3 % max      | 0.23 %       | tt      |
+
 With every supply counted (VDDA, VREF, the arrays' VDDD drivers and the
-sequencer), RADEL draws 24.3 uW at 320 kS/s and 4.5 uW at 40 kS/s at tt, a
-Walden figure of merit of 92.6 fJ per conversion step in fast mode, from the
-transistor sine (datasheet, section 7).
+sequencer), RADEL draws 24.3 uW at 320 kS/s and 4.47 uW at 40 kS/s at
+tt, a Walden figure of merit of 88.2 fJ per conversion step in fast mode,
+from the transistor sine (datasheet, section 7).
+
+switch_droop misses the plan's 0.25 LSB at ff_hot. The core adds the gate
+leakage of the comparator's thin-oxide input pair to the switches' own, which
+gave 0.228 LSB on the leaf pairs. Narrowing the pair from 18u/1u to 12u/1u
+brought the core from 0.283 to 0.266 LSB, and the row stands on
+signoff/pending. The droop runs with PD high, because the preamplifier's tail
+turning on after the hold begins takes a steered channel charge from one top
+plate, which the converter benches hold. On the flat core VDDA is one pin, so
+power_fast and power_slow read VDDA, VREF and the arrays' VDDD of the core at
+every corner, and the block shares come from the leaf blocks on pins of their
+own at tt (power_blocks_fast and power_blocks_slow).
 
 The crosstalk rows judge each channel's code resolved below one LSB from the
 top-plate residue after the last capacitor (crosstalk_fine_lsb), which shows
 a droop growing towards the limit. The whole-code difference, printed beside
 it as crosstalk_lsb, is 0 at both crossings.
 
-The comparator noise splits into 118.7 uV from the preamplifier and 30.3 uV
-from the latch at ff_hot (109.5 and 28.9 uV at tt). Each drawn block has a
+The comparator noise splits into 125.4 uV from the preamplifier and 30.5 uV
+from the latch at ff_hot (115.8 and 28.9 uV at tt). Each drawn block has a
 configuration of its own, which passes DRC, LVS and its row on the extracted
 netlist in the same run, with SIGNOFF PASS: signoff/bias.toml (bias_startup),
 signoff/comparator.toml (decision_time), signoff/cdac.toml (dac_weight_error,
-0.042 LSB at most against 0.25) and signoff/sample_switch.toml (switch_track,
-0.005 LSB at most against 0.25). The layouts are described in doc/layout.rst.
+0.042 LSB at most against 0.25), signoff/sample_switch.toml (switch_track)
+and signoff/radel_core.toml (DRC, LVS, its LEF, the core rows and its planted
+fault). The layouts are described in doc/layout.rst.
 The model bench simulates the blocks at each corner and mismatch sample
-before it runs the real-number model, and the agreement bench compares the
-model with the transistor fast staircase (doc/model.rst). All five planted
-faults are caught in the same run: the bias start-up injector and half of
-the DAC's capacitor 6 in circuits, a floating dummy gate in the bias layout,
-a unit of the DAC's capacitor 8 on capacitor 7's strap in the array layout,
-and the valid flag left out of the sequencer's reset. The datasheet is
-doc/datasheet.rst. The long decks run the RTL in Icarus through d_cosim, and
-pd_current runs the gate-level logic. Open items are listed in
-signoff/pending. Design failures and their fixes are in doc/failures.rst, the
-design-review table in doc/design_review.rst, range crossings in
-doc/crossings.rst and CPU times in doc/cpu_time.rst.
-
-### 2.1 Drawn analog core
-
-signoff/radel.toml lists radel_core with its layout, so every converter deck
-simulates the core's flat extraction, blocks and wiring together, and the
-decks read the top plates and switch gates by the names labelled in its top
-cell. The figures below come from one `signoff sim` run a bench and corner on
-the extracted core, and give the worst over the corners named. The whole CI
-run has not been repeated on the drawn core.
-
-| Row                       | Corner         | Drawn core    | CI run of bc1d694 |
-|---------------------------|----------------|---------------|-------------------|
-| conversion_tt             | tt             | 60.86 dB      | 60.03 dB          |
-| staircase_fast            | tt             | 0.488 LSB     | 0.464 LSB         |
-| staircase_fast            | ss_cold, ff_hot | 0.405 LSB    | 0.464 LSB         |
-| staircase_slow            | every corner   | 0.488 LSB     | 0.464 LSB         |
-| staircase_mismatch        | tt, 5 samples  | 0.488 LSB     | 0.583 LSB         |
-| offset (reported)         | tt, 5 samples  | 0.916 LSB sigma | 1.14 LSB sigma  |
-| staircase (both, low supply) | ff_hot, 1.08 V | 0.310 LSB  | 0.488 LSB         |
-| monotonic (all four)      | those runs     | 0             | 0                 |
-| top_plate_headroom        | ss_cold        | 0.077 V       | 0.076 V           |
-| wake                      | every corner   | 0 LSB         | 0 LSB             |
-| crosstalk_ff_hot          | ff_hot         | 0.019 LSB     | 0.022 LSB         |
-| crosstalk_ff_hot_low_supply | ff_hot, 1.08 V | 0.015 LSB   | 0.019 LSB         |
-| power_fast                | tt             | 10.61 uW      | 10.57 uW          |
-| power_slow (stretch)      | tt             | 2.73 uW       | 2.72 uW           |
-| power_fast_total          | ss_cold, ff_hot | 7.32, 15.75 uW | 7.28, 15.69 uW |
-| power_slow_total          | ss_cold, ff_hot | 1.81, 4.19 uW | 1.80, 4.19 uW   |
-| pd_current                | ff_hot         | 0.127 uA      | 0.126 uA          |
-| switch_track              | ff_hot         | 0.0053 LSB    | 0.005 LSB (leaf)  |
-| switch_droop              | ff_hot         | 0.283 LSB, missed | 0.228 LSB (leaf) |
-| switch_droop_low_supply   | ff_hot, 1.08 V | 0.253 LSB, missed | not run       |
-
-The droop runs on the core with PD high, so the preamplifier's tail charge
-is left to the converter benches. It reads 0.016 LSB at tt and 0.028 LSB at
-ss_cold, and misses the plan's 0.25 LSB at ff_hot, with and without 1.08 V,
-because the comparator on each top plate adds a leakage that the leaf pairs
-lacked (doc/failures.rst). Both rows stand on signoff/pending. The array
-bench lost its 30 fF top-plate stand-in, so dac_gain_error now holds the
-array's own parasitic and the switches (1.01 % at ff_hot, 1.45 % with the
-stand-in). On the flat core
-VDDA is one pin: power_fast and power_slow read VDDA, VREF and the arrays'
-VDDD of the core at every corner, and the block shares come from the leaf
-blocks on pins of their own at tt alone (power_blocks_fast and
-power_blocks_slow). At tt the core's VDDA draws 8.90 uW in fast mode and
-2.52 uW in slow mode, against 8.86 and 2.51 uW summed over the leaf blocks.
+before it runs the real-number model, and takes each side's Cp and Ct from
+the core bench on the extracted core. The agreement bench compares the model
+with the transistor fast staircase on the extracted core (doc/model.rst).
+Every planted fault is caught in the same run: the bias start-up injector and
+half of the DAC's capacitor 6 in circuits, a floating dummy gate in the bias
+layout, a unit of the DAC's capacitor 8 on capacitor 7's strap in the array
+layout, the valid flag left out of the sequencer's reset, and the core's
+DN[8:7] lines left uncrossed. The datasheet is doc/datasheet.rst. The long
+decks run the RTL in Icarus through d_cosim, and pd_current runs the
+gate-level logic. Open items are listed in signoff/pending. Design failures
+and their fixes are in doc/failures.rst, the design-review table in
+doc/design_review.rst, range crossings in doc/crossings.rst and CPU times in
+doc/cpu_time.rst.
 
 ## 3. Use
 
