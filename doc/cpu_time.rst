@@ -346,6 +346,13 @@ with the times that ``time bash .ci/run`` printed.
      - radel SIGNOFF FAIL (the agreement bench's ss_cold decision deck
        stopped with timestep too small); bias, cdac, comparator, radel_core
        and sample_switch SIGNOFF PASS
+   * - 59d9158
+     - section 2
+     - 8
+     - 46.6
+     - 275.8 (1.6 system)
+     - radel SIGNOFF OPEN, its failing rows on the pending list; bias, cdac,
+       comparator, radel_core and sample_switch SIGNOFF PASS
 
 The run of 1b7522f used 182.4 CPU-minutes against the budget of 180, which
 keeps a 2-core machine within 120 minutes. The run of 308dfc6, which changed
